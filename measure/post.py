@@ -1,0 +1,202 @@
+"""Figures of one bench run, printed as 'name = number' for the sign-off tool.
+
+Run from the project root after the deck, with SIGNOFF_DIR naming the run folder. The deck
+that ran (run.sp) holds the timing parameters that the windows below are taken from.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bandwidth, loop, transient, waveform
+from .waveform import WaveformError
+
+
+def parameters(folder):
+    """The .param values of the deck that ran; the last definition wins, as in ngspice."""
+    found = {}
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise WaveformError(f"{deck}: no deck")
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", deck.read_text()):
+        for name, value in re.findall(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?=\s|$)", line):
+            found[name.lower()] = float(value)
+    return found
+
+
+def need(table, *names):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise WaveformError(f"the deck sets no .param {', '.join(missing)}")
+    return [table[name] for name in names]
+
+
+def first_fall(time, logic, after, level):
+    """Time of the first falling crossing of level after the given time."""
+    for k in np.nonzero(time > after)[0]:
+        if logic[k - 1] >= level > logic[k]:
+            return float(time[k - 1] + (logic[k - 1] - level) / (logic[k - 1] - logic[k]) * (time[k] - time[k - 1]))
+    raise WaveformError(f"no falling edge after {after:g} s")
+
+
+def step_gain(time, v_in, v_out, at, settle, span):
+    """Linear gain from the change of a DC step: means over span before it and after it has settled."""
+    before_in, before_out = (transient.mean(time, v, at - span, at) for v in (v_in, v_out))
+    after_in, after_out = (transient.mean(time, v, at + settle, at + settle + span) for v in (v_in, v_out))
+    if abs(after_in - before_in) < 1e-6:
+        raise WaveformError("the input step is missing")
+    return (after_out - before_out) / (after_in - before_in)
+
+
+def hold_start(folder, table):
+    """The end of the sample: phi1 falling after the reset pulse, from the recorded phase."""
+    time, (phi1,) = waveform.read(Path(folder) / "phase.txt")
+    return first_fall(time, phi1, need(table, "t_reset")[0], table.get("vdd", 1.8) / 2)
+
+
+def ac(folder, table):
+    sweep, (gain_db,) = waveform.read(Path(folder) / "ac.txt")
+    yield "bw_mhz", bandwidth.bandwidth(sweep, gain_db, reference=1e6) / 1e6
+    time, (v_in, v_out) = waveform.read(Path(folder) / "tone.txt")
+    start, stop, freq = need(table, "t_tone", "t_stop", "f_tone")
+    tran_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 1 / freq, stop)
+    yield "gain_tran_db", tran_db
+    yield "gain_gap_db", bandwidth.gain_at(sweep, gain_db, freq) - tran_db
+
+
+def settle(folder, table):
+    time, (v_out,) = waveform.read(Path(folder) / "tran.txt")
+    t_reset, t_stop = need(table, "t_reset", "t_stop")
+    error = transient.settling_error_mv(time, v_out, t_reset + 1.0e-6, t_stop - 0.3e-6, t_stop)
+    yield "settle_mv", abs(error)
+
+
+def offset(folder, table):
+    time, (v_in, v_out, v_ota) = waveform.read(Path(folder) / "tran.txt")
+    held = hold_start(folder, table)
+    t_step, = need(table, "t_step")
+    gain = step_gain(time, v_in, v_out, t_step, 0.25e-6, 0.1e-6)
+    core_gain = step_gain(time, v_in, v_ota, t_step, 0.25e-6, 0.1e-6)
+    yield "gain_step", gain
+    yield "offset_mv", transient.input_offset_mv(time, v_out, gain, held + 0.95e-6, held + 1.05e-6)
+    yield "offset_pre_mv", transient.input_offset_mv(time, v_ota, core_gain, held - 60e-9, held - 10e-9)
+
+
+def droop(folder, table):
+    time, (v_in, v_out) = waveform.read(Path(folder) / "tran.txt")
+    held = hold_start(folder, table)
+    t_step, = need(table, "t_step")
+    gain = step_gain(time, v_in, v_out, t_step, 0.25e-6, 0.1e-6)
+    early = transient.mean(time, v_out, held + 0.95e-6, held + 1.05e-6)
+    late = transient.mean(time, v_out, held + 99.95e-6, held + 100.05e-6)
+    yield "droop_mv", (late - early) / gain * 1e3
+
+
+NOISE_GROUPS = [
+    ("input", r"xdut\.xgm\.xm[12]$"),
+    ("rs", r"xdut\.xgm\.xrs[pn]$"),
+    ("rl", r"xdut\.xgm\.xrl[pn]$"),
+    ("gm_cm", r"xdut\.xgm\."),
+    ("r2", r"xdut\.xcore\.xota\.xr2[pn]$"),
+    ("ota", r"xdut\.xcore\.xota\."),
+    ("switches", r"xdut\.xcore\.xaz\."),
+    ("driver", r"xdut\.xdriver\."),
+    ("bias", r"xdut\.xbias\."),
+    ("bench", r""),
+]
+
+
+def read_raw(path):
+    """{vector: value} of a one-point ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t", text)
+    match = re.search(r"(?ms)^Values:\n\s*0\s+(.*)", text)
+    if not names or not match:
+        raise WaveformError(f"{path}: not an ASCII raw file")
+    try:
+        values = [float(word) for word in match[1].split()]
+    except ValueError:
+        raise WaveformError(f"{path}: garbled values") from None
+    if len(values) != len(names):
+        raise WaveformError(f"{path}: {len(names)} vectors but {len(values)} values")
+    return dict(zip(names, values))
+
+
+def noise(folder, table):
+    """Input-referred noise of each device group at the one frequency of the run, in nV/rtHz."""
+    vectors = read_raw(Path(folder) / "noise.raw")
+    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"] if "onoise_spectrum" in vectors else None
+    if gain is None:
+        gain = 10 ** (vectors["gain_noise_db"] / 20)
+    power = dict.fromkeys(name for name, _ in NOISE_GROUPS)
+    power = {name: 0.0 for name in power}
+    for vector, density in vectors.items():
+        device = re.fullmatch(r"onoise\.m\.(\S+)\.msky130_fd_pr__\w+|onoise_r\.(\S+)\.r(?:body|head)", vector)
+        if device:
+            path = device[1] or device[2]
+            group = next(name for name, pattern in NOISE_GROUPS if re.search(pattern, path))
+            power[group] += density ** 2
+    for group, value in power.items():
+        yield f"noise_{group}_nv", np.sqrt(value) / gain * 1e9
+    yield "noise_groups_nv", np.sqrt(sum(power.values())) / gain * 1e9
+
+
+def hd3(folder, table):
+    time, (v_out,) = waveform.read(Path(folder) / "tran.txt")
+    start, stop, freq = need(table, "t_tone", "t_stop", "f_tone")
+    start = stop - np.floor((stop - start) * freq - 1) / freq
+    yield "out_vppd", 2 * transient.amplitude(time, v_out, freq, start, stop)
+    yield "hd3_dbc", transient.hd3_dbc(time, v_out, freq, start, stop)
+
+
+def channel(folder, table):
+    time, (v_in, v_out) = waveform.read(Path(folder) / "tran.txt")
+    held = hold_start(folder, table)
+    start, stop, freq = need(table, "t_tone", "t_stop", "f_tone")
+    gain_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 2 / freq, stop)
+    yield "tone_db", gain_db
+    null = transient.input_offset_mv(time, v_out, 10 ** (gain_db / 20), held + 0.6e-6, min(start, held + 1.0e-6))
+    yield "null_mv", null
+
+
+def startup(folder, table):
+    errors = []
+    for name in ("fast", "slow", "rail"):
+        time, nodes = waveform.read(Path(folder) / f"cm_{name}.txt")
+        end = time[-1]
+        errors += [transient.mean(time, v, end - 0.1e-6, end) * 1e3 for v in nodes]
+    yield "cm_err_mv", abs(loop.worst(errors, low_is_bad=False))
+    time, (v_in, v_out) = waveform.read(Path(folder) / "tone_fast.txt")
+    start, stop, freq = need(table, "t_tone", "t_tone_stop", "f_tone")
+    gain_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 1 / freq, stop)
+    yield "first_hold_db", gain_db
+    if not 16.5 <= gain_db <= 19.5:
+        raise WaveformError(f"the first hold after start-up amplifies by {gain_db:.2f} dB, outside 16.5 to 19.5 dB")
+
+
+BENCHES = {"ac": ac, "noise": noise, "settle": settle, "offset": offset, "droop": droop, "hd3": hd3, "channel": channel, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        table = parameters(folder)
+        for name, value in BENCHES[argv[1]](folder, table):
+            print(f"{name} = {value:.6g}")
+    except WaveformError as error:
+        print(f"Error: {argv[1]}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

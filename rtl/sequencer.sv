@@ -1,0 +1,73 @@
+`timescale 1ns/1ps
+
+// Auto-zero sequencer for one channel. A two-flop synchroniser brings the
+// asynchronous chirp reset into the 50 MHz domain. While the synchronised reset
+// is high the channel samples (phi1a and phi1 high, one clock after phi2 and
+// valid drop); when it falls phi1a opens first, phi1 three clocks later, phi2
+// closes one clock after that, and valid follows 16 clocks after phi2.
+module sequencer #(
+    parameter int PHI1_DELAY  = 3,
+    parameter int PHI2_DELAY  = 4,
+    parameter int VALID_DELAY = 20
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic chirp_rst,
+    output logic phi1a,
+    output logic phi1,
+    output logic phi2,
+    output logic valid
+);
+
+    localparam int COUNT_WIDTH = $clog2(VALID_DELAY + 1);
+
+    logic                   sync_first;
+    logic                   reset_sync;
+    logic [COUNT_WIDTH-1:0] count;
+
+    // Synchroniser
+    // Both flops preset high, so leaving rst_n runs one full release.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_first <= 1'b1;
+            reset_sync <= 1'b1;
+        end else begin
+            sync_first <= chirp_rst;
+            reset_sync <= sync_first;
+        end
+    end
+
+    // Clocks since the synchronised reset fell
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= '0;
+        else if (reset_sync)
+            count <= '0;
+        else if (count != COUNT_WIDTH'(VALID_DELAY))
+            count <= count + 1'b1;
+    end
+
+    // Phases
+    // Each phase is a flop, and phi1a and phi1 wait for phi2 to be low in the
+    // register, so the phases never overlap. A pulse seen for one clock drops
+    // phi2 and valid without a sample, which the next reset makes good.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phi1a <= 1'b1;
+            phi1  <= 1'b1;
+            phi2  <= 1'b0;
+            valid <= 1'b0;
+        end else if (reset_sync) begin
+            phi1a <= !phi2;
+            phi1  <= phi1 || !phi2;
+            phi2  <= 1'b0;
+            valid <= 1'b0;
+        end else begin
+            phi1a <= 1'b0;
+            phi1  <= phi1 && (count < COUNT_WIDTH'(PHI1_DELAY));
+            phi2  <= phi2 || (!phi1 && !phi1a && count >= COUNT_WIDTH'(PHI2_DELAY));
+            valid <= phi2 && (count >= COUNT_WIDTH'(VALID_DELAY));
+        end
+    end
+
+endmodule

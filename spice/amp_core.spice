@@ -1,0 +1,14 @@
+* FRAME-NULL amplifier core, the OTA with its auto-zero network
+
+.include "ota.spice"
+.include "autozero.spice"
+
+.subckt amp_core inp inn gp gn sp sn dp dn vgb vref vcm1 phi1a phi1 nbias pbias vdd vss
+XOTA sp sn op on vcm1 nbias pbias vdd vss ota
+XAZ inp inn gp gn op on dp dn vgb vref phi1a phi1 vdd vss autozero
+
+* estimated wire loads
+CW1 op vss 10f
+CW2 on vss 10f
+
+.ends amp_core

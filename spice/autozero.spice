@@ -1,0 +1,56 @@
+* FRAME-NULL auto-zero network, input and output storage with their switches
+
+.subckt autozero inp inn gp gn op on dp dn vgb vref phi1a phi1 vdd vss
+
+* C_IN
+* Capm may not exceed 20 um on a side, so each C_IN is 25 squares of 20 um.
+XCINP gp inp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 $ 20 pF against the gate load
+XCINN gn inn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 $ matches XCINP
+
+* S_IN drive
+* One buffer pair per phase drives both sides, so both switches see the same edge.
+XMIA1 phi1a_b phi1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMIA2 phi1a_b phi1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMIA3 phi1a_n phi1a_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMIA4 phi1a_n phi1a_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* S_IN
+* The NMOS does the work because vgb is near 0.6 V, where the PMOS is off at ss -40 C.
+XSINP1 gp phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 250 ohm at ss -40 C, tau 15 ns
+XSINP2 gp phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at ff only
+XSINN1 gn phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XSINP1
+XSINN2 gn phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSINP2
+
+* C_OUT
+XCOUTP dp op sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 $ 2 pF, 20 times the driver gate
+XCOUTN dn on sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 $ matches XCOUTP
+
+* S_OUT drive
+XMI1 phi1_b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMI2 phi1_b phi1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMI3 phi1_n phi1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMI4 phi1_n phi1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* S_OUT and R_B
+* The PMOS does the work near vref. Both halves stay small because their channel
+* charge lands on C_OUT, and R_B swamps their on-resistance anyway.
+XSOUTP1 dp phi1_n bp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, offsets some PMOS charge
+XSOUTP2 dp phi1_b bp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.2 kohm at ss -40 C
+XSOUTN1 dn phi1_n bn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSOUTP1
+XSOUTN2 dn phi1_b bn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XSOUTP2
+XRBP bp vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, R_B C_OUT near 30 ns
+XRBN bn vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ matches XRBP
+
+* estimated wire loads
+CW1 gp vss 20f
+CW2 gn vss 20f
+CW3 dp vss 5f
+CW4 dn vss 5f
+CW5 bp vss 3f
+CW6 bn vss 3f
+CW7 phi1a_b vss 5f
+CW8 phi1a_n vss 8f
+CW9 phi1_b vss 5f
+CW10 phi1_n vss 5f
+
+.ends autozero

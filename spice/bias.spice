@@ -1,0 +1,66 @@
+* FRAME-NULL bias: reference mirrors, constant-gm core for vgb, vref replica, vcm1
+
+.subckt bias iref nbias pbias vgb vref vcm1 vdd vss
+
+* reference diode
+* The gate is taken through a resistor that carries no DC, so iref and nbias
+* stay separate ports without an ideal short between them.
+XMN0 iref nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit nbias device
+XRN0 iref nbias vss sky130_fd_pr__res_high_po w=1.41 l=2 $ gate only, value free
+XCN0 nbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against coupling from the mirrors
+
+* pbias
+XMN1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 10 uA
+XMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias device
+XCP1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, referred to vdd like the gates it feeds
+
+* constant-gm core
+* XMC2 with XRC is a 1/19 scale copy of one transconductor side (finger, L and
+* resistor unit alike), so its gate is vgb directly. K = W2/W1 sets x = gm R_S.
+XMC1 vgb vgb vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ K = 3.64 gives x = 1.37
+XMC2 pcore vgb coresrc vss sky130_fd_pr__nfet_01v8 w=20 l=1.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one transconductor finger
+XRC coresrc vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ 19 x R_S, same unit as R_S and R2
+XMC3 vgb pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long L for a 1:1 mirror
+XMC4 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds XMC2 drain near the pair's 0.9 V
+
+* start-up
+* A pbias device holds kick high while vgb is dead, and XMS3 then pulls current
+* out of pcore. Once vgb is up, XMS2 sinks far more than the pull-up and kick
+* falls to a few mV, so the path carries no current into the running core.
+XMS1 kick pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA
+XMS2 kick vgb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 x XMC1, sinks tens of uA at vgb
+XMS3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off below 10 mV
+
+* vgb decoupling
+XCG vgb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 $ 1.6 pF, also the core's dominant pole
+
+* reference string for vcm1 and vdd/2
+XRT vdd vcm1 vss sky130_fd_pr__res_high_po w=0.35 l=83.3 $ 84 kohm
+XRM vcm1 vhalf vss sky130_fd_pr__res_high_po w=0.35 l=5.05 $ 6 kohm
+XRB vhalf vss vss sky130_fd_pr__res_high_po w=0.35 l=89.3 $ 90 kohm
+XCM vcm1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, pole near 4 MHz with the string
+XCH vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+
+* vref replica follower
+XMR1 vdd vref repsrc repsrc sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ driver follower / 10
+XMR2 repsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, driver sink / 10
+
+* vref error amplifier
+* The replica source is forced to vdd/2 from the string, and vref is the gate that does it.
+XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 0.85 V in
+XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XME1
+XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
+XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XME3
+XME5 eatail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 $ 2.4 pF, dominant pole and charge for C_OUT
+
+* estimated wire load
+CW1 coresrc vss 5f
+CW2 pcore vss 5f
+CW3 kick vss 2f
+CW4 vhalf vss 5f
+CW5 repsrc vss 5f
+CW6 eamir vss 3f
+CW7 eatail vss 3f
+
+.ends bias

@@ -1,0 +1,46 @@
+* FRAME-NULL input transconductor, tail-less NMOS pair with its own CM loop
+
+.subckt transconductor gp gn sp sn vcm1 nbias pbias vdd vss
+
+* input pair
+* 19 fingers of the replica in the bias core, so vgb sets exactly 19 x its current.
+XM1 sp gp srcp vss sky130_fd_pr__nfet_01v8 w=380 l=1.2 nf=19 ad=58 as=58 pd=405.8 ps=405.8 $ W L 456 um2 for flicker
+XM2 sn gn srcn vss sky130_fd_pr__nfet_01v8 w=380 l=1.2 nf=19 ad=58 as=58 pd=405.8 ps=405.8 $ W L 456 um2 for flicker
+
+* R_S, 205 ohm
+* Nineteen parallel copies of the 3.9 kohm unit that forms R2 and the core resistor,
+* so the gain is a ratio of like resistors.
+XRSP srcp vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 m=19 $ 3.9 kohm / 19
+XRSN srcn vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 m=19 $ 3.9 kohm / 19
+
+* loads
+* The drop is held near 0.5 V so that XMT keeps 0.25 V at 85 C, where the
+* constant-gm core runs the pair about 15 % hotter than at 27 C.
+XRLP top sp vss sky130_fd_pr__res_high_po w=5.73 l=19.9 $ 1.2 kohm
+XRLN top sn vss sky130_fd_pr__res_high_po w=5.73 l=19.9 $ 1.2 kohm
+
+* CM actuator
+XMT top ctop vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 $ up to 1.2 mA at vsd 0.25 V
+
+* CM sense amplifier
+* sp and sn sit on the mirror side, so a high summing node CM raises ctop and
+* throttles XMT.
+XMC1 cmmir sp cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gates only on the summing node
+XMC2 cmmir sn cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gates only on the summing node
+XMC3 ctop vcm1 cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
+XMC4 ctop vcm1 cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
+XMC5 cmmir cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
+XMC6 ctop cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
+XMC7 cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+
+* CM loop compensation
+XCC ctop vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, 60 deg at -40 C
+
+* estimated wire load
+CW1 srcp vss 10f
+CW2 srcn vss 10f
+CW3 top vss 20f
+CW4 cmmir vss 3f
+CW5 cmtail vss 3f
+
+.ends transconductor

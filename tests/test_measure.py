@@ -1,0 +1,182 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import bandwidth, loop, transient, waveform
+from measure.waveform import WaveformError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name, complex_values=False):
+    return waveform.read(CASES / name, complex_values)
+
+
+# bandwidth
+
+def test_rc_pole_bandwidth():
+    freq, (gain,) = case("rc_pole.txt")
+    corner = 1 / (2 * math.pi * 1e3 * 1e-9)
+    assert bandwidth.bandwidth(freq, gain, reference=100) == pytest.approx(corner, rel=0.01)
+
+
+def test_bandwidth_catches_a_factor_of_two():
+    freq, (gain,) = case("rc_pole.txt")
+    found = bandwidth.bandwidth(freq, gain, reference=100)
+    assert not 0.8e5 * 0.5 < found < 0.8e5 * 1.5
+    assert not 3.2e5 * 0.75 < found < 3.2e5 * 1.5
+
+
+def test_bandwidth_beyond_the_sweep_raises():
+    freq, (gain,) = case("rc_pole.txt")
+    with pytest.raises(WaveformError):
+        bandwidth.bandwidth(freq[:40], gain[:40], reference=100)
+
+
+def test_reference_outside_the_sweep_raises():
+    freq, (gain,) = case("rc_pole.txt")
+    with pytest.raises(WaveformError):
+        bandwidth.bandwidth(freq, gain, reference=1)
+
+
+# offset
+
+def test_known_offset_and_its_sign():
+    time, (positive,) = case("offset_positive.txt")
+    assert transient.input_offset_mv(time, positive, 10, 0.4e-6, 1.6e-6) == pytest.approx(2.5, abs=0.02)
+    time, (negative,) = case("offset_negative.txt")
+    assert transient.input_offset_mv(time, negative, 10, 0.4e-6, 1.6e-6) == pytest.approx(-0.7, abs=0.02)
+
+
+def test_offset_needs_a_real_gain():
+    time, (positive,) = case("offset_positive.txt")
+    with pytest.raises(WaveformError):
+        transient.input_offset_mv(time, positive, 0, 0.4e-6, 1.6e-6)
+
+
+def test_offset_window_outside_the_record_raises():
+    time, (positive,) = case("offset_positive.txt")
+    with pytest.raises(WaveformError):
+        transient.input_offset_mv(time, positive, 10, 1.5e-6, 2.5e-6)
+
+
+# settling
+
+def test_known_rising_edge():
+    time, (rising,) = case("edge_rising.txt")
+    error = transient.settling_error_mv(time, rising, 300e-9, 1.5e-6, 2e-6)
+    assert error == pytest.approx(-1e3 * math.exp(-3), rel=0.01)
+
+
+def test_known_falling_edge_has_the_other_sign():
+    time, (falling,) = case("edge_falling.txt")
+    error = transient.settling_error_mv(time, falling, 300e-9, 1.5e-6, 2e-6)
+    assert error == pytest.approx(1e3 * math.exp(-3), rel=0.01)
+
+
+def test_settling_catches_a_factor_of_two_in_time():
+    time, (rising,) = case("edge_rising.txt")
+    assert abs(transient.settling_error_mv(time, rising, 150e-9, 1.5e-6, 2e-6)) > 4 * abs(math.exp(-3)) * 1e3
+
+
+# tone
+
+def test_known_tone_gain_and_hd3():
+    time, (tone_in, tone_out) = case("tone.txt")
+    assert transient.tone_gain_db(time, tone_in, tone_out, 2e6, 0.5e-6, 2.5e-6) == pytest.approx(20 * math.log10(8), abs=0.01)
+    assert transient.hd3_dbc(time, tone_out, 2e6, 0.5e-6, 2.5e-6) == pytest.approx(-40, abs=0.05)
+
+
+def test_tone_gain_swapped_reads_negative():
+    time, (tone_in, tone_out) = case("tone.txt")
+    assert transient.tone_gain_db(time, tone_out, tone_in, 2e6, 0.5e-6, 2.5e-6) == pytest.approx(-20 * math.log10(8), abs=0.01)
+
+
+def test_tone_window_shorter_than_a_cycle_raises():
+    time, (tone_in, _) = case("tone.txt")
+    with pytest.raises(WaveformError):
+        transient.amplitude(time, tone_in, 2e6, 1e-6, 1.2e-6)
+
+
+# loop
+
+def test_two_pole_phase_margin():
+    freq, (gain,) = case("loop_two_pole.txt", complex_values=True)
+    low, high = 1e5, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = 1e3 / math.sqrt((1 + (middle / 1e4) ** 2) * (1 + (middle / 1e7) ** 2))
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 1e4)) - math.degrees(math.atan(low / 1e7))
+    assert loop.phase_margin(freq, gain) == pytest.approx(expected, abs=0.5)
+
+
+def test_inverted_probe_raises():
+    freq, (gain,) = case("loop_two_pole.txt", complex_values=True)
+    with pytest.raises(WaveformError):
+        loop.phase_margin(freq, -gain)
+
+
+def test_worst_in_both_orders():
+    assert loop.worst([72.0, 61.5]) == 61.5
+    assert loop.worst([61.5, 72.0]) == 61.5
+    assert loop.worst([-12.0, 4.0], low_is_bad=False) == -12.0
+    assert loop.worst([4.0, -12.0], low_is_bad=False) == -12.0
+    with pytest.raises(WaveformError):
+        loop.worst([])
+    with pytest.raises(WaveformError):
+        loop.worst([1.0, float("nan")])
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("name", ["missing.txt", "garbled.txt", "empty.txt", "ragged.txt"])
+def test_bad_waveforms_raise(name):
+    with pytest.raises(WaveformError):
+        case(name)
+
+
+def test_complex_reading_of_a_real_file_raises():
+    with pytest.raises(WaveformError):
+        case("rc_pole.txt", complex_values=True)
+
+
+def test_non_increasing_scale_raises(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text("2e-9 0.1\n1e-9 0.2\n")
+    with pytest.raises(WaveformError):
+        waveform.read(path)
+
+
+def test_not_finite_raises(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("1e-9 0.1\n2e-9 nan\n")
+    with pytest.raises(WaveformError):
+        waveform.read(path)
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    freq = np.logspace(3, 9, 61)
+    s = 2j * np.pi * freq
+    forward = 500 / (1 + s / (2 * np.pi * 1e5))
+    source, load = 2e3 / (1 + s * 2e3 * 1e-13), 5e3 / (1 + s * 5e3 * 1e-12)
+    expected = forward * load / (source + load)
+    ratio = forward + source / load
+    source_voltage = -ratio / (1 + ratio)
+    node = 1 / (1 / load + (1 + forward) / source)
+    probe_current = -node / load
+    found = loop.double_injection(source_voltage, probe_current)
+    assert np.allclose(found, expected, rtol=1e-9)
+    assert not np.allclose(loop.double_injection(source_voltage, -probe_current), expected, rtol=0.1)
+
+
+def test_phase_margin_is_the_worst_crossing():
+    freq = np.logspace(3, 10, 141)
+    s = 2j * np.pi * freq
+    single = 1e3 / (1 + s / (2 * np.pi * 1e4))
+    assert loop.phase_margin(freq, single) == pytest.approx(90, abs=0.5)
+    # a loop whose phase turns past 180 degrees at high gain and crosses unity at -90
+    turning = single * (1 + s / (2 * np.pi * 1e5)) ** 2 / (1 + s / (2 * np.pi * 3e5)) ** 2 * np.exp(-s * 1e-12)
+    assert 0 < loop.phase_margin(freq, turning) < 180
