@@ -1,12 +1,26 @@
 FRAME-NULL ac: gain and bandwidth in the hold state
 .include ../spice/channel.spice
+.include supply.spice
 .include fixture.spice
 .include hold.spice
+.include sampled.spice
 
-.param vcm_in=0.9 f_tone=1e6 t_tone=0 t_stop=3e-6
+.param vcm_in=0.9
+vsource_p srcp 0 dc {vcm_in} ac 0.5
+vsource_n srcn 0 dc {vcm_in} ac 0.5 180
+
+* A second channel holds after a real sample, with no ties. Its gain at 1 MHz must
+* agree with the pinned ac gain, or the ties describe another circuit.
+.param f_tone=1e6 t_tone=1.6e-6 t_stop=4.6e-6
 .csparam t_stop={t_stop}
-vsource_p srcp 0 dc {vcm_in} ac 0.5 sin({vcm_in} 5m {f_tone} {t_tone})
-vsource_n srcn 0 dc {vcm_in} ac 0.5 180 sin({vcm_in} -5m {f_tone} {t_tone})
+xreal real_inp real_inn real_outp real_outn real_iref vdd vdd_logic sampled_channel
+ireal vdd real_iref dc 10u
+rreal_p real_srcp real_inp 500 noisy=0
+rreal_n real_srcn real_inn 500 noisy=0
+creal_p real_outp 0 1p
+creal_n real_outn 0 1p
+vreal_p real_srcp 0 dc {vcm_in} sin({vcm_in} 5m {f_tone} {t_tone})
+vreal_n real_srcn 0 dc {vcm_in} sin({vcm_in} -5m {f_tone} {t_tone})
 
 .control
 op
@@ -25,9 +39,9 @@ let gain = db((v(outp) - v(outn))/(v(srcp) - v(srcn)))
 meas ac gain_db find gain at=1e6
 wrdata ac.txt gain
 
-* hold-state transient at the same frequency, for the comparison with the ac gain
-tran 2n $&t_stop
-let tone_in = v(srcp) - v(srcn)
-let tone_out = v(outp) - v(outn)
+save v(real_srcp) v(real_srcn) v(real_outp) v(real_outn)
+tran 5n $&t_stop 0 5n
+let tone_in = v(real_srcp) - v(real_srcn)
+let tone_out = v(real_outp) - v(real_outn)
 wrdata tone.txt tone_in tone_out
 .endc

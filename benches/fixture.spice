@@ -1,6 +1,4 @@
-* supply, reference, mixer source impedance and ADC load around the channel
-vsupply vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd}
+* reference, mixer source impedance and ADC load around the channel
 ireference vdd iref dc 10u
 rsource_p srcp inp 500 noisy=0
 rsource_n srcn inn 500 noisy=0

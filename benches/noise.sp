@@ -1,5 +1,6 @@
 FRAME-NULL noise: input-referred noise at 1 MHz in the hold state (estimate from .noise)
 .include ../spice/channel.spice
+.include supply.spice
 .include fixture.spice
 .include hold.spice
 

@@ -68,10 +68,13 @@ def ac(folder, table):
 
 
 def settle(folder, table):
-    time, (v_out,) = waveform.read(Path(folder) / "tran.txt")
+    """Worst distance from the final value, of the differential output and of each side."""
+    time, outputs = waveform.read(Path(folder) / "tran.txt")
     t_reset, t_stop = need(table, "t_reset", "t_stop")
-    error = transient.settling_error_mv(time, v_out, t_reset + 1.0e-6, t_stop - 0.3e-6, t_stop)
-    yield "settle_mv", abs(error)
+    errors = [transient.settling_error_mv(time, v, t_reset + 1.0e-6, t_stop - 0.3e-6, t_stop) for v in outputs]
+    for name, error in zip(("diff", "p", "n"), errors):
+        yield f"settle_{name}_mv", error
+    yield "settle_mv", abs(loop.worst(errors, low_is_bad=False))
 
 
 def offset(folder, table):
@@ -89,9 +92,9 @@ def droop(folder, table):
     time, (v_in, v_out) = waveform.read(Path(folder) / "tran.txt")
     held = hold_start(folder, table)
     t_step, = need(table, "t_step")
-    gain = step_gain(time, v_in, v_out, t_step, 0.25e-6, 0.1e-6)
-    early = transient.mean(time, v_out, held + 0.95e-6, held + 1.05e-6)
-    late = transient.mean(time, v_out, held + 99.95e-6, held + 100.05e-6)
+    gain = step_gain(time, v_in, v_out, t_step, 0.25e-6, 0.2e-6)
+    early = transient.mean(time, v_out, held + 0.9e-6, held + 1.1e-6)
+    late = transient.mean(time, v_out, held + 99.9e-6, held + 100.1e-6)
     yield "droop_mv", (late - early) / gain * 1e3
 
 
@@ -166,18 +169,21 @@ def channel(folder, table):
 
 
 def startup(folder, table):
-    errors = []
+    """Worst common-mode error at the end of each start, and the tone gain in each first hold."""
+    fast, slow, tone_start, tone_stop, freq = need(table, "t_ramp_fast", "t_ramp_slow", "tone_start", "tone_stop", "f_tone")
+    errors, gains = [], []
     for name in ("fast", "slow", "rail"):
         time, nodes = waveform.read(Path(folder) / f"cm_{name}.txt")
         end = time[-1]
         errors += [transient.mean(time, v, end - 0.1e-6, end) * 1e3 for v in nodes]
+        time, (v_in, v_out) = waveform.read(Path(folder) / f"tone_{name}.txt")
+        gains.append(transient.tone_gain_db(time, v_in, v_out, freq, slow + tone_start + 1 / freq, slow + tone_stop))
+        yield f"first_hold_{name}_db", gains[-1]
     yield "cm_err_mv", abs(loop.worst(errors, low_is_bad=False))
-    time, (v_in, v_out) = waveform.read(Path(folder) / "tone_fast.txt")
-    start, stop, freq = need(table, "t_tone", "t_tone_stop", "f_tone")
-    gain_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 1 / freq, stop)
-    yield "first_hold_db", gain_db
-    if not 16.5 <= gain_db <= 19.5:
-        raise WaveformError(f"the first hold after start-up amplifies by {gain_db:.2f} dB, outside 16.5 to 19.5 dB")
+    yield "first_hold_db", loop.worst(gains)
+    outside = [gain for gain in gains if not 16.5 <= gain <= 19.5]
+    if outside:
+        raise WaveformError(f"a first hold after start-up amplifies by {outside[0]:.2f} dB, outside 16.5 to 19.5 dB")
 
 
 BENCHES = {"ac": ac, "noise": noise, "settle": settle, "offset": offset, "droop": droop, "hd3": hd3, "channel": channel, "startup": startup}

@@ -86,7 +86,8 @@ def deck(header, netlist, state, key, instance):
     sides = " - ".join(f"v({instance}.{node}_loop{number})" for number, node in enumerate(source_nets(netlist, key)))
     currents = " - ".join(f"i(v.{instance}.vloop{number})" for number in range(len(breaks)))
     body = [f"* loop {key} in the {state} state", f'.include "{header}"', insert_probe(netlist, key),
-            f'.include "{ROOT}/spice/channel.spice"', f'.include "{ROOT}/benches/fixture.spice"', STATES[state],
+            f'.include "{ROOT}/spice/channel.spice"', f'.include "{ROOT}/benches/supply.spice"',
+            f'.include "{ROOT}/benches/fixture.spice"', STATES[state],
             ".param vcm_in=0.9", "vsource_p srcp 0 dc {vcm_in}", "vsource_n srcn 0 dc {vcm_in}",
             f".param probe_v={level} probe_i=0", ".control", "op",
             "ac dec 20 1e3 1e10", f"let source_side = {sides} - 1", "wrdata voltage.txt source_side",

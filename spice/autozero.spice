@@ -15,11 +15,13 @@ XMIA3 phi1a_n phi1a_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMIA4 phi1a_n phi1a_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
 * S_IN
-* The NMOS does the work because vgb is near 0.6 V, where the PMOS is off at ss -40 C.
-XSINP1 gp phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 250 ohm at ss -40 C, tau 15 ns
-XSINP2 gp phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at ff only
-XSINN1 gn phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XSINP1
-XSINN2 gn phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSINP2
+* The NMOS does the work because vgb is near 0.77 V, where the PMOS is off at ss -40 C.
+* It is wide because body effect leaves it little overdrive there, and the 40 pF of
+* gates must reach vgb within 1 mV in the shortest reset of 0.3 us.
+XSINP1 gp phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ body effect at vgb 0.77 V, ss -40 C
+XSINP2 gp phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ helps at ff only
+XSINN1 gn phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches XSINP1
+XSINN2 gn phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XSINP2
 
 * C_OUT
 XCOUTP dp op sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 $ 2 pF, 20 times the driver gate

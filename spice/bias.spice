@@ -16,23 +16,39 @@ XCP1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, referred to vdd li
 
 * constant-gm core
 * XMC2 with XRC is a 1/19 scale copy of one transconductor side (finger, L and
-* resistor unit alike), so its gate is vgb directly. K = W2/W1 sets x = gm R_S.
-XMC1 vgb vgb vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ K = 3.64 gives x = 1.37
-XMC2 pcore vgb coresrc vss sky130_fd_pr__nfet_01v8 w=20 l=1.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one transconductor finger
+* resistor unit alike), so its gate voltage is the one vgb must carry. K = W2/W1
+* sets x = gm R_S.
+XMC1 coregate coregate vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.2 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ K = 3.64 gives x = 1.37
+XMC2 pcore coregate coresrc vss sky130_fd_pr__nfet_01v8 w=20 l=1.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one transconductor finger
 XRC coresrc vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ 19 x R_S, same unit as R_S and R2
-XMC3 vgb pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long L for a 1:1 mirror
+XMC3 coregate pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long L for a 1:1 mirror
 XMC4 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds XMC2 drain near the pair's 0.9 V
+XCC coregate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 $ 1.6 pF, the core's dominant pole
 
 * start-up
-* A pbias device holds kick high while vgb is dead, and XMS3 then pulls current
-* out of pcore. Once vgb is up, XMS2 sinks far more than the pull-up and kick
+* A pbias device holds kick high while the core is dead, and XMS3 then pulls current
+* out of pcore. Once the core is up, XMS2 sinks far more than the pull-up and kick
 * falls to a few mV, so the path carries no current into the running core.
 XMS1 kick pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA
-XMS2 kick vgb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 x XMC1, sinks tens of uA at vgb
+XMS2 kick coregate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 x XMC1, sinks tens of uA once the core runs
 XMS3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off below 10 mV
 
+* vgb buffer
+* A unity-gain current-mirror OTA (B = 5) copies the core gate onto vgb, so the
+* 40 pF of transconductor gates that S_IN puts on vgb never disturbs the core.
+* The load is its compensation, so it is stable with the gates on and off.
+XBT buftail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+XB1 bufleft vgb buftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ weak inversion for gm
+XB2 bufright coregate buftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as XB1
+XB3 bufleft bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short L keeps the mirror pole high
+XB4 bufright bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XB3
+XB5 bufmirror bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ B = 5
+XB6 vgb bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ B = 5, sources into vgb
+XB7 bufmirror bufmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA diode
+XB8 vgb bufmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sinks from vgb
+
 * vgb decoupling
-XCG vgb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 $ 1.6 pF, also the core's dominant pole
+XCG vgb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, the buffer's dominant pole in the hold
 
 * reference string for vcm1 and vdd/2
 XRT vdd vcm1 vss sky130_fd_pr__res_high_po w=0.35 l=83.3 $ 84 kohm
@@ -42,21 +58,26 @@ XCM vcm1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, pole near 4 MHz with
 XCH vhalf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * vref replica follower
-XMR1 vdd vref repsrc repsrc sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ driver follower / 10
+XMR1 vdd vref repsrc repsrc sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two of the driver follower's 8 um fingers
 XMR2 repsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, driver sink / 10
 
 * vref error amplifier
 * The replica source is forced to vdd/2 from the string, and vref is the gate that does it.
-XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 0.85 V in
-XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XME1
-XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
-XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XME3
+XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail in saturation, long L for gain
+XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XME1
+XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long L for gain
+XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XME3
 XME5 eatail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 $ 2.4 pF, dominant pole and charge for C_OUT
 
 * estimated wire load
 CW1 coresrc vss 5f
 CW2 pcore vss 5f
+CW8 coregate vss 5f
+CW9 buftail vss 3f
+CW10 bufleft vss 3f
+CW11 bufright vss 3f
+CW12 bufmirror vss 3f
 CW3 kick vss 2f
 CW4 vhalf vss 5f
 CW5 repsrc vss 5f

@@ -1,0 +1,19 @@
+FRAME-NULL hd3: third harmonic of a 2 MHz tone at 0.8 Vppd output
+.include ../spice/channel.spice
+.include supply.spice
+.include fixture.spice
+.include sequencer.spice
+.include chirp.spice
+
+* 24 mV per side at the source gives about 0.8 Vppd at the output.
+.param vcm_in=0.9 t_reset=0.4037e-6 f_tone=2e6 t_tone=1.6e-6 t_stop=4.6e-6 tone_peak=23.8e-3
+.csparam t_stop={t_stop}
+vsource_p srcp 0 sin({vcm_in} {tone_peak} {f_tone} {t_tone})
+vsource_n srcn 0 sin({vcm_in} {-tone_peak} {f_tone} {t_tone})
+
+.control
+save v(outp) v(outn)
+tran 2n $&t_stop 0 2n
+let hd3_out = v(outp) - v(outn)
+wrdata tran.txt hd3_out
+.endc

@@ -1,0 +1,22 @@
+FRAME-NULL offset: input-referred offset 1 us into the hold, with 10 mV DC at the input
+.include ../spice/channel.spice
+.include supply.spice
+.include fixture.spice
+.include sequencer.spice
+.include chirp.spice
+
+* 10 mV of DC before the reset, then a 5 mV step late in the hold to read the gain
+.param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_step=2.4e-6 t_stop=2.8e-6
+.csparam t_stop={t_stop}
+vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + 5m} {t_step} {vcm_in + 5m} {t_step + 1n} {vcm_in + 7.5m})
+vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in - 5m} {t_step} {vcm_in - 5m} {t_step + 1n} {vcm_in - 7.5m})
+
+.control
+save v(srcp) v(srcn) v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on) v(phi1)
+tran 5n $&t_stop 0 5n
+let offset_in = v(srcp) - v(srcn)
+let offset_out = v(outp) - v(outn)
+let offset_ota = v(xdut.xcore.op) - v(xdut.xcore.on)
+wrdata tran.txt offset_in offset_out offset_ota
+wrdata phase.txt v(phi1)
+.endc

@@ -1,0 +1,19 @@
+FRAME-NULL settle: output recovery through a real reset with 10 mV DC at the input
+.include ../spice/channel.spice
+.include supply.spice
+.include fixture.spice
+.include sequencer.spice
+.include chirp.spice
+
+.param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_stop=2.2e-6
+.csparam t_stop={t_stop}
+vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + 5m})
+vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in - 5m})
+
+.control
+save v(outp) v(outn) v(phi1)
+tran 5n $&t_stop 0 5n
+let settle_out = v(outp) - v(outn)
+wrdata tran.txt settle_out v(outp) v(outn)
+wrdata phase.txt v(phi1)
+.endc
