@@ -41,7 +41,7 @@ save v(fast_vdd) v(slow_vdd) v(rail_vdd) v(fast_outp) v(fast_outn) v(slow_outp) 
 + v(xfast.xdut.sp) v(xfast.xdut.sn) v(xfast.xdut.vcm1) v(xfast.xdut.xcore.op) v(xfast.xdut.xcore.on)
 + v(xslow.xdut.sp) v(xslow.xdut.sn) v(xslow.xdut.vcm1) v(xslow.xdut.xcore.op) v(xslow.xdut.xcore.on)
 + v(xrail.xdut.sp) v(xrail.xdut.sn) v(xrail.xdut.vcm1) v(xrail.xdut.xcore.op) v(xrail.xdut.xcore.on)
-tran 20n 103.7u 0 50n uic
+tran 20n 104u 0 50n uic
 let cm_gm = (v(xfast.xdut.sp) + v(xfast.xdut.sn))/2 - v(xfast.xdut.vcm1)
 let cm_ota = (v(xfast.xdut.xcore.op) + v(xfast.xdut.xcore.on))/2 - v(xfast.xdut.vcm1)
 let cm_driver = (v(fast_outp) + v(fast_outn))/2 - v(fast_vdd)/2

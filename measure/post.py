@@ -175,7 +175,7 @@ def startup(folder, table):
     for name in ("fast", "slow", "rail"):
         time, nodes = waveform.read(Path(folder) / f"cm_{name}.txt")
         end = time[-1]
-        errors += [transient.mean(time, v, end - 0.1e-6, end) * 1e3 for v in nodes]
+        errors += [transient.mean(time, v, end - 0.5e-6, end) * 1e3 for v in nodes]
         time, (v_in, v_out) = waveform.read(Path(folder) / f"tone_{name}.txt")
         gains.append(transient.tone_gain_db(time, v_in, v_out, freq, slow + tone_start + 1 / freq, slow + tone_stop))
         yield f"first_hold_{name}_db", gains[-1]

@@ -37,7 +37,11 @@ XMS3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * A unity-gain current-mirror OTA (B = 5) copies the core gate onto vgb, so the
 * 40 pF of transconductor gates that S_IN puts on vgb never disturbs the core.
 * The load is its compensation, so it is stable with the gates on and off.
-XBT buftail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+* The tail runs at a quarter of the unit density, so it keeps 0.1 V of margin under
+* the LVT pair at ss -40 C, where vgb sits near 0.77 V.
+XBL buflow pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one pbias unit, 10 uA
+XBD buflow buflow vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16 $ a quarter of unit density
+XBT buftail buflow vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=37.16 ps=55.74 $ 2 x XBD, 20 uA
 XB1 bufleft vgb buftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ weak inversion for gm
 XB2 bufright coregate buftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as XB1
 XB3 bufleft bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short L keeps the mirror pole high
@@ -74,6 +78,7 @@ XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 $ 2.4 pF, dominant pole an
 CW1 coresrc vss 5f
 CW2 pcore vss 5f
 CW8 coregate vss 5f
+CW9 buflow vss 3f
 CW9 buftail vss 3f
 CW10 bufleft vss 3f
 CW11 bufright vss 3f

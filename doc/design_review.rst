@@ -1,0 +1,85 @@
+FRAME-NULL design review
+========================
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases by hand. A second review of the plan and the specification followed. Each finding is kept here with the run that now covers it. Figures are from schematic runs of the project's benches, in the configuration of kind models, at the corners named. A part that comes later is marked "not built yet".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - In the hold the floating nodes have no DC path, so gmin and junction leakage set the operating point of an .ac, .noise or loop run, and the driver gates land far from vref.
+     - serious
+     - Every hold-state .ac, .noise and loop deck ties gp and gn to vgb and dp and dn to vref through noiseless bench resistors, prints the floating nodes and fails beyond 5 mV. The ties are 100 Mohm, not 1 Gohm, because the leakage of the widened S_IN pulled the gates 6.7 mV at ss 85 C through 1 Gohm.
+     - ac and noise benches print float_*_mv at every corner and both temperatures (at most 0.67 mV, ss 85 C). The ac bench runs a second, untied channel through a real sample and compares its 1 MHz gain with the pinned .ac gain (gain_gap_db). The gap is 0.0097 dB at ss -40 C and 0.0015 dB at ff 85 C, and at most 0.015 dB over the six points. The comparison found a real fault first (0.36 dB at tt, a soft vgb), now fixed.
+   * - R2
+     - The output common mode is pinned by vref, so a latched CMFB or a dead transconductor CM loop passes a start-up row built on the output alone.
+     - serious
+     - The startup figure is the worst of three common-mode errors (summing nodes and OTA outputs against vcm1, driver outputs against vdd/2), after a fast and a slow ramp from 0 V and a fast ramp with both CM loops started at the top rail by .ic, each followed by rst_n's release and one reset.
+     - startup bench: cm_err_mv 9.2 to 13.8 mV at tt, against 100 mV. The bench also fails unless a tone in each first hold has a gain of 16.5 to 19.5 dB (18.4 dB at tt).
+   * - R3
+     - With x = gm R_S free to move, the gain spread past 16.5 dB at ff 85 C.
+     - serious
+     - vgb comes from a constant-gm core whose degenerated device is a 1/19 copy of one transconductor side, and R_S is 19 copies of the R2 unit. x is 1.34 to 1.40 over the corners.
+     - ac bench at the six corner and temperature points: 18.31 to 18.56 dB, a spread of 0.25 dB, inside 18 plus or minus 1.0 dB.
+   * - R4
+     - The noise budget left out the kit's flicker noise and understated R1 and R2.
+     - serious
+     - Transimpedance OTA with no R1, input devices sized from a .noise sweep, C_IN of 20 pF per side.
+     - noise bench, every corner and both temperatures, with contributions by device group (noise_input_nv, noise_rs_nv, noise_rl_nv, noise_r2_nv, noise_ota_nv and others): 6.3 to 8.3 nV/rtHz against 10. The input devices give 4.7 nV/rtHz at tt -40 C, more than the plan's 3.2, because the kit's thermal noise is higher than assumed.
+   * - R5
+     - Standard-threshold followers need vref near the supply at ss -40 C 1.71 V.
+     - serious
+     - nfet_01v8_lvt followers with each body on its source, W = 160 at 200 uA.
+     - headroom bench (make headroom), an .op at ss -40 C 1.71 V: vdd minus vref is 254 mV against 150, and every device meant to saturate has 100.9 mV or more of vds minus vdsat (the vref error amplifier's tail is the least). The vgb buffer's tail had 94 mV until it took a bias at a quarter of the unit density.
+   * - R6
+     - Stability was probed in the hold state alone.
+     - minor
+     - R_B isolates C_OUT in the sample. Every loop is probed in both states and the worse margin is printed.
+     - stability bench: differential 87.7 to 94.6 degrees, OTA CMFB 48.8 to 62.9, transconductor CM 47.5 to 73.6, the worse state at each point.
+   * - R7
+     - The sample freezes the chain's wideband noise and any tone present.
+     - minor
+     - R_B C_OUT of about 35 ns. The channel bench keeps its tone off through the reset. The datasheet will state that the reset interval must be quiet.
+     - channel bench (tone_db, null_mv). The sampled noise is an estimate, not simulated, because ngspice's devices are silent in a transient. The datasheet is not built yet.
+   * - R8
+     - valid rose before the settling point that a row guarantees.
+     - minor
+     - phi1 falls three clocks after phi1a, valid 16 clocks after phi2. The synchroniser adds one clock, so valid comes 1.042 to 1.061 us after the reset starts.
+     - The sequencer's self-checking bench is not built yet. A d_cosim smoke run measured both clock phases.
+   * - R9
+     - The CI budget left out planted faults.
+     - minor
+     - Circuit faults are to be aimed at short benches, and each bench's CPU time is recorded in the design notes.
+     - The planted faults are not built yet. A start-up fault was run by hand (see C1).
+   * - R10
+     - The source pole was misstated.
+     - minor
+     - The pole table carries about 250 MHz.
+     - ac bench bandwidth, 36.9 to 61.7 MHz over the corners. The model is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - A constant-gm core that never starts leaves vgb below threshold and the channel without gain, while all three common-mode errors stay within a few mV, so the start-up row passes.
+     - serious
+     - The startup bench applies a 2 MHz tone in the first hold after each start and fails unless its gain is 16.5 to 19.5 dB. The common-mode figure is unchanged.
+     - The case held. With the start path of the core cut in a copy of the bias block, the startup bench at tt gave common-mode errors of 9.4 mV and below, which the 100 mV row would pass, and a first-hold gain of -33.7 dB, which now fails the bench. With the start path in place the bench gives 18.4 dB.
