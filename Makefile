@@ -8,7 +8,7 @@ SEQUENCER_SOURCES = rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all rtl synth-check test pytest signoff channel clean
+.PHONY: all setup rtl synth-check test pytest signoff channel headroom clean
 
 all: rtl
 
@@ -20,9 +20,13 @@ build/sequencer.vvp: $(SEQUENCER_SOURCES) | build
 synth-check: | build
 	$(YOSYS) -q -l build/sequencer_synth.log -p "read_slang rtl/sequencer.sv; synth -top sequencer; stat"
 
-test: pytest signoff
+# Python packages that the measurements, tests and plots import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
-pytest:
+test: setup pytest signoff
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole. signoff exits 1 on FAIL and 2 on ERROR.
@@ -34,9 +38,14 @@ signoff: rtl
 	done
 
 # The channel at typical, with a picture of its output through a reset and a tone.
-channel: rtl
+channel: setup rtl
 	$(SIGNOFF) sim signoff/frame_null.toml channel --corner tt
-	$(PYTHON) -m measure.plot build/signoff/frame_null.sim.channel/spec/channel/tt_temp_27 doc/channel_tt.png
+	$(PYTHON) -m measure.plot build/signoff/frame_null.sim.channel/spec/channel/tt doc/channel_tt.png
+
+# Operating point at ss -40 C 1.71 V: vdd - vref and vds - vdsat of every transistor.
+headroom: setup
+	$(SIGNOFF) sim signoff/frame_null.toml headroom --corner ss
+	cat build/signoff/frame_null.sim.headroom/spec/headroom/ss/headroom.txt
 
 build:
 	mkdir -p $@
