@@ -4,6 +4,7 @@ FRAME-NULL channel: a 10 mV DC step nulled in one reset, then a 2 MHz beat tone
 .include fixture.spice
 .include sequencer.spice
 .include chirp.spice
+.include held.spice
 
 * The tone is off through the reset, because the sample would store it as offset.
 .param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 f_tone=2e6 t_tone=2.2e-6 t_stop=4.7e-6

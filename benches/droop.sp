@@ -4,6 +4,7 @@ FRAME-NULL droop: change of the held offset over a 100 us chirp
 .include fixture.spice
 .include sequencer.spice
 .include chirp.spice
+.include held.spice
 
 * The clock stops once the hold has begun, because the sequencer then only waits, and
 * 100 us of 50 MHz edges would cost most of the run.

@@ -4,6 +4,7 @@ FRAME-NULL hd3: third harmonic of a 2 MHz tone at 0.8 Vppd output
 .include fixture.spice
 .include sequencer.spice
 .include chirp.spice
+.include held.spice
 
 * 24 mV per side at the source gives about 0.8 Vppd at the output.
 .param vcm_in=0.9 t_reset=0.4037e-6 f_tone=2e6 t_tone=1.6e-6 t_stop=4.6e-6 tone_peak=23.8e-3

@@ -4,6 +4,7 @@ FRAME-NULL offset: input-referred offset 1 us into the hold, with 10 mV DC at th
 .include fixture.spice
 .include sequencer.spice
 .include chirp.spice
+.include held.spice
 
 * 10 mV of DC before the reset, then a 5 mV step late in the hold to read the gain
 .param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_step=2.4e-6 t_stop=2.8e-6

@@ -4,6 +4,7 @@ FRAME-NULL power: supply power of the channel over one chirp with its reset
 .include fixture.spice
 .include sequencer.spice
 .include chirp.spice
+.include held.spice
 
 * The phase buffers run from vdd_logic, so the figure is the channel alone.
 .param vcm_in=0.9 t_reset=0.4037e-6 t_stop=2.2e-6

@@ -4,6 +4,7 @@ FRAME-NULL settle: output recovery through a real reset with 10 mV DC at the inp
 .include fixture.spice
 .include sequencer.spice
 .include chirp.spice
+.include held.spice
 
 .param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_stop=2.2e-6
 .csparam t_stop={t_stop}

@@ -62,9 +62,15 @@ Each note is a failure met while building the channel, with its cause and the fi
 
 **Hold-state ties lost to leakage.** With S_IN widened, the 1 Gohm ties of the hold-state benches let the gates sit 6.7 mV below vgb at ss 85 C, beyond the 5 mV check, because about 7 pA of junction leakage flows there. The ties are 100 Mohm now, still noiseless, and the check stays at 5 mV.
 
+**Benches started from a hold with the gates near 0 V.** ngspice takes the operating point with the co-simulated phases low, so the floating gates sat near 70 mV. The 0.1 us of sample before rst_n's release could not pull 40 pF that far, and the reset that followed began with the gates 400 mV below vgb. The transconductor was off, the OTA saturated, and the sample closed before it recovered, with the driver gates 0.4 V above vref. A mismatch sample then showed 0.94 mV of apparent droop (droop bench, tt 85 C) that was really the recovery. The benches with the sequencer now hold the floating nodes near their sampled values through the operating point (.ic), and the same sample shows 0.6 uV.
+
 **Transients limited to the print step.** ngspice takes the print step as the largest time step unless one is given, so a 2 ns step made the startup bench take 200 s of CPU. Every transient gives its own largest step.
 
 **A common-mode loop that turns past 180 degrees.** Broken at the OTA's CMFB, the loop gain's phase rises through 180 degrees near 5 MHz at a gain of 15, because the transconductor's CM loop stays closed and the two loops share the summing nodes. The closed loop settles cleanly, and the phase margin is taken at the unity crossing from the phase between -180 and 180 degrees.
+
+## Open points
+
+A reset that starts with the gates far from vgb (a common-mode step of several hundred mV at the mixer between chirps) saturates the OTA and is not finished in 0.6 us. During such a sample vref, which has 2.4 pF and a slow error amplifier, is dragged by the OTA outputs through C_OUT and R_B. No bench applies a common-mode step at the input yet.
 
 ## CPU time of one typical run
 
