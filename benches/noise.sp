@@ -15,6 +15,7 @@ let float_gp_mv = 1000*(v(xdut.gp) - v(xdut.vgb))
 let float_gn_mv = 1000*(v(xdut.gn) - v(xdut.vgb))
 let float_dp_mv = 1000*(v(xdut.dp) - v(xdut.vref))
 let float_dn_mv = 1000*(v(xdut.dn) - v(xdut.vref))
+print v(xdut.vgb) v(xdut.gp) v(xdut.gn) v(xdut.vref) v(xdut.dp) v(xdut.dn)
 print float_gp_mv float_gn_mv float_dp_mv float_dn_mv
 if abs(float_gp_mv) > 5 or abs(float_gn_mv) > 5 or abs(float_dp_mv) > 5 or abs(float_dn_mv) > 5
   echo Error: a floating node sits more than 5 mV from the value it samples

@@ -1,7 +1,7 @@
 FRAME-NULL design review
 ========================
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases by hand. A second review of the plan and the specification followed. Each finding is kept here with the run that now covers it. Figures are from schematic runs of the project's benches, in the configuration of kind models, at the corners named. A part that comes later is marked "not built yet".
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases by hand. A second review of the plan and the specification followed. Each finding is kept here with the run that now covers it. Figures are from the whole sign-off run of the frame_null configuration on the schematic (the run that `make test` makes), unless a run is named beside them. A part that comes later is marked "not built yet".
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - In the hold the floating nodes have no DC path, so gmin and junction leakage set the operating point of an .ac, .noise or loop run, and the driver gates land far from vref.
      - serious
      - Every hold-state .ac, .noise and loop deck ties gp and gn to vgb and dp and dn to vref through noiseless bench resistors, prints the floating nodes and fails beyond 5 mV. The ties are 100 Mohm, not 1 Gohm, because the leakage of the widened S_IN pulled the gates 6.7 mV at ss 85 C through 1 Gohm.
-     - ac and noise benches print float_*_mv at every corner and both temperatures (at most 0.67 mV, ss 85 C). The ac bench runs a second, untied channel through a real sample and compares its 1 MHz gain with the pinned .ac gain (gain_gap_db). The gap is 0.0097 dB at ss -40 C and 0.0015 dB at ff 85 C, and at most 0.015 dB over the six points. The comparison found a real fault first (0.36 dB at tt, a soft vgb), now fixed.
+     - ac, noise and stability benches print float_*_mv at every corner and both temperatures (at most 0.67 mV, ss 85 C). The ac bench runs a second, untied channel through a real sample and compares its 1 MHz gain with the pinned .ac gain (gain_gap_db). The gap is 0.0097 dB at ss -40 C and 0.0015 dB at ff 85 C, and at most 0.015 dB over the six points. The comparison found a real fault first (0.36 dB at tt, a soft vgb), now fixed.
    * - R2
      - The output common mode is pinned by vref, so a latched CMFB or a dead transconductor CM loop passes a start-up row built on the output alone.
      - serious
      - The startup figure is the worst of three common-mode errors (summing nodes and OTA outputs against vcm1, driver outputs against vdd/2), after a fast and a slow ramp from 0 V and a fast ramp with both CM loops started at the top rail by .ic, each followed by rst_n's release and one reset.
-     - startup bench: cm_err_mv 9.2 to 13.8 mV at tt, against 100 mV. The bench also fails unless a tone in each first hold has a gain of 16.5 to 19.5 dB (18.4 dB at tt).
+     - startup bench: cm_err_mv 9.2 to 19.8 mV over the corners, against 100 mV. The bench also fails unless a tone in each first hold has a gain of 16.5 to 19.5 dB (18.29 to 18.55 dB), which the project's own row startup_gain records.
    * - R3
      - With x = gm R_S free to move, the gain spread past 16.5 dB at ff 85 C.
      - serious
@@ -44,7 +44,7 @@ First review
      - Stability was probed in the hold state alone.
      - minor
      - R_B isolates C_OUT in the sample. Every loop is probed in both states and the worse margin is printed.
-     - stability bench: differential 87.7 to 94.6 degrees, OTA CMFB 48.8 to 62.9, transconductor CM 47.5 to 73.6, the worse state at each point.
+     - stability bench: differential 87.7 to 94.6 degrees, OTA CMFB 48.9 to 63.0, transconductor CM 47.5 to 73.6, the worse state at each point.
    * - R7
      - The sample freezes the chain's wideband noise and any tone present.
      - minor

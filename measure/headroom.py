@@ -1,9 +1,4 @@
-"""Operating point of the whole channel in the hold: vdd - vref and vds - vdsat of every transistor.
-
-A command bench: it reads the signed-off netlist, finds every kit transistor under the channel,
-runs one .op with the held nodes pinned, and prints the least saturation margin of the devices
-that are meant to saturate. Switches, their drivers and the kit's buffers are listed apart.
-"""
+"""Hold-state operating point of the channel: vdd - vref and vds - vdsat of every transistor."""
 
 import os
 import re
@@ -12,6 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# switches, their drivers and the core's start-up path are not meant to saturate
 NOT_SATURATED = re.compile(r"\.xaz\.x(sin|sout|mi)|\.xbias\.xms")
 
 

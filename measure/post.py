@@ -1,8 +1,4 @@
-"""Figures of one bench run, printed as 'name = number' for the sign-off tool.
-
-Run from the project root after the deck, with SIGNOFF_DIR naming the run folder. The deck
-that ran (run.sp) holds the timing parameters that the windows below are taken from.
-"""
+"""Figures of one bench run, printed as 'name = number' for the sign-off tool."""
 
 import os
 import re

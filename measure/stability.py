@@ -1,9 +1,4 @@
-"""Loop gain of every feedback loop of the channel, in the sample and the hold state.
-
-Each loop is broken at one device terminal of the netlist that is signed off, where a voltage
-and a current probe are put in, and Middlebrook's double injection gives the loop gain. A
-differential loop is probed at both sides with opposite signs.
-"""
+"""Loop gain of each feedback loop of the channel, in the sample and the hold state."""
 
 import os
 import re
@@ -18,6 +13,8 @@ from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Each loop is broken where the listed terminals leave their net, with a voltage and a current
+# probe in the break, and a differential loop at both sides with opposite signs.
 # loop name: (figure, subcircuit, [(elements whose terminal moves to the load side, terminal index, sign)])
 PROBES = {
     "diff": ("pm_diff_deg", "ota", [(("xr2p", "xc2p"), (0, 1), 1), (("xr2n", "xc2n"), (0, 1), -1)]),
@@ -29,6 +26,17 @@ STATES = {
     "sample": "vphase1a phase1a_logic 0 {vdd}\nvphase1 phase1_logic 0 {vdd}\n",
     "hold": (ROOT / "benches" / "hold.spice").read_text(),
 }
+
+# the held nodes beside the values they sample, checked as in the ac and noise benches
+FLOATING = """let float_gp_mv = 1000*(v(xdut.gp) - v(xdut.vgb))
+let float_gn_mv = 1000*(v(xdut.gn) - v(xdut.vgb))
+let float_dp_mv = 1000*(v(xdut.dp) - v(xdut.vref))
+let float_dn_mv = 1000*(v(xdut.dn) - v(xdut.vref))
+print v(xdut.vgb) v(xdut.gp) v(xdut.gn) v(xdut.vref) v(xdut.dp) v(xdut.dn)
+print float_gp_mv float_gn_mv float_dp_mv float_dn_mv
+if abs(float_gp_mv) > 5 or abs(float_gn_mv) > 5 or abs(float_dp_mv) > 5 or abs(float_dn_mv) > 5
+  echo Error: a floating node sits more than 5 mV from the value it samples
+end"""
 
 
 def split_elements(netlist):
@@ -89,7 +97,7 @@ def deck(header, netlist, state, key, instance):
             f'.include "{ROOT}/spice/channel.spice"', f'.include "{ROOT}/benches/supply.spice"',
             f'.include "{ROOT}/benches/fixture.spice"', STATES[state],
             ".param vcm_in=0.9", "vsource_p srcp 0 dc {vcm_in}", "vsource_n srcn 0 dc {vcm_in}",
-            f".param probe_v={level} probe_i=0", ".control", "op",
+            f".param probe_v={level} probe_i=0", ".control", "op", FLOATING,
             "ac dec 20 1e3 1e10", f"let source_side = {sides} - 1", "wrdata voltage.txt source_side",
             "alterparam probe_v=0", f"alterparam probe_i={level}", "reset",
             "ac dec 20 1e3 1e10", f"let probe_current = {currents}", "wrdata current.txt probe_current",
@@ -116,10 +124,13 @@ def margin(folder, header, netlist, state, key):
     (run / "loop.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr):
         raise WaveformError(f"ngspice failed on loop {key} in the {state} state; see {run}/loop.log")
+    floating = [abs(float(value)) for value in re.findall(r"(?m)^float_\w+_mv\s*=\s*(\S+)", done.stdout)]
+    if len(floating) != 4:
+        raise WaveformError(f"the floating nodes were not printed for loop {key} in the {state} state")
     freq, (source_voltage,) = waveform.read(run / "voltage.txt", complex_values=True)
     _, (probe_current,) = waveform.read(run / "current.txt", complex_values=True)
     gain = loop.double_injection(source_voltage, probe_current)
-    return loop.phase_margin(freq, gain)
+    return loop.phase_margin(freq, gain), max(floating)
 
 
 def main():
@@ -130,14 +141,15 @@ def main():
         if not breaks:
             continue
         try:
-            margins = {state: margin(folder, header, netlist, state, key) for state in STATES}
+            found = {state: margin(folder, header, netlist, state, key) for state in STATES}
         except WaveformError as error:
             print(f"Error: {error}")
             failed = True
             continue
-        for state, value in margins.items():
+        for state, (value, floating) in found.items():
             print(f"{figure.replace('_deg', '')}_{state}_deg = {value:.4g}")
-        print(f"{figure} = {loop.worst(margins.values()):.4g}")
+            print(f"{key}_{state}_float_mv = {floating:.4g}")
+        print(f"{figure} = {loop.worst(value for value, _ in found.values()):.4g}")
     return 1 if failed else 0
 
 

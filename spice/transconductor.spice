@@ -42,5 +42,6 @@ CW2 srcn vss 10f
 CW3 top vss 20f
 CW4 cmmir vss 3f
 CW5 cmtail vss 3f
+CW6 ctop vss 5f
 
 .ends transconductor
