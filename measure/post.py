@@ -81,7 +81,8 @@ def offset(folder, table):
     core_gain = step_gain(time, v_in, v_ota, t_step, 0.25e-6, 0.1e-6)
     yield "gain_step", gain
     yield "offset_mv", transient.input_offset_mv(time, v_out, gain, held + 0.95e-6, held + 1.05e-6)
-    yield "offset_pre_mv", transient.input_offset_mv(time, v_ota, core_gain, held - 60e-9, held - 10e-9)
+    # before auto-zero: the OTA output late in the sample, while S_IN still holds the gates
+    yield "offset_pre_mv", transient.input_offset_mv(time, v_ota, core_gain, held - 110e-9, held - 70e-9)
 
 
 def droop(folder, table):

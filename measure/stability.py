@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import loop, waveform
 from .waveform import WaveformError
 
@@ -38,8 +36,7 @@ if abs(float_gp_mv) > 5 or abs(float_gn_mv) > 5 or abs(float_dp_mv) > 5 or abs(f
   echo Error: a floating node sits more than 5 mV from the value it samples
 end"""
 
-
-def split_elements(netlist):
+def subcircuit_spans(netlist):
     """{subcircuit name in lower case: (start, end)} line spans of each subcircuit body."""
     spans, name, start = {}, None, 0
     lines = netlist.split("\n")
@@ -52,11 +49,10 @@ def split_elements(netlist):
             name = None
     return lines, spans
 
-
 def insert_probe(netlist, key):
     """The netlist with the probe of one loop in its subcircuit; the probe's ac levels are parameters."""
     _, subcircuit, breaks = PROBES[key]
-    lines, spans = split_elements(netlist)
+    lines, spans = subcircuit_spans(netlist)
     if subcircuit not in spans:
         raise WaveformError(f"the netlist has no subcircuit {subcircuit}")
     start, end = spans[subcircuit]
@@ -77,14 +73,12 @@ def insert_probe(netlist, key):
     lines[end:end] = added
     return "\n".join(lines)
 
-
 def find(lines, start, end, element):
     for number in range(start + 1, end):
         words = lines[number].split()
         if words and words[0].lower() == element:
             return number
     raise WaveformError(f"the subcircuit has no element {element}")
-
 
 def deck(header, netlist, state, key, instance):
     breaks = PROBES[key][2]
@@ -104,17 +98,14 @@ def deck(header, netlist, state, key, instance):
             ".endc", ".end"]
     return "\n".join(body) + "\n"
 
-
 def source_nets(netlist, key):
     _, subcircuit, breaks = PROBES[key]
-    lines, spans = split_elements(netlist)
+    lines, spans = subcircuit_spans(netlist)
     start, end = spans[subcircuit]
     return [lines[find(lines, start, end, elements[0])].split()[1 + terminals[0]] for elements, terminals, _ in breaks]
 
-
 def instance_path(subcircuit):
     return {"ota": "xdut.xcore.xota", "transconductor": "xdut.xgm"}[subcircuit]
-
 
 def margin(folder, header, netlist, state, key):
     run = folder / f"{key}_{state}"
@@ -131,7 +122,6 @@ def margin(folder, header, netlist, state, key):
     _, (probe_current,) = waveform.read(run / "current.txt", complex_values=True)
     gain = loop.double_injection(source_voltage, probe_current)
     return loop.phase_margin(freq, gain), max(floating)
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -151,7 +141,6 @@ def main():
             print(f"{key}_{state}_float_mv = {floating:.4g}")
         print(f"{figure} = {loop.worst(value for value, _ in found.values()):.4g}")
     return 1 if failed else 0
-
 
 if __name__ == "__main__":
     sys.exit(main())
