@@ -44,7 +44,7 @@ First review
      - Stability was probed in the hold state alone.
      - minor
      - R_B isolates C_OUT in the sample. Every loop is probed in both states and the worse margin is printed.
-     - stability bench: differential 87.7 to 94.6 degrees, OTA CMFB 48.9 to 63.0, transconductor CM 47.5 to 73.6, the worse state at each point.
+     - stability bench: differential 87.7 to 94.6 degrees, OTA CMFB 48.9 to 63.0, transconductor CM 47.6 to 73.6, the worse state at each point.
    * - R7
      - The sample freezes the chain's wideband noise and any tone present.
      - minor

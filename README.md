@@ -34,7 +34,7 @@ Every figure below comes from the whole sign-off run that `make test` makes (`si
 | Residual of a nulled 10 mV DC step, input-referred | 1 mV | 0.000002 mV | ss 85 C | channel |
 | Phase margin, OTA differential loop (worse state) | 60 deg | 87.7 deg | ff -40 C | stability |
 | Phase margin, OTA CMFB | 45 deg | 48.9 deg | ff -40 C | stability |
-| Phase margin, transconductor CM loop | 45 deg | 47.5 deg | ss -40 C | stability |
+| Phase margin, transconductor CM loop | 45 deg | 47.6 deg | ss -40 C | stability |
 | Worst common-mode error after start-up | 100 mV | 19.8 mV | ff 85 C | startup |
 | Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 18.29 to 18.55 dB | ff -40 C to ss 85 C | startup |
 | Model against transistors, bandwidth | 10 % | not built yet | | model |

@@ -12,7 +12,7 @@ Each note is a failure met while building the channel, with its cause and the fi
 
 **CM actuator in triode at 85 C.** With R_L = 1.5 kohm the top node left the PMOS actuator 0.13 V, and the summing node common mode was 6.6 mV off at ff 85 C. R_L is 1.2 kohm and the actuator is W = 400, L = 0.5.
 
-**CM loop phase margin of 40 degrees.** A 20 uA sense tail with 1.6 pF on the actuator gate crossed over too fast. A 10 uA tail and 4 pF give 58 to 75 degrees over the corners in the block bench, and 47.5 degrees at ss -40 C in the channel's stability bench.
+**CM loop phase margin of 40 degrees.** A 20 uA sense tail with 1.6 pF on the actuator gate crossed over too fast. A 10 uA tail and 4 pF give 58 to 75 degrees over the corners in a block bench with an ideal transimpedance in place of the OTA, and 47.6 degrees at ss -40 C in the channel's stability bench.
 
 **One replica instead of two.** The plan mirrors the core's current into a separate replica of one transconductor side. The core's degenerated device is that replica (one 20 um finger with one resistor unit, 1/19 of a side), so vgb is the core gate and a mirror error is gone.
 
