@@ -2,11 +2,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import deck
+from .deck import ROOT
+from .waveform import WaveformError
+
 # switches, their drivers and the core's start-up path are not meant to saturate
 NOT_SATURATED = re.compile(r"\.xaz\.x(sin|sout|mi)|\.xbias\.xms")
 
@@ -45,18 +47,14 @@ def main():
         print("Error: no transistor found under the channel")
         return 1
     probes = [f"print @m.{path}.m{model}[vds] @m.{path}.m{model}[vdsat]" for path, model in devices]
-    deck = "\n".join([
-        "* operating point in the hold", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{ROOT}/spice/channel.spice"', f'.include "{ROOT}/benches/supply.spice"',
-        f'.include "{ROOT}/benches/fixture.spice"', f'.include "{ROOT}/benches/hold.spice"',
-        ".param vcm_in=0.9", "vsource_p srcp 0 dc {vcm_in}", "vsource_n srcn 0 dc {vcm_in}",
-        ".control", "op", "print v(vdd) v(xdut.vref)", *probes, ".endc", ".end"])
-    (folder / "headroom.sp").write_text(deck + "\n")
-    done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "headroom.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|error:)", log):
-        print(f"Error: ngspice failed; see {folder}/headroom.log")
+    lines = ["* operating point in the hold",
+             *deck.around_channel(os.environ["SIGNOFF_HEADER"], f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+                                  (ROOT / "benches" / "hold.spice").read_text()),
+             ".control", "op", "print v(vdd) v(xdut.vref)", *probes, ".endc", ".end"]
+    try:
+        log = deck.run(folder, "headroom", lines)
+    except WaveformError as error:
+        print(f"Error: {error}")
         return 1
     values = {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\S+)\s*=\s*(\S+)\s*$", log)}
     try:

@@ -2,14 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import loop, waveform
+from . import deck, loop, waveform
+from .deck import ROOT
 from .waveform import WaveformError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # Each loop is broken where the listed terminals leave their net, with a voltage and a current
 # probe in the break, and a differential loop at both sides with opposite signs.
@@ -36,6 +34,7 @@ if abs(float_gp_mv) > 5 or abs(float_gn_mv) > 5 or abs(float_dp_mv) > 5 or abs(f
   echo Error: a floating node sits more than 5 mV from the value it samples
 end"""
 
+
 def subcircuit_spans(netlist):
     """{subcircuit name in lower case: (start, end)} line spans of each subcircuit body."""
     spans, name, start = {}, None, 0
@@ -48,6 +47,7 @@ def subcircuit_spans(netlist):
             spans[name] = (start, number)
             name = None
     return lines, spans
+
 
 def insert_probe(netlist, key):
     """The netlist with the probe of one loop in its subcircuit; the probe's ac levels are parameters."""
@@ -73,6 +73,7 @@ def insert_probe(netlist, key):
     lines[end:end] = added
     return "\n".join(lines)
 
+
 def find(lines, start, end, element):
     for number in range(start + 1, end):
         words = lines[number].split()
@@ -80,23 +81,21 @@ def find(lines, start, end, element):
             return number
     raise WaveformError(f"the subcircuit has no element {element}")
 
-def deck(header, netlist, state, key, instance):
+
+def loop_deck(header, netlist, state, key, instance):
     breaks = PROBES[key][2]
     level = 0.5 if len(breaks) > 1 else 1.0
     # The loop's own net may be a port of its subcircuit, so the source side is read as the load
     # side less the probe's voltage, which is 1 in all.
     sides = " - ".join(f"v({instance}.{node}_loop{number})" for number, node in enumerate(source_nets(netlist, key)))
     currents = " - ".join(f"i(v.{instance}.vloop{number})" for number in range(len(breaks)))
-    body = [f"* loop {key} in the {state} state", f'.include "{header}"', insert_probe(netlist, key),
-            f'.include "{ROOT}/spice/channel.spice"', f'.include "{ROOT}/benches/supply.spice"',
-            f'.include "{ROOT}/benches/fixture.spice"', STATES[state],
-            ".param vcm_in=0.9", "vsource_p srcp 0 dc {vcm_in}", "vsource_n srcn 0 dc {vcm_in}",
+    return [f"* loop {key} in the {state} state", *deck.around_channel(header, insert_probe(netlist, key), STATES[state]),
             f".param probe_v={level} probe_i=0", ".control", "op", FLOATING,
             "ac dec 20 1e3 1e10", f"let source_side = {sides} - 1", "wrdata voltage.txt source_side",
             "alterparam probe_v=0", f"alterparam probe_i={level}", "reset",
             "ac dec 20 1e3 1e10", f"let probe_current = {currents}", "wrdata current.txt probe_current",
             ".endc", ".end"]
-    return "\n".join(body) + "\n"
+
 
 def source_nets(netlist, key):
     _, subcircuit, breaks = PROBES[key]
@@ -104,24 +103,23 @@ def source_nets(netlist, key):
     start, end = spans[subcircuit]
     return [lines[find(lines, start, end, elements[0])].split()[1 + terminals[0]] for elements, terminals, _ in breaks]
 
+
 def instance_path(subcircuit):
     return {"ota": "xdut.xcore.xota", "transconductor": "xdut.xgm"}[subcircuit]
+
 
 def margin(folder, header, netlist, state, key):
     run = folder / f"{key}_{state}"
     run.mkdir(exist_ok=True)
-    (run / "loop.sp").write_text(deck(header, netlist, state, key, instance_path(PROBES[key][1])))
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run, capture_output=True, text=True, timeout=600)
-    (run / "loop.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr):
-        raise WaveformError(f"ngspice failed on loop {key} in the {state} state; see {run}/loop.log")
-    floating = [abs(float(value)) for value in re.findall(r"(?m)^float_\w+_mv\s*=\s*(\S+)", done.stdout)]
+    printed = deck.run(run, "loop", loop_deck(header, netlist, state, key, instance_path(PROBES[key][1])))
+    floating = [abs(float(value)) for value in re.findall(r"(?m)^float_\w+_mv\s*=\s*(\S+)", printed)]
     if len(floating) != 4:
         raise WaveformError(f"the floating nodes were not printed for loop {key} in the {state} state")
     freq, (source_voltage,) = waveform.read(run / "voltage.txt", complex_values=True)
     _, (probe_current,) = waveform.read(run / "current.txt", complex_values=True)
     gain = loop.double_injection(source_voltage, probe_current)
     return loop.phase_margin(freq, gain), max(floating)
+
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -141,6 +139,7 @@ def main():
             print(f"{key}_{state}_float_mv = {floating:.4g}")
         print(f"{figure} = {loop.worst(value for value, _ in found.values()):.4g}")
     return 1 if failed else 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

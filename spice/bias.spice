@@ -77,16 +77,16 @@ XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 $ 2.4 pF, dominant pole an
 * estimated wire load
 CW1 coresrc vss 5f
 CW2 pcore vss 5f
-CW8 coregate vss 5f
-CW13 buflow vss 3f
-CW9 buftail vss 3f
-CW10 bufleft vss 3f
-CW11 bufright vss 3f
-CW12 bufmirror vss 3f
 CW3 kick vss 2f
 CW4 vhalf vss 5f
 CW5 repsrc vss 5f
 CW6 eamir vss 3f
 CW7 eatail vss 3f
+CW8 coregate vss 5f
+CW9 buftail vss 3f
+CW10 bufleft vss 3f
+CW11 bufright vss 3f
+CW12 bufmirror vss 3f
+CW13 buflow vss 3f
 
 .ends bias
