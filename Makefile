@@ -8,7 +8,7 @@ SEQUENCER_SOURCES = rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS = $(wildcard signoff/*.toml)
 LIMITS = $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup rtl synth-check test pytest signoff channel headroom clean
+.PHONY: all setup rtl synth-check test pytest signoff channel channel-plot headroom clean
 
 all: rtl
 
@@ -39,13 +39,18 @@ signoff: rtl
 
 # The channel at typical, with a picture of its output through a reset and a tone.
 channel: setup rtl
-	$(SIGNOFF) sim signoff/frame_null.toml channel --corner tt
-	$(PYTHON) -m measure.plot build/signoff/frame_null.sim.channel/spec/channel/tt doc/channel_tt.png
+	$(SIGNOFF) sim signoff/frame_null.toml channel --corner tt --out build/channel
+	$(PYTHON) -m measure.plot build/channel/spec/channel/tt build/channel_tt.png
 
-# Operating point at ss -40 C 1.71 V: vdd - vref and vds - vdsat of every transistor.
+# The committed plot of the channel bench.
+channel-plot: channel
+	cp build/channel_tt.png doc/channel_tt.png
+
+# Operating point at ss -40 C and ff 85 C, both at 1.71 V: vdd - vref and vds - vdsat of every transistor.
 headroom: setup
-	$(SIGNOFF) sim signoff/frame_null.toml headroom --corner ss
-	cat build/signoff/frame_null.sim.headroom/spec/headroom/ss/headroom.txt
+	$(SIGNOFF) sim signoff/frame_null.toml headroom --corner ss --at vdd=1.71 --at temp=-40 --out build/headroom/ss
+	$(SIGNOFF) sim signoff/frame_null.toml headroom --corner ff --at vdd=1.71 --at temp=85 --out build/headroom/ff
+	cat build/headroom/ss/spec/headroom/*/headroom.txt build/headroom/ff/spec/headroom/*/headroom.txt
 
 build:
 	mkdir -p $@

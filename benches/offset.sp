@@ -7,10 +7,12 @@ FRAME-NULL offset: input-referred offset 1 us into the hold, with 10 mV DC at th
 .include held.spice
 
 * 10 mV of DC before the reset, then a 5 mV step late in the hold to read the gain
-.param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_step=2.4e-6 t_stop=2.8e-6
+* cm_step moves the input common mode with the DC step, and reset_length (chirp.spice) sets
+* the reset, for characterisation away from the nominal case.
+.param vcm_in=0.9 cm_step=0 t_dc=0.2e-6 t_reset=0.4037e-6 t_step=2.4e-6 t_stop=2.8e-6
 .csparam t_stop={t_stop}
-vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + 5m} {t_step} {vcm_in + 5m} {t_step + 1n} {vcm_in + 7.5m})
-vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in - 5m} {t_step} {vcm_in - 5m} {t_step + 1n} {vcm_in - 7.5m})
+vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step + 5m} {t_step} {vcm_in + cm_step + 5m} {t_step + 1n} {vcm_in + cm_step + 7.5m})
+vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step - 5m} {t_step} {vcm_in + cm_step - 5m} {t_step + 1n} {vcm_in + cm_step - 7.5m})
 
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on) v(phi1)

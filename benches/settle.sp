@@ -12,9 +12,11 @@ vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + 5m})
 vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in - 5m})
 
 .control
-save v(outp) v(outn) v(phi1)
+save v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on) v(phi1)
 tran 5n $&t_stop 0 5n
 let settle_out = v(outp) - v(outn)
+let settle_ota = v(xdut.xcore.op) - v(xdut.xcore.on)
 wrdata tran.txt settle_out v(outp) v(outn)
+wrdata ota.txt settle_ota v(xdut.xcore.op) v(xdut.xcore.on)
 wrdata phase.txt v(phi1)
 .endc

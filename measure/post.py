@@ -72,6 +72,17 @@ def settle(folder, table):
         yield f"settle_{name}_mv", error
     yield "settle_mv", abs(loop.worst(errors, low_is_bad=False))
 
+    # time from the reset's start into the 5 mV band for good, at the driver and the OTA outputs
+    times = []
+    for stage, path in (("out", "tran.txt"), ("ota", "ota.txt")):
+        time, nodes = waveform.read(Path(folder) / path)
+        for name, v in zip(("diff", "p", "n"), nodes):
+            found = transient.settling_time(time, v, t_reset, t_stop - 0.3e-6, t_stop, 5e-3) * 1e6
+            yield f"settle_time_{stage}_{name}_us", found
+            if stage == "out":
+                times.append(found)
+    yield "settle_time_us", max(times)
+
 
 def offset(folder, table):
     time, (v_in, v_out, v_ota) = waveform.read(Path(folder) / "tran.txt")

@@ -29,6 +29,26 @@ def settling_error_mv(t, v, check, final_start, final_stop):
     return float(error[np.argmax(np.abs(error))] * 1e3)
 
 
+def settling_time(t, v, start, final_start, final_stop, band):
+    """Time after start at which v enters its band about the final value for good.
+
+    The final value is the mean over the final window. A waveform that is inside the band from
+    start on reads 0; one that is outside it at the end of the record raises.
+    """
+    final = mean(t, v, final_start, final_stop)
+    times, values = window(t, v, start, final_stop, least=2)
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise WaveformError(f"the waveform is still outside its {band:g} band at {times[-1]:g} s")
+    # the crossing into the band, interpolated between the last sample out and the first in
+    before, after = abs(values[last] - final), abs(values[last + 1] - final)
+    share = (before - band) / (before - after) if before != after else 0.0
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
 def _fit(t, v, freq, start, stop, harmonics):
     cycles = np.floor((stop - start) * freq + 1e-9)
     if cycles < 1:

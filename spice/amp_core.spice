@@ -7,8 +7,5 @@
 XOTA sp sn op on vcm1 nbias pbias vdd vss ota
 XAZ inp inn gp gn op on dp dn vgb vref phi1a phi1 vdd vss autozero
 
-* estimated wire loads
-CW1 op vss 10f
-CW2 on vss 10f
 
 .ends amp_core

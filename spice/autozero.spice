@@ -4,8 +4,8 @@
 
 * C_IN
 * Capm may not exceed 20 um on a side, so each C_IN is 25 squares of 20 um.
-XCINP gp inp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 $ 20 pF against the gate load
-XCINN gn inn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 $ matches XCINP
+XCINP gp inp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 mult=25 $ 20 pF against the gate load
+XCINN gn inn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=25 mult=25 $ matches XCINP
 
 * S_IN drive
 * One buffer pair per phase drives both sides, so both switches see the same edge.
@@ -24,8 +24,8 @@ XSINN1 gn phi1a_n vgb vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd
 XSINN2 gn phi1a_b vgb vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XSINP2
 
 * C_OUT
-XCOUTP dp op sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 $ 2 pF, 20 times the driver gate
-XCOUTN dn on sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 $ matches XCOUTP
+XCOUTP dp op sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 mult=3 $ 2 pF, 20 times the driver gate
+XCOUTN dn on sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=3 mult=3 $ matches XCOUTP
 
 * S_OUT drive
 XMI1 phi1_b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
@@ -43,16 +43,5 @@ XSOUTN2 dn phi1_b bn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 XRBP bp vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, R_B C_OUT near 30 ns
 XRBN bn vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ matches XRBP
 
-* estimated wire loads
-CW1 gp vss 20f
-CW2 gn vss 20f
-CW3 dp vss 5f
-CW4 dn vss 5f
-CW5 bp vss 3f
-CW6 bn vss 3f
-CW7 phi1a_b vss 5f
-CW8 phi1a_n vss 8f
-CW9 phi1_b vss 5f
-CW10 phi1_n vss 5f
 
 .ends autozero

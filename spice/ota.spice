@@ -56,21 +56,5 @@ XR2N on sn vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P
 XC2P sp op sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 0.6 pF
 XC2N sn on sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ matches XC2P
 
-* estimated wire loads
-CW1 nlow vss 5f
-CW2 tail vss 10f
-CW3 x1 vss 10f
-CW4 x2 vss 10f
-CW5 z1 vss 3f
-CW6 z2 vss 3f
-CW7 sense vss 5f
-CW8 ctail vss 3f
-CW9 cmfb vss 8f
-CW10 cref vss 3f
-CW11 ctref vss 3f
-CW12 op vss 15f
-CW13 on vss 15f
-CW14 sp vss 15f
-CW15 sn vss 15f
 
 .ends ota

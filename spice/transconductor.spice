@@ -10,17 +10,17 @@ XM2 sn gn srcn vss sky130_fd_pr__nfet_01v8 w=380 l=1.2 nf=19 ad=58 as=58 pd=405.
 * R_S, 205 ohm
 * Nineteen parallel copies of the 3.9 kohm unit that forms R2 and the core resistor,
 * so the gain is a ratio of like resistors.
-XRSP srcp vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 m=19 $ 3.9 kohm / 19
-XRSN srcn vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 m=19 $ 3.9 kohm / 19
+XRSP srcp vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 m=19 mult=19 $ 3.9 kohm / 19
+XRSN srcn vss vss sky130_fd_pr__res_high_po w=1.41 l=15.7 m=19 mult=19 $ 3.9 kohm / 19
 
 * loads
-* The drop is held near 0.5 V so that XMT keeps 0.25 V at 85 C, where the
+* The drop is held near 0.4 V so that XMT keeps 0.1 V of margin at ff 85 C 1.71 V, where the
 * constant-gm core runs the pair about 15 % hotter than at 27 C.
-XRLP top sp vss sky130_fd_pr__res_high_po w=5.73 l=19.9 $ 1.2 kohm
-XRLN top sn vss sky130_fd_pr__res_high_po w=5.73 l=19.9 $ 1.2 kohm
+XRLP top sp vss sky130_fd_pr__res_high_po w=5.73 l=16.6 $ 1.0 kohm
+XRLN top sn vss sky130_fd_pr__res_high_po w=5.73 l=16.6 $ 1.0 kohm
 
 * CM actuator
-XMT top ctop vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 $ up to 1.2 mA at vsd 0.25 V
+XMT top ctop vdd vdd sky130_fd_pr__pfet_01v8 w=520 l=0.5 nf=26 ad=75.4 as=81.2 pd=527.8 ps=568.4 $ 0.1 V of margin at ff 85 C 1.71 V
 
 * CM sense amplifier
 * sp and sn sit on the mirror side, so a high summing node CM raises ctop and

@@ -81,6 +81,32 @@ def test_settling_catches_a_factor_of_two_in_time():
     assert abs(transient.settling_error_mv(time, rising, 150e-9, 1.5e-6, 2e-6)) > 4 * abs(math.exp(-3)) * 1e3
 
 
+def test_known_settling_time_of_both_edges():
+    # a 100 ns edge of 1 V enters a 5 mV band after 100 ns times ln(200)
+    expected = 100e-9 * math.log(200)
+    for name in ("edge_rising.txt", "edge_falling.txt"):
+        time, (edge,) = case(name)
+        assert transient.settling_time(time, edge, 0, 1.5e-6, 2e-6, 5e-3) == pytest.approx(expected, rel=0.005)
+
+
+def test_settling_time_counts_from_its_start_and_catches_a_factor_of_two():
+    time, (rising,) = case("edge_rising.txt")
+    found = transient.settling_time(time, rising, 100e-9, 1.5e-6, 2e-6, 5e-3)
+    assert found == pytest.approx(100e-9 * math.log(200) - 100e-9, rel=0.005)
+    assert transient.settling_time(time, rising, 0, 1.5e-6, 2e-6, 10e-3) < 0.9 * 100e-9 * math.log(200)
+
+
+def test_settling_time_inside_the_band_from_the_start_is_zero():
+    time, (rising,) = case("edge_rising.txt")
+    assert transient.settling_time(time, rising, 1.2e-6, 1.5e-6, 2e-6, 5e-3) == 0
+
+
+def test_settling_time_of_a_waveform_that_never_settles_raises():
+    time, (tone, _) = case("tone.txt")
+    with pytest.raises(WaveformError):
+        transient.settling_time(time, tone, 0, 2e-6, 2.9e-6, 5e-3)
+
+
 # tone
 
 def test_known_tone_gain_and_hd3():
