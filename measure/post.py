@@ -114,6 +114,7 @@ NOISE_GROUPS = [
     ("r2", r"xdut\.xcore\.xota\.xr2[pn]$"),
     ("ota", r"xdut\.xcore\.xota\."),
     ("switches", r"xdut\.xcore\.xaz\."),
+    ("core", r"xdut\.xcore\."),
     ("driver", r"xdut\.xdriver\."),
     ("bias", r"xdut\.xbias\."),
     ("bench", r""),

@@ -9,19 +9,29 @@ from . import deck, loop, waveform
 from .deck import ROOT
 from .waveform import WaveformError
 
-# Each loop is broken where the listed terminals leave their net, with a voltage and a current
-# probe in the break, and a differential loop at both sides with opposite signs.
-# loop name: (figure, subcircuit, [(elements whose terminal moves to the load side, terminal index, sign)])
+# Each loop is broken where chosen device terminals leave their net, with a voltage and a
+# current probe in the break, and a differential loop at both sides with opposite signs. A
+# break is found by nets and terminals, never by device names, so the same rule finds it in
+# the schematic and in the flat extracted amp_core (devices renumbered, the ota's nets named
+# XOTA_cmfb and so on).
+#   ("gate", net): the gates on net of every MOSFET whose drain is elsewhere. A diode on the
+#       net (XM11 on cmfb) stays whole, because its gate is part of the node it drives.
+#   ("across", net, other): every terminal on net of a device that has another terminal on
+#       other (R2, C2 and any extracted coupling between op and sp).
+# loop name: (figure, [(rule, sign), ...])
 PROBES = {
-    "diff": ("pm_diff_deg", "ota", [(("xr2p", "xc2p"), (0, 1), 1), (("xr2n", "xc2n"), (0, 1), -1)]),
-    "cmfb": ("pm_cmfb_deg", "ota", [(("xm3", "xm4"), (1, 1), 1)]),
-    "gm_cm": ("pm_gm_cm_deg", "transconductor", [(("xmt",), (1,), 1)]),
+    "diff": ("pm_diff_deg", [(("across", "op", "sp"), 1), (("across", "on", "sn"), -1)]),
+    "cmfb": ("pm_cmfb_deg", [(("gate", "cmfb"), 1)]),
+    "gm_cm": ("pm_gm_cm_deg", [(("gate", "ctop"), 1)]),
 }
 
 STATES = {
     "sample": "vphase1a phase1a_logic 0 {vdd}\nvphase1 phase1_logic 0 {vdd}\n",
     "hold": (ROOT / "benches" / "hold.spice").read_text(),
 }
+
+# the channel's cells, from spice/ when the netlist does not hold them
+CHANNEL_CELLS = ("bias", "transconductor", "amp_core", "driver")
 
 # the held nodes beside the values they sample, checked as in the ac and noise benches
 FLOATING = """let float_gp_mv = 1000*(v(xdut.gp) - v(xdut.vgb))
@@ -35,10 +45,20 @@ if abs(float_gp_mv) > 5 or abs(float_gn_mv) > 5 or abs(float_dp_mv) > 5 or abs(f
 end"""
 
 
-def subcircuit_spans(netlist):
-    """{subcircuit name in lower case: (start, end)} line spans of each subcircuit body."""
+def logical_lines(netlist):
+    """The netlist's lines with '+' continuations joined onto the line they continue."""
+    lines = []
+    for line in netlist.split("\n"):
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """{name in lower case: (start, end)}: the line spans of each subcircuit body."""
     spans, name, start = {}, None, 0
-    lines = netlist.split("\n")
     for number, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -46,50 +66,128 @@ def subcircuit_spans(netlist):
         elif words and words[0].lower() == ".ends" and name:
             spans[name] = (start, number)
             name = None
-    return lines, spans
+    return spans
+
+
+def terminals(words, defined):
+    """(terminal nets, model) of one element line, or None for anything that is not a device.
+
+    Instances of subcircuits defined in the netlist are hierarchy, not devices.
+    """
+    if "$" in words:
+        words = words[:words.index("$")]
+    kind = words[0][0].lower()
+    if kind == "x":
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 2 or positional[-1].lower() in defined:
+            return None
+        return positional[:-1], positional[-1].lower()
+    if kind == "m" and len(words) >= 6:
+        return words[1:5], words[5].lower()
+    if kind in "rc" and len(words) >= 4:
+        return words[1:3], kind
+    return None
+
+
+def on_net(net, name):
+    """A net is name itself, or name under a flattened instance path (XOTA_cmfb)."""
+    return re.fullmatch(rf"(?:x[^_\s]*_)*{re.escape(name)}", net, re.IGNORECASE) is not None
+
+
+def broken_terminals(nets, model, rule):
+    """Indices of the terminals that one device moves to the load side under a rule."""
+    if rule[0] == "gate":
+        if "fet" not in model or len(nets) != 4 or on_net(nets[0], rule[1]):
+            return []
+        return [1] if on_net(nets[1], rule[1]) else []
+    _, net, other = rule
+    if not any(on_net(name, other) for name in nets):
+        return []
+    return [index for index, name in enumerate(nets) if on_net(name, net)]
+
+
+def find_breaks(netlist, key):
+    """[(subcircuit, source net, [(line, terminal index), ...]) for each break of a loop].
+
+    Every break must be found, and all of a loop's breaks in one subcircuit.
+    """
+    lines = logical_lines(netlist)
+    spans = subcircuits(lines)
+    found = []
+    for rule, _ in PROBES[key][1]:
+        places = []
+        for subcircuit, (start, end) in spans.items():
+            for number in range(start + 1, end):
+                words = lines[number].split()
+                device = terminals(words, spans) if words and not words[0].startswith(("*", ".")) else None
+                if device:
+                    places += [(subcircuit, words[1 + index], number, index) for index in broken_terminals(*device, rule)]
+        if not places:
+            raise WaveformError(f"loop {key}: no device terminal in the netlist matches {rule}")
+        owners = {(subcircuit, net.lower()) for subcircuit, net, _, _ in places}
+        if len(owners) != 1:
+            raise WaveformError(f"loop {key}: the break {rule} falls on {sorted(owners)}, not on one net of one subcircuit")
+        (subcircuit, _), = owners
+        found.append((subcircuit, places[0][1], [(number, index) for _, _, number, index in places]))
+    if len({subcircuit for subcircuit, _, _ in found}) != 1:
+        raise WaveformError(f"loop {key}: its breaks lie in different subcircuits")
+    return lines, spans, found
 
 
 def insert_probe(netlist, key):
-    """The netlist with the probe of one loop in its subcircuit; the probe's ac levels are parameters."""
-    _, subcircuit, breaks = PROBES[key]
-    lines, spans = subcircuit_spans(netlist)
-    if subcircuit not in spans:
-        raise WaveformError(f"the netlist has no subcircuit {subcircuit}")
-    start, end = spans[subcircuit]
+    """(netlist with the probes of one loop, subcircuit, source nets); the probe's ac levels are parameters."""
+    lines, spans, found = find_breaks(netlist, key)
+    subcircuit = found[0][0]
     added = []
-    for number, (elements, terminals, sign) in enumerate(breaks):
-        source = None
-        for element, terminal in zip(elements, terminals):
-            line = find(lines, start, end, element)
+    for number, ((_, source, places), (_, sign)) in enumerate(zip(found, PROBES[key][1])):
+        for line, index in places:
             words = lines[line].split()
-            if source not in (None, words[1 + terminal]):
-                raise WaveformError(f"{element} does not share the net {source} of the other broken terminals")
-            source = words[1 + terminal]
-            words[1 + terminal] = f"{source}_loop{number}"
+            words[1 + index] = f"{source}_loop{number}"
             lines[line] = " ".join(words)
         level = "" if sign > 0 else "-"
         added += [f"vloop{number} {source}_loop{number} {source} dc 0 ac {{{level}probe_v}}",
                   f"iloop{number} 0 {source} dc 0 ac {{{level}probe_i}}"]
+    end = spans[subcircuit][1]
     lines[end:end] = added
-    return "\n".join(lines)
+    return "\n".join(lines), subcircuit, [source for _, source, _ in found]
 
 
-def find(lines, start, end, element):
-    for number in range(start + 1, end):
-        words = lines[number].split()
-        if words and words[0].lower() == element:
-            return number
-    raise WaveformError(f"the subcircuit has no element {element}")
+def instance_path(netlist, subcircuit):
+    """The path of a subcircuit's one instance under the channel (xdut), read from the netlists."""
+    text = netlist + "\n" + (ROOT / "spice" / "channel.spice").read_text()
+    parents = {}
+    lines = logical_lines(text)
+    spans = subcircuits(lines)
+    for parent, (start, end) in spans.items():
+        for number in range(start + 1, end):
+            words = [word for word in lines[number].split() if "=" not in word]
+            if words and words[0].lower().startswith("x") and words[-1].lower() in spans:
+                parents.setdefault(words[-1].lower(), []).append((parent, words[0].lower()))
+    path, cell = [], subcircuit
+    while cell != "channel":
+        if len(parents.get(cell, [])) != 1:
+            raise WaveformError(f"subcircuit {cell} is not instantiated exactly once under the channel")
+        cell, instance = parents[cell][0]
+        path.insert(0, instance)
+    return ".".join(["xdut", *path])
 
 
-def loop_deck(header, netlist, state, key, instance):
-    breaks = PROBES[key][2]
-    level = 0.5 if len(breaks) > 1 else 1.0
+def with_channel_cells(netlist):
+    """The netlist, with every channel cell that it lacks included from its schematic in spice/."""
+    defined = subcircuits(logical_lines(netlist))
+    missing = [cell for cell in CHANNEL_CELLS if cell not in defined]
+    return "\n".join([netlist, *(f'.include "{ROOT}/spice/{cell}.spice"' for cell in missing)])
+
+
+def loop_deck(header, netlist, state, key):
+    probed, subcircuit, sources = insert_probe(netlist, key)
+    instance = instance_path(netlist, subcircuit)
+    level = 0.5 if len(sources) > 1 else 1.0
     # The loop's own net may be a port of its subcircuit, so the source side is read as the load
     # side less the probe's voltage, which is 1 in all.
-    sides = " - ".join(f"v({instance}.{node}_loop{number})" for number, node in enumerate(source_nets(netlist, key)))
-    currents = " - ".join(f"i(v.{instance}.vloop{number})" for number in range(len(breaks)))
-    return [f"* loop {key} in the {state} state", *deck.around_channel(header, insert_probe(netlist, key), STATES[state]),
+    sides = " - ".join(f"v({instance}.{node}_loop{number})" for number, node in enumerate(sources))
+    currents = " - ".join(f"i(v.{instance}.vloop{number})" for number in range(len(sources)))
+    return [f"* loop {key} in the {state} state", *deck.around_channel(header, probed, STATES[state]),
             f".param probe_v={level} probe_i=0", ".control", "op", FLOATING,
             "ac dec 20 1e3 1e10", f"let source_side = {sides} - 1", "wrdata voltage.txt source_side",
             "alterparam probe_v=0", f"alterparam probe_i={level}", "reset",
@@ -97,21 +195,10 @@ def loop_deck(header, netlist, state, key, instance):
             ".endc", ".end"]
 
 
-def source_nets(netlist, key):
-    _, subcircuit, breaks = PROBES[key]
-    lines, spans = subcircuit_spans(netlist)
-    start, end = spans[subcircuit]
-    return [lines[find(lines, start, end, elements[0])].split()[1 + terminals[0]] for elements, terminals, _ in breaks]
-
-
-def instance_path(subcircuit):
-    return {"ota": "xdut.xcore.xota", "transconductor": "xdut.xgm"}[subcircuit]
-
-
 def margin(folder, header, netlist, state, key):
     run = folder / f"{key}_{state}"
     run.mkdir(exist_ok=True)
-    printed = deck.run(run, "loop", loop_deck(header, netlist, state, key, instance_path(PROBES[key][1])))
+    printed = deck.run(run, "loop", loop_deck(header, netlist, state, key))
     floating = [abs(float(value)) for value in re.findall(r"(?m)^float_\w+_mv\s*=\s*(\S+)", printed)]
     if len(floating) != 4:
         raise WaveformError(f"the floating nodes were not printed for loop {key} in the {state} state")
@@ -121,13 +208,18 @@ def margin(folder, header, netlist, state, key):
     return loop.phase_margin(freq, gain), max(floating)
 
 
-def main():
+def main(argv):
+    keys = argv[1:] or list(PROBES)
+    unknown = [key for key in keys if key not in PROBES]
+    if unknown:
+        print(f"usage: python3 -m measure.stability [{' '.join(PROBES)}]", file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = with_channel_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     failed = False
-    for key, (figure, _, breaks) in PROBES.items():
-        if not breaks:
-            continue
+    for key in keys:
+        figure = PROBES[key][0]
         try:
             found = {state: margin(folder, header, netlist, state, key) for state in STATES}
         except WaveformError as error:
@@ -142,4 +234,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

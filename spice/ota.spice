@@ -5,8 +5,19 @@
 * low-density bias for both tails
 * The tails sit under a 0.95 V input common mode. We mirror them at a quarter of the
 * unit current density to keep vdsat under 0.1 V and 0.1 V of margin at ss -40 C.
-XMB1 nlow pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA from two pbias units
+XMB1 nlow pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA from two pbias units
 XMB2 nlow nlow vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ a quarter of unit density
+
+* tail bias filter
+* The output common mode reaches pbias through the gate-drain capacitance of XM7, XM8 and the
+* driver sinks on nbias, and XM0 returns any ripple on nlow to x1 and x2 as 15 times the
+* current. With the CMFB frozen that loop oscillates near 6 MHz. XRF and XCF keep the ripple
+* out of XMB1 above 400 kHz, and XCN holds nlow against XM0's own Cgd at the CM crossings.
+* A slower RC would flatten the CMFB's phase further, but the tail must be biased within
+* 1.5 us of a 1 us supply ramp for the first reset (startup bench, ss -40 C).
+XRF pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, carries no DC
+XCF pgate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 mult=5 $ 4 pF, referred to vdd like XMB1's source
+XCN nlow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 mult=5 $ 4 pF, about 15 ns with XMB2
 
 * input pair and tail
 XM0 tail nlow vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=24 ad=139.2 as=139.2 pd=973.92 ps=973.92 $ 15x XMB2, 300 uA

@@ -31,10 +31,10 @@ XMC3 ctop vcm1 cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 XMC4 ctop vcm1 cmtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
 XMC5 cmmir cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
 XMC6 ctop cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
-XMC7 cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
+XMC7 cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA sets the crossing
 
 * CM loop compensation
-XCC ctop vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, 60 deg at -40 C
+XCC ctop vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, the loop's dominant pole
 
 * estimated wire load
 CW1 srcp vss 10f

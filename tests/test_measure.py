@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bandwidth, loop, transient, waveform
+from measure import bandwidth, kick, loop, stability, transient, waveform
 from measure.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -206,3 +206,120 @@ def test_phase_margin_is_the_worst_crossing():
     # a loop whose phase turns past 180 degrees at high gain and crosses unity at -90
     turning = single * (1 + s / (2 * np.pi * 1e5)) ** 2 / (1 + s / (2 * np.pi * 3e5)) ** 2 * np.exp(-s * 1e-12)
     assert 0 < loop.phase_margin(freq, turning) < 180
+
+
+# common-mode kicks
+
+SLOW_SETTLE = 100e-9 * math.log(100)
+
+
+def kick_folder(path, hold, sample):
+    for state, name in (("hold", hold), ("sample", sample)):
+        (path / f"kick_{state}.txt").write_text((CASES / name).read_text())
+    return path
+
+
+def test_kick_settling_and_tail_known_answer(tmp_path):
+    figures = dict(kick.figures(kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt"), {"t_first": 0.3e-6, "t_gap": 1.2e-6}))
+    assert figures["settle_us"] == pytest.approx(SLOW_SETTLE * 1e6, rel=0.01)
+    assert figures["settle_hold_ota_20ua_us"] == pytest.approx(50e-9 * math.log(500) * 1e6, rel=0.01)
+    assert figures["settle_sample_ota_20ua_us"] == pytest.approx(10e-9 * math.log(500) * 1e6, rel=0.02)
+    assert figures["tail_pp_mv"] == pytest.approx(0.040, rel=0.01)
+
+
+def test_kick_worst_in_both_orders(tmp_path):
+    table = {"t_first": 0.3e-6, "t_gap": 1.2e-6}
+    one = dict(kick.figures(kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt"), table))
+    other = dict(kick.figures(kick_folder(tmp_path, "kick_fast.txt", "kick_slow.txt"), table))
+    for figures in (one, other):
+        assert figures["settle_us"] == pytest.approx(SLOW_SETTLE * 1e6, rel=0.01)
+        assert figures["tail_pp_mv"] == pytest.approx(0.040, rel=0.01)
+    assert one["settle_sample_sum_1000ua_us"] == pytest.approx(20e-9 * math.log(100) * 1e6, rel=0.02)
+    assert other["settle_hold_sum_1000ua_us"] == pytest.approx(20e-9 * math.log(100) * 1e6, rel=0.02)
+
+
+def test_kick_that_never_returns_raises(tmp_path):
+    with pytest.raises(WaveformError, match="still 5 mV"):
+        dict(kick.figures(kick_folder(tmp_path, "kick_fast.txt", "kick_latched.txt"), {"t_first": 0.3e-6, "t_gap": 1.2e-6}))
+
+
+def test_kick_record_too_short_raises(tmp_path):
+    with pytest.raises(WaveformError, match="before the last kick"):
+        dict(kick.figures(kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt"), {"t_first": 0.3e-6, "t_gap": 1.3e-6}))
+
+
+@pytest.mark.parametrize("broken", ["garbled.txt", "empty.txt", "ragged.txt", None])
+def test_kick_missing_or_garbled_raises(tmp_path, broken):
+    kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt")
+    if broken:
+        (tmp_path / "kick_sample.txt").write_text((CASES / broken).read_text())
+    else:
+        (tmp_path / "kick_sample.txt").unlink()
+    with pytest.raises(WaveformError):
+        dict(kick.figures(tmp_path, {"t_first": 0.3e-6, "t_gap": 1.2e-6}))
+
+
+# probe placement by nets and terminals
+
+def probed_lines(name, key):
+    netlist = (CASES / name).read_text()
+    probed, subcircuit, sources = stability.insert_probe(netlist, key)
+    return netlist, probed.split("\n"), subcircuit, sources
+
+
+def device(lines, first_word):
+    return next(line.split() for line in lines if line.split()[:1] == [first_word])
+
+
+def test_cmfb_break_moves_load_gates_and_keeps_the_diode():
+    netlist, lines, subcircuit, sources = probed_lines("loop_schematic.spice", "cmfb")
+    assert (subcircuit, sources) == ("ota", ["cmfb"])
+    assert device(lines, "XM3")[2] == device(lines, "XM4")[2] == "cmfb_loop0"
+    assert device(lines, "XM11")[1:3] == ["cmfb", "cmfb"]
+    assert device(lines, "XM10")[1] == "cmfb"
+    assert "vloop0 cmfb_loop0 cmfb dc 0 ac {probe_v}" in lines
+    assert stability.instance_path(netlist, subcircuit) == "xdut.xcore.xota"
+
+
+def test_cmfb_break_in_the_flat_netlist():
+    netlist, lines, subcircuit, sources = probed_lines("loop_flat.spice", "cmfb")
+    assert (subcircuit, sources) == ("amp_core", ["XOTA_cmfb"])
+    assert [device(lines, name)[2] for name in ("X0", "X9", "X1")] == ["XOTA_cmfb_loop0"] * 3
+    assert device(lines, "X2")[1:3] == ["XOTA_cmfb", "XOTA_cmfb"]
+    assert device(lines, "X7")[1] == "XOTA_cmfb"
+    assert device(lines, "C1")[1] == "XOTA_cmfb"
+    assert stability.instance_path(netlist, subcircuit) == "xdut.xcore"
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("loop_schematic.spice", {"XR2P": 1, "XC2P": 2, "XR2N": 1, "XC2N": 2}),
+    ("loop_flat.spice", {"X4": 1, "X3": 2, "C0": 1, "X5": 1, "X6": 2})])
+def test_differential_break_has_opposite_signs(name, expected):
+    _, lines, _, sources = probed_lines(name, "diff")
+    assert sources == ["op", "on"]
+    for element, position in expected.items():
+        words = device(lines, element)
+        assert words[position] in ("op_loop0", "on_loop1")
+    assert "vloop0 op_loop0 op dc 0 ac {probe_v}" in lines
+    assert "vloop1 on_loop1 on dc 0 ac {-probe_v}" in lines
+    assert device(lines, "XRS1" if name == "loop_schematic.spice" else "X8")[1] == "on"
+    assert "XOTA sp sn op on vdd vss ota" in lines or name == "loop_flat.spice"
+
+
+def test_missing_break_net_raises():
+    netlist = (CASES / "loop_flat.spice").read_text()
+    with pytest.raises(WaveformError, match="no device terminal"):
+        stability.insert_probe(netlist, "gm_cm")
+    with pytest.raises(WaveformError, match="no device terminal"):
+        stability.insert_probe(netlist.replace("XOTA_cmfb", "XOTA_cmfx"), "cmfb")
+
+
+def test_break_on_two_nets_raises():
+    netlist = (CASES / "loop_flat.spice").read_text().replace("X1 XOTA_x2 XOTA_cmfb", "X1 XOTA_x2 XAZ_cmfb")
+    with pytest.raises(WaveformError, match="not on one net"):
+        stability.insert_probe(netlist, "cmfb")
+
+
+def test_garbled_netlist_raises():
+    with pytest.raises(WaveformError):
+        stability.insert_probe("* nothing but a title\n.subckt amp_core a b\n.ends\n", "diff")

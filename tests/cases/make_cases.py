@@ -45,6 +45,28 @@ def main():
     write("loop_two_pole.txt", "loop gain 1000/((1+s/p1)(1+s/p2)), p1 = 10 kHz, p2 = 10 MHz, real and imaginary",
           [freq, loop.real, loop.imag])
 
+    # common-mode kicks as the cm_kick bench records them: eight windows of 1.2 us from 0.3 us,
+    # each an exponential return to the level before it (ota_cm, sum_cm, ota_diff)
+    time = np.linspace(0, 9.9e-6, 1981)
+    for name, tau, ringing in (("slow", 100e-9, 20e-6), ("fast", 20e-9, 5e-6)):
+        columns = [np.full_like(time, 0.9), np.full_like(time, 0.95), np.zeros_like(time)]
+        for number in range(8):
+            kick = 0.3e-6 + number * 1.2e-6
+            after = time >= kick
+            columns[0][after] += 0.5 * np.exp(-(time[after] - kick) / (tau / 2)) * (-1) ** number
+            if number == 6:
+                columns[1][after] += 0.1 * np.exp(-(time[after] - kick) / tau)
+            if number == 7:
+                inside = after & (time < kick + 1.2e-6)
+                columns[2][inside] += ringing * np.sin(2 * np.pi * 50e6 * (time[inside] - kick))
+        note = (f"kicks from 0.3 us every 1.2 us, ota_cm 0.5 V tau {tau / 2 * 1e9:.0f} ns, sum_cm 0.1 V tau "
+                f"{tau * 1e9:.0f} ns in the seventh, {ringing * 1e6:.0f} uV at 50 MHz on ota_diff in the eighth")
+        write(f"kick_{name}.txt", note, [time, columns[0], time, columns[1], time, columns[2]])
+    columns = [np.full_like(time, 0.9), np.full_like(time, 0.95), np.zeros_like(time)]
+    columns[1][time >= 0.3e-6 + 3 * 1.2e-6] += 5e-3
+    write("kick_latched.txt", "sum_cm steps by 5 mV at the fourth kick and stays there",
+          [time, columns[0], time, columns[1], time, columns[2]])
+
     (HERE / "garbled.txt").write_text(NOTE + "a waveform cut off in the middle of a line\n1.0e-9 0.5\n2.0e-9 0.\u00a7\n")
     (HERE / "empty.txt").write_text(NOTE + "a waveform with no samples\n")
     (HERE / "ragged.txt").write_text(NOTE + "a waveform with a missing column\n1e-9 0.1 1e-9 0.2\n2e-9 0.1\n")
