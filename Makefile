@@ -30,7 +30,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole. signoff exits 1 on FAIL and 2 on ERROR.
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
@@ -48,8 +48,8 @@ channel-plot: channel
 
 # Operating point at ss -40 C and ff 85 C, both at 1.71 V: vdd - vref and vds - vdsat of every transistor.
 headroom: setup
-	$(SIGNOFF) sim signoff/frame_null.toml headroom --corner ss --at vdd=1.71 --at temp=-40 --out build/headroom/ss
-	$(SIGNOFF) sim signoff/frame_null.toml headroom --corner ff --at vdd=1.71 --at temp=85 --out build/headroom/ff
+	$(SIGNOFF) sim signoff/frame_null.toml headroom --schematic --corner ss --at vdd=1.71 --at temp=-40 --out build/headroom/ss
+	$(SIGNOFF) sim signoff/frame_null.toml headroom --schematic --corner ff --at vdd=1.71 --at temp=85 --out build/headroom/ff
 	cat build/headroom/ss/spec/headroom/*/headroom.txt build/headroom/ff/spec/headroom/*/headroom.txt
 
 build:
@@ -57,3 +57,33 @@ build:
 
 clean:
 	rm -rf build
+
+# amp_core layout: device cells from the kit's Magic generators, placed and wired by a klayout.db script
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DEVICE_SCRIPTS = $(wildcard layout/devices_*.tcl)
+
+.PHONY: devices layout layout-png
+
+devices: build/gds/devices/.stamp
+
+build/gds/devices/.stamp: $(DEVICE_SCRIPTS)
+	mkdir -p build/gds/devices
+	@set -e; for script in $(DEVICE_SCRIPTS); do \
+	    echo "magic $$script"; \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null > build/gds/devices/$$(basename $$script .tcl).log 2>&1 \
+	        || { tail -n 20 build/gds/devices/$$(basename $$script .tcl).log; exit 1; }; \
+	done
+	touch $@
+
+layout: build/gds/amp_core.gds
+
+build/gds/amp_core.gds: build/gds/devices/.stamp $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/amp_core.py $@
+
+# Small picture of the drawn cell for the README
+layout-png: doc/amp_core_layout.png
+
+doc/amp_core_layout.png: build/gds/amp_core.gds layout/amp_core.py
+	$(PYTHON_EXE) layout/amp_core.py --png $< $@

@@ -1,0 +1,631 @@
+"""amp_core layout, the OTA above its auto-zero capacitor arrays (klayout.db)."""
+
+import os
+import sys
+
+import klayout.db as db
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+DEVICES = os.path.join(ROOT, "build", "gds", "devices")
+sys.path.insert(0, HERE)
+
+LAYERS = {
+    "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+GRID = 0.005
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+
+# cut, space, enclosure below, enclosure above
+VIAS = {
+    "via1": (0.15, 0.20, 0.085, 0.085),
+    "via2": (0.20, 0.25, 0.085, 0.10),
+    "via3": (0.20, 0.25, 0.10, 0.10),
+    "via4": (0.80, 0.80, 0.20, 0.31),
+}
+
+# floor plan, in um
+AXIS = 154.2
+CIN_PITCH = (24.0, 22.0)
+COUT_PITCH = (22.0, 20.0)
+COUT_ORIGIN = (AXIS - 4 * 22.0 - 9.2, 182.4)
+
+# Capacitor arrays by column, left to right: P and N columns of the two sides, D dummy
+# columns with both plates on vss. A dummy row runs along the top and the bottom.
+# Whole columns keep every met5 line off the plates of the other side. The centre column is
+# dummy because 5 + 5 columns cannot share a centroid without a gap on the axis.
+CIN_COLUMNS = "DPNPNNDPNPPND"
+CIN_ROWS = 7
+COUT_COLUMNS = "DPNNDPPND"
+COUT_ROWS = 3
+
+# met4 spines beside the arrays, left side (the right side is their mirror)
+SPINE = {"gp": (-7.0, -4.0), "vss": (-15.0, -12.0), "vdd": (-19.0, -16.0), "dp": (50.0, 53.0)}
+MIRROR_NET = {"gp": "gn", "inp": "inn", "dp": "dn", "op": "on", "vss": "vss", "vdd": "vdd"}
+
+# met4 buses just above each array, (bottom, top) from the array's top edge
+# No top plate bus runs beside the other side's bottom plate bus.
+CIN_BUSES = {"gp": (1.2, 3.2), "gn": (4.2, 6.2), "inn": (7.2, 9.2), "inp": (10.2, 12.2)}
+COUT_BUSES = {"dp": (1.2, 3.2), "dn": (4.2, 6.2), "on": (7.2, 9.2), "op": (10.2, 12.2)}
+
+
+def mirror_x(x):
+    return 2 * AXIS - x
+
+
+class Canvas:
+    """Draws boxes, vias, labels and instances into one cell through a transformation."""
+
+    def __init__(self, layout, cell, trans=None):
+        self.layout = layout
+        self.cell = cell
+        self.trans = trans or db.DTrans()
+
+    def mirrored(self):
+        return Canvas(self.layout, self.cell, db.DTrans(db.DTrans.M90, db.DVector(2 * AXIS, 0)) * self.trans)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (round(v / GRID) * GRID for v in (x1, y1, x2, y2))
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(name)).insert(self.trans * box)
+
+    def cuts(self, name, x1, y1, x2, y2, enclosure=None):
+        cut, space, below, above = VIAS[name]
+        if enclosure is None:
+            enclosure = max(below, above)
+        x1, x2 = min(x1, x2), max(x1, x2)
+        y1, y2 = min(y1, y2), max(y1, y2)
+        counts = []
+        for low, high in ((x1, x2), (y1, y2)):
+            room = high - low - 2 * enclosure
+            count = int((room + space + 1e-6) // (cut + space))
+            if count < 1:
+                raise ValueError(f"{name} does not fit in {x1},{y1},{x2},{y2}")
+            counts.append(count)
+        width = counts[0] * cut + (counts[0] - 1) * space
+        height = counts[1] * cut + (counts[1] - 1) * space
+        left = round((x1 + x2 - width) / 2 / 0.005) * 0.005
+        bottom = round((y1 + y2 - height) / 2 / 0.005) * 0.005
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                x = left + i * (cut + space)
+                y = bottom + j * (cut + space)
+                self.rect(name, x, y, x + cut, y + cut)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        """Metal on every level from low to high over the box, with the vias between."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], x1, y1, x2, y2)
+        for level in range(first, last):
+            self.cuts(f"via{level + 1}", x1, y1, x2, y2)
+
+    def label(self, name, text, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.layout.layer(*LABELS[name])).insert(db.DText(text, point.x, point.y))
+
+    def place(self, device, x, y, flip=False):
+        local = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(device.cell.cell_index(), self.trans * local))
+
+
+# device cells
+
+class Device:
+    """A flattened Magic device cell with the boxes of its terminals."""
+
+    def __init__(self, layout, name):
+        path = os.path.join(DEVICES, name + ".gds")
+        if not os.path.exists(path):
+            raise FileNotFoundError(f"{path} is missing: run make devices")
+        source = db.Layout()
+        source.read(path)
+        top = source.top_cell()
+        top.flatten(True)
+        self.cell = layout.create_cell(name)
+        self.boxes = {}
+        for index in source.layer_indexes():
+            info = source.get_info(index)
+            if (info.layer, info.datatype) == (235, 4):
+                continue
+            region = db.Region(top.shapes(index))
+            if region.is_empty():
+                continue
+            region = region.merged()
+            self.cell.shapes(layout.layer(info.layer, info.datatype)).insert(region)
+            self.boxes[(info.layer, info.datatype)] = [p.bbox().to_dtype(source.dbu) for p in region.each()]
+
+
+class Placed:
+    def __init__(self, device, x, y, flip):
+        self.device, self.x, self.y, self.flip = device, x, y, flip
+
+    def box(self, local):
+        if self.flip:
+            return db.DBox(local.left + self.x, self.y - local.top, local.right + self.x, self.y - local.bottom)
+        return local.moved(db.DVector(self.x, self.y))
+
+    def met1(self):
+        return sorted(self.device.boxes[LAYERS["met1"]], key=lambda b: (b.bottom, b.left))
+
+
+class Fet(Placed):
+    """nf 1 transistor with its gate contact at one end and its ring's met1 at the other."""
+
+    def _parts(self):
+        boxes = self.met1()
+        ring = boxes[0]
+        strips = sorted(boxes[1:3], key=lambda b: b.left)
+        gate = boxes[3]
+        return ring, strips, gate
+
+    def left(self):
+        return self.box(self._parts()[1][0])
+
+    def right(self):
+        return self.box(self._parts()[1][1])
+
+    def gate(self):
+        return self.box(self._parts()[2])
+
+    def ring(self):
+        return self.box(self._parts()[0])
+
+    def outline(self):
+        tap = self.device.boxes[(65, 44)][0]
+        return self.box(tap)
+
+
+class Resistor(Placed):
+    def terminals(self):
+        boxes = [b for b in self.device.boxes[LAYERS["met1"]] if b.width() > 0.4]
+        low, high = sorted(boxes, key=lambda b: b.bottom)
+        return self.box(low), self.box(high)
+
+    def ring(self):
+        boxes = [b for b in self.device.boxes[LAYERS["met1"]] if b.width() < 0.4]
+        return self.box(boxes[0])
+
+
+def load_devices(layout):
+    names = ["az_cin_unit", "az_cout_unit", "az_sin_n", "az_sin_p", "az_sout_p",
+             "az_small_n", "az_inv_p", "az_rb"]
+    return {name: Device(layout, name) for name in names}
+
+
+def fet(canvas, device, x, bottom, flip=False):
+    """Places a transistor with the outer edge of its ring at bottom."""
+    ring = device.boxes[(65, 44)][0]
+    y = bottom + ring.top if flip else bottom - ring.bottom
+    canvas.place(device, x, y, flip)
+    return Fet(device, x, y, flip)
+
+
+# capacitor arrays
+
+def draw_array(canvas, unit, origin, pitch, columns, rows, kinds, buses):
+    """One MIM array. Each active column carries a met5 line over its top plates and one
+    over its bottom plate contacts, up to the met4 buses above the array. The dummies are
+    shorted plate to plate and joined on met3. Returns the x span that each bus must cover
+    and the top edge of the array."""
+    x0, y0 = origin
+    plate = unit.boxes[(71, 20)]
+    top_plate = max(plate, key=lambda b: b.width())
+    strip = min(plate, key=lambda b: b.width())
+    bottom_plate = unit.boxes[(70, 20)][0]
+    pad = (strip.left, strip.left + 1.4)
+    top_edge = y0 + (rows - 1) * pitch[1] + bottom_plate.top
+    spans = {}
+
+    def dummy(column, row):
+        return columns[column] == "D" or row in (0, rows - 1)
+
+    for column, kind in enumerate(columns):
+        x = x0 + column * pitch[0]
+        for row in range(rows):
+            y = y0 + row * pitch[1]
+            canvas.place(unit, x, y)
+            # widen the bottom plate contact so that a via4 fits
+            canvas.rect("met4", x + pad[0], y + strip.bottom, x + pad[1], y + strip.top)
+            if not dummy(column, row):
+                continue
+
+            # short the dummy, and join it to its dummy neighbours on met3
+            band = y + bottom_plate.center().y
+            canvas.rect("met4", x + top_plate.right - 0.5, band - 2.0, x + pad[0] + 0.5, band + 2.0)
+            if column + 1 < len(columns) and dummy(column + 1, row):
+                canvas.rect("met3", x + bottom_plate.right - 0.5, band - 2.0, x + pitch[0] + 0.5, band + 2.0)
+            if row + 1 < rows and dummy(column, row + 1):
+                middle = x + bottom_plate.center().x
+                canvas.rect("met3", middle - 2.0, y + bottom_plate.top - 0.5, middle + 2.0, y + pitch[1] + 0.5)
+
+        if kind == "D":
+            continue
+        top_net, bottom_net = kinds[kind]
+        center = x + top_plate.center().x
+        lines = {top_net: (center - 2.0, center + 2.0), bottom_net: (x + pad[0] - 0.1, x + pad[1] + 0.1)}
+        for net, (left, right) in lines.items():
+            low, high = buses[net]
+            canvas.rect("met5", left, y0 + pitch[1], right, top_edge + high)
+            canvas.cuts("via4", left, top_edge + low, right, top_edge + high)
+            spans.setdefault(net, []).extend([left, right])
+        for row in range(1, rows - 1):
+            y = y0 + row * pitch[1]
+            for offset in (0.25, 0.5, 0.75):
+                middle = y + top_plate.bottom + offset * top_plate.height()
+                canvas.cuts("via4", center - 2.0, middle - 0.8, center + 2.0, middle + 0.8)
+                canvas.cuts("via4", x + pad[0], middle - 0.8, x + pad[1], middle + 0.8, 0.3)
+    return {net: (min(xs), max(xs)) for net, xs in spans.items()}, top_edge
+
+
+def draw_bus(canvas, net, buses, top_edge, left, right):
+    low, high = buses[net]
+    canvas.rect("met4", left, top_edge + low, right, top_edge + high)
+
+
+def centroids(columns, rows, pitch):
+    """Centroid of the P and of the N units, in um from the array's centre."""
+    result = {}
+    for kind in "PN":
+        places = [column - (len(columns) - 1) / 2 for column, k in enumerate(columns) if k == kind]
+        x = sum(places) / len(places) * pitch[0]
+        result[kind] = (round(x, 3), 0.0, len(places) * (rows - 2))
+    return result
+
+
+# switch drivers
+
+def draw_driver(canvas, devices, x, y, nets, lines):
+    """Two inverters in a row, each pfet beside its nfet with their gates joined on top.
+    nets = (input, middle, output). The middle and output nets rise to their met3 lines
+    above, the rings drop to the vdd and vss lines below."""
+    gate_bars = []
+    for stage in range(2):
+        px = x + stage * 12.0
+        p = fet(canvas, devices["az_inv_p"], px, y)
+        n = fet(canvas, devices["az_small_n"], px + 5.0, y)
+
+        # output between the two, up to its line
+        out_y = y + 0.8
+        canvas.rect("met1", p.right().left, out_y, n.left().right, out_y + 0.5)
+        ox = px + 3.3
+        canvas.stack("met1", "met2", ox - 0.3, out_y - 0.05, ox + 0.3, out_y + 0.55)
+        low, high = lines[nets[stage + 1]]
+        canvas.rect("met2", ox - 0.3, out_y, ox + 0.3, high)
+        canvas.stack("met2", "met3", ox - 0.3, low, ox + 0.3, high)
+
+        # gates joined above the rings
+        bar = y + 4.4
+        for device in (p, n):
+            g = device.gate()
+            canvas.rect("met1", g.left, g.bottom, g.right, bar + 0.4)
+        canvas.rect("met1", p.gate().left, bar, n.gate().right, bar + 0.4)
+        gate_bars.append(db.DBox(p.gate().left, bar, n.gate().right, bar + 0.4))
+
+        # sources onto the rings, rings down to the supply lines
+        for device, net in ((p, "vdd"), (n, "vss")):
+            ring = device.ring()
+            if net == "vdd":
+                strip = device.left()
+                far = strip.left - 0.9
+                canvas.rect("met1", far, out_y, strip.right, out_y + 0.4)
+                canvas.rect("met1", far, ring.bottom, far + 0.4, out_y + 0.4)
+                canvas.rect("met1", far, ring.bottom, ring.left + 0.3, ring.top)
+            else:
+                strip = device.right()
+                far = strip.right + 0.9
+                canvas.rect("met1", strip.left, out_y, far, out_y + 0.4)
+                canvas.rect("met1", far - 0.4, ring.bottom, far, out_y + 0.4)
+                canvas.rect("met1", ring.right - 0.3, ring.bottom, far, ring.top)
+            cx = ring.center().x
+            low, high = lines[net]
+            canvas.stack("met1", "met2", cx - 0.3, ring.bottom - 0.5, cx + 0.3, ring.top)
+            canvas.rect("met2", cx - 0.3, low, cx + 0.3, ring.top)
+            canvas.stack("met2", "met3", cx - 0.3, low, cx + 0.3, high)
+
+    # the middle net drives the second stage
+    bar = gate_bars[1]
+    mx = bar.left + 1.4
+    low, high = lines[nets[1]]
+    canvas.stack("met1", "met2", mx - 0.3, bar.bottom - 0.1, mx + 0.3, bar.top + 0.1)
+    canvas.rect("met2", mx - 0.3, bar.bottom, mx + 0.3, high)
+    canvas.stack("met2", "met3", mx - 0.3, low, mx + 0.3, high)
+    return gate_bars[0]
+
+
+# S_IN
+
+def draw_sin(canvas, devices, lines):
+    """S_IN of one side below the C_IN array: nfet and pfet side by side, drains joined between them."""
+    top = -12.0
+    n_dev, p_dev = devices["az_sin_n"], devices["az_sin_p"]
+    n = fet(canvas, n_dev, -35.0, top - n_dev.boxes[(65, 44)][0].height())
+    p = fet(canvas, p_dev, -27.0, top - p_dev.boxes[(65, 44)][0].height())
+
+    # drains to the gp spine
+    mid = -19.0
+    canvas.rect("met1", n.right().left, mid - 0.3, p.left().right, mid + 0.3)
+    hub = (n.right().right + p.left().left) / 2
+    canvas.stack("met1", "met2", hub - 0.3, mid - 0.3, hub + 0.3, mid + 0.3)
+    sx1, sx2 = SPINE["gp"]
+    canvas.rect("met2", hub - 0.3, mid - 0.3, sx2, mid + 0.3)
+    canvas.stack("met2", "met4", sx1 + 0.5, mid - 0.3, sx2 - 0.5, mid + 0.3)
+
+    # sources up to the vgb line
+    low, high = lines["vgb"]
+    for strip, outward in ((n.left(), -1), (p.right(), 1)):
+        edge = strip.left if outward < 0 else strip.right
+        far = edge + outward * 2.0
+        canvas.rect("met1", edge, mid - 0.3, far, mid + 0.3)
+        canvas.rect("met1", far - 0.2 * outward, mid - 0.3, far, high)
+        canvas.stack("met1", "met3", far - 0.6 * outward, low, far, high)
+
+    # gates up to their lines
+    for device, net in ((n, "phi1a_n"), (p, "phi1a_b")):
+        gate = device.gate()
+        low, high = lines[net]
+        canvas.rect("met1", gate.left, gate.bottom, gate.right, high)
+        cx = gate.center().x
+        canvas.stack("met1", "met3", cx - 0.3, low, cx + 0.3, high)
+
+    # rings down to the power lines
+    for device, net in ((n, "vss"), (p, "vdd")):
+        ring = device.ring()
+        low, high = lines[net]
+        cx = ring.center().x
+        canvas.stack("met1", "met2", cx - 0.3, ring.bottom - 0.5, cx + 0.3, ring.top)
+        canvas.rect("met2", cx - 0.3, low, cx + 0.3, ring.top)
+        canvas.stack("met2", "met3", cx - 0.3, low, cx + 0.3, high)
+
+
+# S_OUT and R_B
+
+def draw_sout(canvas, devices, lines):
+    """S_OUT and R_B of one side, left of C_OUT, with the gates facing the phi1 lines below."""
+    base = 186.0
+    n = fet(canvas, devices["az_small_n"], 24.0, base, flip=True)
+    p = fet(canvas, devices["az_sout_p"], 27.0, n.outline().top + 4.0, flip=True)
+    canvas.place(devices["az_rb"], 12.0, base)
+    rb = Resistor(devices["az_rb"], 12.0, base, False)
+
+    # bp: left strips and the bottom of R_B
+    bus = 21.5
+    for device in (n, p):
+        strip = device.left()
+        y = strip.center().y
+        canvas.rect("met1", bus, y - 0.25, strip.right, y + 0.25)
+    canvas.rect("met1", bus, n.left().center().y - 0.25, bus + 0.4, p.left().center().y + 0.25)
+    low_term, high_term = rb.terminals()
+    canvas.rect("met1", low_term.left, low_term.center().y - 0.3, bus + 0.4, low_term.center().y + 0.3)
+    canvas.rect("met1", bus, low_term.center().y - 0.3, bus + 0.4, n.left().center().y + 0.25)
+
+    # dp: right strips to the dp spine
+    bus = 31.0
+    for device in (n, p):
+        strip = device.right()
+        y = strip.center().y
+        canvas.rect("met1", strip.left, y - 0.25, bus + 0.4, y + 0.25)
+    canvas.rect("met1", bus, n.right().center().y - 0.25, bus + 0.4, p.right().center().y + 0.25)
+    y = p.right().center().y
+    canvas.stack("met1", "met2", bus - 0.1, y - 0.3, bus + 0.5, y + 0.3)
+    sx1, sx2 = SPINE["dp"]
+    canvas.rect("met2", bus - 0.1, y - 0.3, sx2, y + 0.3)
+    canvas.stack("met2", "met4", sx1 + 0.5, y - 0.3, sx2 - 0.5, y + 0.3)
+    dp_y = y
+
+    # gates down to the phi1 lines
+    gate = n.gate()
+    low, high = lines["phi1_n"]
+    canvas.rect("met1", gate.left, low, gate.right, gate.top)
+    cx = gate.center().x
+    canvas.stack("met1", "met3", cx - 0.3, low, cx + 0.3, high)
+    gate = p.gate()
+    low, high = lines["phi1_b"]
+    cx = gate.center().x
+    canvas.stack("met1", "met2", cx - 0.3, gate.bottom - 0.05, cx + 0.3, gate.top + 0.05)
+    canvas.rect("met2", cx - 0.3, low, cx + 0.3, gate.top)
+    canvas.stack("met2", "met3", cx - 0.3, low, cx + 0.3, high)
+
+    # vref down to its line, clear of the ring's met1 on the left of R_B
+    low, high = lines["vref"]
+    cx = rb.x + 3.5
+    y = high_term.center().y
+    canvas.rect("met1", high_term.left, y - 0.3, cx + 0.3, y + 0.3)
+    canvas.stack("met1", "met2", cx - 0.3, y - 0.3, cx + 0.3, y + 0.3)
+    canvas.rect("met2", cx - 0.3, low, cx + 0.3, y + 0.3)
+    canvas.stack("met2", "met3", cx - 0.3, low, cx + 0.3, high)
+
+    # rings to the power spines on met3
+    for ring, net in ((n.ring(), "vss"), (p.ring(), "vdd")):
+        y = ring.top + 0.2
+        cx = ring.center().x
+        canvas.stack("met1", "met3", cx - 0.4, ring.bottom, cx + 0.4, y + 0.3)
+        sx1, sx2 = SPINE[net]
+        canvas.rect("met3", sx1, y - 0.3, cx + 0.4, y + 0.3)
+        canvas.stack("met3", "met4", sx1 + 0.5, y - 0.3, sx2 - 0.5, y + 0.3)
+    ring = rb.ring()
+    y = ring.center().y
+    cx = ring.center().x
+    canvas.stack("met1", "met3", cx - 0.3, y - 0.5, cx + 0.3, y + 0.5)
+    sx1, sx2 = SPINE["vss"]
+    canvas.rect("met3", sx1, y - 0.5, cx + 0.3, y + 0.5)
+    canvas.stack("met3", "met4", sx1 + 0.5, y - 0.5, sx2 - 0.5, y + 0.5)
+    return dp_y
+
+
+# OTA pins
+
+def pin_boxes(pins, net):
+    """The OTA's pin pieces of one net as (metal name, DBox) in the OTA's coordinates."""
+    names = {value: name for name, value in LAYERS.items()}
+    return [(names[tuple(layer)], box) for layer, box in pins[net]]
+
+
+def build(layout, ota_cell, ota_pins):
+    top = layout.create_cell("amp_core")
+    devices = load_devices(layout)
+    left = Canvas(layout, top)
+    right = left.mirrored()
+
+    # C_IN array and its buses
+    spans, cin_top = draw_array(left, devices["az_cin_unit"], (0.0, 0.0), CIN_PITCH, CIN_COLUMNS, CIN_ROWS,
+                                {"P": ("gp", "inp"), "N": ("gn", "inn")}, CIN_BUSES)
+    draw_bus(left, "gp", CIN_BUSES, cin_top, SPINE["gp"][0], spans["gp"][1])
+    draw_bus(left, "gn", CIN_BUSES, cin_top, spans["gn"][0], mirror_x(SPINE["gp"][0]))
+    draw_bus(left, "inp", CIN_BUSES, cin_top, 0.0, spans["inp"][1])
+    draw_bus(left, "inn", CIN_BUSES, cin_top, spans["inn"][0], mirror_x(0.0))
+    for canvas, net in ((left, "inp"), (right, "inn")):
+        canvas.label("met4", net, 1.0, cin_top + sum(CIN_BUSES[net]) / 2)
+
+    # C_OUT array and its buses
+    spans, cout_top = draw_array(left, devices["az_cout_unit"], COUT_ORIGIN, COUT_PITCH, COUT_COLUMNS, COUT_ROWS,
+                                 {"P": ("dp", "op"), "N": ("dn", "on")}, COUT_BUSES)
+    draw_bus(left, "dp", COUT_BUSES, cout_top, SPINE["dp"][0], spans["dp"][1])
+    draw_bus(left, "dn", COUT_BUSES, cout_top, spans["dn"][0], mirror_x(SPINE["dp"][0]))
+
+    # dummy rings to the vss spines
+    sx1, sx2 = SPINE["vss"]
+    for canvas in (left, right):
+        for row in (0, CIN_ROWS - 1):
+            y = row * CIN_PITCH[1] + 10.2
+            canvas.rect("met3", sx1, y - 2.0, 0.5, y + 2.0)
+            canvas.cuts("via3", sx1, y - 2.0, sx2, y + 2.0)
+        y = COUT_ORIGIN[1] + COUT_PITCH[1] * (COUT_ROWS - 1) + 9.2
+        canvas.rect("met3", sx1, y - 2.0, COUT_ORIGIN[0] + 0.5, y + 2.0)
+        canvas.cuts("via3", sx1, y - 2.0, sx2, y + 2.0)
+
+    # OTA above C_OUT
+    ota_box = ota_cell.dbbox()
+    ota_x = AXIS - ota_box.center().x
+    ota_y = cout_top + max(high for low, high in COUT_BUSES.values()) + 3.6
+    if ota_box.width() / 2 > AXIS - SPINE["vss"][1] - 2.0:
+        raise ValueError(f"the OTA cell ({ota_box.width():.1f} um) is wider than the space between the supply straps")
+    ota_trans = db.DTrans(db.DVector(ota_x, ota_y - ota_box.bottom))
+    top.insert(db.DCellInstArray(ota_cell.cell_index(), ota_trans))
+
+    def ota_pin(net):
+        return [(metal, ota_trans * box) for metal, box in pin_boxes(ota_pins, net)]
+
+    # op and on: bus under the OTA, met2 up to the pin
+    for net in ("op", "on"):
+        pin = min((box for metal, box in ota_pin(net) if metal == "met2"), key=lambda b: b.bottom)
+        x = pin.center().x
+        low, high = COUT_BUSES[net]
+        draw_bus(left, net, COUT_BUSES, cout_top, min(spans[net][0], x - 0.3), max(spans[net][1], x + 0.3))
+        left.stack("met2", "met4", x - 0.3, cout_top + low, x + 0.3, cout_top + high)
+        left.rect("met2", pin.left, cout_top + low, pin.right, pin.top)
+
+    # OTA ports labelled on a met2 copy of their pins
+    for net in ("sp", "sn", "vcm1", "nbias", "pbias"):
+        metal, box = min(ota_pin(net), key=lambda item: item[1].bottom)
+        top.shapes(layout.layer(*LAYERS[metal])).insert(box)
+        top.shapes(layout.layer(*LABELS[metal])).insert(db.DText(net, box.center().x, box.center().y))
+
+    # bottom lines: S_IN gates, vgb, supplies
+    bottom_lines = {"vgb": (-5.2, -4.0), "phi1a_b": (-7.4, -6.2), "phi1a_n": (-9.6, -8.4),
+                    "vss": (-44.0, -42.0), "vdd": (-47.5, -45.5)}
+    for net, (low, high) in bottom_lines.items():
+        left.rect("met3", -38.0, low, mirror_x(-38.0), high)
+        if net in ("vss", "vdd"):
+            for canvas in (left, right):
+                sx1, sx2 = SPINE[net]
+                canvas.cuts("via3", sx1, low, sx2, high)
+    for canvas in (left, right):
+        draw_sin(canvas, devices, bottom_lines)
+    gate = draw_driver(left, devices, AXIS - 9.3, -32.0, ("phi1a", "phi1a_b", "phi1a_n"), bottom_lines)
+    left.label("met1", "phi1a", gate.center().x, gate.center().y)
+    left.label("met3", "vgb", AXIS, sum(bottom_lines["vgb"]) / 2)
+
+    # lines between the arrays: supplies under the C_IN buses, then the phi1 driver,
+    # S_OUT gates and vref clear of them
+    gap_lines = {"vss": (155.4, 156.6), "vdd": (157.6, 158.8),
+                 "phi1_n": (173.0, 174.2), "phi1_b": (175.2, 176.4), "vref": (177.4, 178.6)}
+    for net, (low, high) in gap_lines.items():
+        x1 = SPINE[net][0] if net in ("vss", "vdd") else 8.0
+        left.rect("met3", x1, low, mirror_x(x1), high)
+        if net in ("vss", "vdd"):
+            for canvas in (left, right):
+                sx1, sx2 = SPINE[net]
+                canvas.cuts("via3", sx1, low, sx2, high)
+    for canvas in (left, right):
+        dp_y = draw_sout(canvas, devices, gap_lines)
+    gate = draw_driver(left, devices, AXIS - 9.3, 166.0, ("phi1", "phi1_b", "phi1_n"), gap_lines)
+    left.label("met1", "phi1", gate.center().x, gate.center().y)
+    left.label("met3", "vref", AXIS, sum(gap_lines["vref"]) / 2)
+
+    # gp and dp spines
+    for canvas, side in ((left, 0), (right, 1)):
+        net = ("gp", "gn")[side]
+        sx1, sx2 = SPINE["gp"]
+        canvas.rect("met4", sx1, -19.3, sx2, cin_top + CIN_BUSES[net][1])
+        canvas.label("met4", net, (sx1 + sx2) / 2, 30.0)
+        net = ("dp", "dn")[side]
+        sx1, sx2 = SPINE["dp"]
+        canvas.rect("met4", sx1, dp_y - 0.3, sx2, cout_top + COUT_BUSES[net][1])
+        canvas.label("met4", net, (sx1 + sx2) / 2, dp_y + 5.0)
+
+    # supply straps up to the OTA rails
+    for net in ("vss", "vdd"):
+        pieces = ota_pin(net)
+        for canvas in (left, right):
+            sx1, sx2 = SPINE[net]
+            ends = []
+            for metal, box in pieces:
+                local = canvas.trans.inverted() * box
+                ends.append((local.left, metal, local))
+            end, metal, rail = min(ends, key=lambda item: item[0])
+            y1 = max(rail.bottom, rail.center().y - 1.5)
+            y2 = min(rail.top, rail.center().y + 1.5)
+            canvas.rect("met4", sx1, -47.5, sx2, y2)
+            canvas.rect(metal, sx1, y1, rail.left + 1.0, y2)
+            if metal != "met4":
+                canvas.stack(metal, "met4", sx1 + 0.2, y1, sx2 - 0.2, y2)
+        left.label("met4", net, (SPINE[net][0] + SPINE[net][1]) / 2, -30.0)
+    return top
+
+
+def render(gds, png):
+    """Writes a small picture of the cell with the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    colours = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if os.path.exists(colours):
+        view.load_layer_props(colours)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    width = 900
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+
+
+def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--png":
+        render(sys.argv[2], sys.argv[3])
+        return
+    if len(sys.argv) != 2:
+        sys.exit("usage: amp_core.py OUT.gds | amp_core.py --png IN.gds OUT.png")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    import ota_layout
+    ota_cell, ota_pins = ota_layout.draw_ota(layout)
+    build(layout, ota_cell, ota_pins)
+    for name, columns, rows, pitch in (("C_IN", CIN_COLUMNS, CIN_ROWS, CIN_PITCH),
+                                       ("C_OUT", COUT_COLUMNS, COUT_ROWS, COUT_PITCH)):
+        found = centroids(columns, rows, pitch)
+        print(f"{name}: {found['P'][2]} + {found['N'][2]} units, centroids at {found['P'][:2]} and {found['N'][:2]} um")
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    layout.write(sys.argv[1])
+
+
+if __name__ == "__main__":
+    main()

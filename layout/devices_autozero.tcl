@@ -1,0 +1,35 @@
+# Auto-zero devices from the kit's Magic generators, one GDS cell each in build/gds/devices/
+
+set out build/gds/devices
+file mkdir $out
+
+# In batch mode gencell needs a box and an edit cell, or the device comes out empty and unnamed.
+box 0 0 0 0
+
+proc device {name generator args} {
+    global out
+    load $name
+    box 0 0 0 0
+    magic::gencell $generator ${name}_0 {*}$args
+    load $name
+    select top cell
+    gds write $out/$name.gds
+}
+
+# storage capacitor units
+device az_cin_unit sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20 nx 1 ny 1
+device az_cout_unit sky130::sky130_fd_pr__cap_mim_m3_1 w 18 l 18 nx 1 ny 1
+
+# switches, gate contact on top and the ring's met1 at the bottom
+device az_sin_n sky130::sky130_fd_pr__nfet_01v8 w 24 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+device az_sin_p sky130::sky130_fd_pr__pfet_01v8 w 12 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+device az_sout_p sky130::sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+device az_small_n sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+
+# switch drivers
+device az_inv_p sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+
+# R_B, with the ring's met1 on the left
+device az_rb sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 30.7 guard 1 viagl 100
+
+quit -noprompt

@@ -14,6 +14,8 @@ Each note is a failure met while building the channel, with its cause and the fi
 
 **CM loop phase margin of 40 degrees.** A 20 uA sense tail with 1.6 pF on the actuator gate crossed over too fast. A 10 uA tail and 4 pF give 58 to 75 degrees over the corners in a block bench with an ideal transimpedance in place of the OTA, and 47.6 degrees at ss -40 C in the channel's stability bench.
 
+**CM actuator in triode at ff 85 C 1.71 V.** The corners had never put ff at the low supply. There XMT kept 0.208 V of vsd against a vdsat of 0.216 V (headroom bench, -8.6 mV of margin), and the transconductor's CM loop gain fell from 517 to 186. R_L is now 1.0 kohm, which moves the top node about 80 mV up, and XMT is W = 520 (26 fingers), so it keeps 110 mV of margin there. The cut in R_L raises the R_L noise current by 10 % and leaves the gain alone, because the summing node is a virtual ground.
+
 **One replica instead of two.** The plan mirrors the core's current into a separate replica of one transconductor side. The core's degenerated device is that replica (one 20 um finger with one resistor unit, 1/19 of a side), so vgb is the core gate and a mirror error is gone.
 
 **Noise above the plan's lines.** The kit's nfet thermal noise is higher than the budget assumed (gamma near 1.7), so the input devices give 4.7 nV/rtHz instead of 2.1 plus 2.4. The channel reads 6.3 to 8.3 nV/rtHz over the corners (noise bench), under the 10 nV/rtHz limit.
@@ -42,6 +44,28 @@ Each note is a failure met while building the channel, with its cause and the fi
 
 **Summing node pole inside the loop.** With about 1.5 pF of transconductor drain on each summing node, R2 parallel R_L puts a pole near 98 MHz, not 400 MHz. C2 = 0.6 pF across each R2 is sized so that R2 C2 matches R_L times the summing node capacitance, which cancels it.
 
+## Common-mode loops
+
+**OTA common mode oscillated with its CMFB frozen.** Broken at the CMFB gates (XM3, XM4) in the hold at ff -40 C 1.89 V, the loop gain was 20.7 at DC and peaked at 27 near 2.8 MHz, and its phase rose through +180 degrees at 5.6 MHz. With the CMFB gates held at their operating point, a 20 uA kick into op and on grew into a rail-to-rail oscillation of the output common mode, so the CMFB was holding down a pair of right-half-plane poles. We held one group of gates at a time in the frozen-CMFB run to find the positive path:
+
+| Held besides the CMFB gates | Output CM after the kick |
+|---|---|
+| nothing | 1.81 V peak to peak |
+| R2 and C2 fed from a frozen copy of op and on | 1.87 V |
+| XM7 and XM8 gates (nbias) | 0.38 V |
+| XMB1 gate (pbias) | settles |
+| XM0 gate | settles |
+
+The output common mode reaches nbias through the gate-drain capacitance of XM7 and XM8 (and of the driver sinks through C_OUT). The bias block carries it to pbias, XMB1 puts it on nlow, and XM0 returns it as 15 times the current in the tail, which moves x1 and x2 together and comes back at the outputs in phase. The path through R2 into sp and sn and the tail's output conductance exists too, but its loop gain stays below 0.62 while the transconductor's CM loop holds the summing nodes. XMB1's gate now takes pbias through XRF (100 kohm, no DC) with XCF (4 pF) to vdd, and XCN (4 pF) holds nlow. The frozen-CMFB run now settles to 10 nV, and the CMFB loop crosses at 71 MHz with 59.2 degrees of margin. Its phase still rises by 4.2 degrees near 250 kHz before it falls, which is the ripple that passes the 400 kHz filter.
+
+**A slower tail filter broke the start-up.** With 400 kohm in XRF the tail was still coming up when the first reset sampled after the fast 1 us ramp, and that first hold amplified the tone by -12.1 dB (startup bench, ss -40 C 1.71 V). 200 kohm left a 32 mV common-mode error. 100 kohm gives 18.5 dB and 14.1 mV, as before the filter. A filter at XM0's own gate was tried first: a resistor alone cost both CM margins (39 and 30 degrees), and with a capacitor a 1 mA kick left the output 4.5 mV off for 1.5 us.
+
+**Transconductor CM margin fell once the tail stopped adding lead.** With the tail path filtered the transconductor's CM loop read 38.8 degrees at ss -40 C 1.89 V. XMC7 now sinks 5 uA instead of 10. The sense pair runs in weak inversion, so its gm and the loop's crossing halve (35 to 20 MHz at ss -40 C) while the DC gain stays. It reads 58.5 degrees there on the schematic.
+
+**Numerical ringing in the kick bench.** The first cm_kick run read 81 uV peak to peak over the last 100 ns after the 1 mA kicks, an alternating step-to-step pattern of the trapezoidal rule. The deck integrates with Gear and reads a few uV.
+
+**C_IN carried one unit's mismatch.** Copies made with `m` share one mismatch draw, and the kit's MIM and res_high_po models divide their mismatch term by the square root of `mult`, which `m` does not set. C_IN (m = 25) therefore varied like a single 20 um unit, five times too much, C_OUT 1.7 times and R_S like one unit. The three are now written with `mult` equal to `m`. In the offset bench at ss -40 C (30 samples, schematic), the offset after auto-zero stayed at 0.390 mV at 3 sigma and the offset before auto-zero fell from 4.27 to 3.61 mV. The drawn C_IN and C_OUT units are separate devices in the extraction, each with its own draw.
+
 ## Driver
 
 **Follower gate above vdd at ss -40 C.** A W = 60 follower at 250 uA needed vref = 1.519 V at tt and peaked above vdd at ss -40 C 1.71 V, because the LVT device's vgs is 0.62 V at tt and 0.68 V at ss. The follower is W = 160, L = 0.5 at 200 uA, with 39 mV of gate margin at ss -40 C. The vref replica follows it at 1/10 (W = 16, two 8 um fingers, 20 uA).
@@ -65,8 +89,6 @@ Each note is a failure met while building the channel, with its cause and the fi
 **Benches started from a hold with the gates near 0 V.** ngspice takes the operating point with the co-simulated phases low, so the floating gates sat near 70 mV. The 0.1 us of sample before rst_n's release could not pull 40 pF that far, and the reset that followed began with the gates 400 mV below vgb. The transconductor was off, the OTA saturated, and the sample closed before it recovered, with the driver gates 0.4 V above vref. A mismatch sample then showed 0.94 mV of apparent droop (droop bench, tt 85 C) that was really the recovery. The benches with the sequencer now hold the floating nodes near their sampled values through the operating point (.ic), and the same sample shows 0.6 uV.
 
 **Transients limited to the print step.** ngspice takes the print step as the largest time step unless one is given, so a 2 ns step made the startup bench take 200 s of CPU. Every transient gives its own largest step.
-
-**A common-mode loop that turns past 180 degrees.** Broken at the OTA's CMFB, the loop gain's phase rises through 180 degrees near 5 MHz at a gain of 15, because the transconductor's CM loop stays closed and the two loops share the summing nodes. The closed loop settles cleanly, and the phase margin is taken at the unity crossing from the phase between -180 and 180 degrees.
 
 ## Open points
 
