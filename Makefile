@@ -38,7 +38,7 @@ signoff: rtl layout
 	done
 
 # The channel at typical, with a picture of its output through a reset and a tone.
-channel: setup rtl
+channel: setup rtl layout
 	$(SIGNOFF) sim signoff/frame_null.toml channel --corner tt --out build/channel
 	$(PYTHON) -m measure.plot build/channel/spec/channel/tt build/channel_tt.png
 

@@ -83,3 +83,53 @@ Second review
      - serious
      - The startup bench applies a 2 MHz tone in the first hold after each start and fails unless its gain is 16.5 to 19.5 dB. The common-mode figure is unchanged.
      - The case held. With the start path of the core cut in a copy of the bias block, the startup bench at tt gave common-mode errors of 9.4 mV and below, which the 100 mV row would pass, and a first-hold gain of -33.7 dB, which now fails the bench. With the start path in place the bench gives 18.4 dB.
+
+Review of the landed channel
+----------------------------
+
+A third review read the landed netlists, benches and waveforms and ran short benches on the schematic. Figures in the last column are from the whole sign-off run of the frame_null configuration on the extracted amp_core with the other blocks as schematics, unless a run is named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - The OTA's common-mode loop was only conditionally stable. At ff -40 C in the hold its loop gain rose through +180 degrees at 5.6 MHz, and with the CMFB gates frozen the output common mode oscillated rail to rail near 6 MHz.
+     - serious
+     - The positive path ran from the outputs through the gate-drain capacitance of XM7 and XM8 into nbias, through the bias block to pbias, and through XMB1 and XM0 into the tail. XMB1's gate now takes pbias through a 100 kohm, 4 pF filter (XRF, XCF), and nlow has 4 pF (XCN). The transconductor's CM sense tail is 5 uA (XMC7), to keep that loop's margin. The CMFB phase still rises by 4.2 degrees near 250 kHz before it falls. A slower filter removes it only with a start-up aid for the tail bias.
+     - stability bench: CMFB 53.2 degrees, transconductor CM 58.4, differential 92.2. With the CMFB gates frozen, a 20 uA kick now settles to 10 nV (schematic, ff -40 C 1.89 V). The cm_kick bench kicks op and on, then sp and sn, with 20 uA to 1 mA in both states at every corner and end: back within 1 mV in 0.29 us at most, 0.009 mV peak to peak over the last 100 ns (own rows cm_kick_settle and cm_kick_ringing).
+   * - D2
+     - rst_n released mid-chirp raised valid on a sample of the beat tone (tt, 23.8 mV per side, 2 MHz, rst_n low for 0.1 us at 3.169 us, held offset -42.9 mV).
+     - serious
+     - valid must stay low after rst_n until the first complete chirp reset. Not built yet: it comes with the sequencer's self-checking bench.
+     - Not built yet (sequencer bench, listed in signoff/pending).
+   * - D3
+     - SPICE m= copies share one mismatch draw, and the kit divides the MIM and res_high_po mismatch by the square root of mult, so C_IN carried five times its sigma, C_OUT 1.7 times and R_S one unit's.
+     - moderate
+     - mult equal to m on C_IN, C_OUT and R_S in the schematics. The extracted C_IN and C_OUT units are separate devices with their own draws.
+     - offset bench at ss -40 C, 30 samples, schematic: offset after auto-zero 0.390 mV at 3 sigma before and after, offset before auto-zero 4.27 mV before and 3.61 mV after. Whole run: 0.40 mV and 3.78 mV.
+   * - D4
+     - The corners never ran ff at 1.71 V, where XMT was in triode (-8.6 mV of margin) and the transconductor's CM loop gain fell from 517 to 186.
+     - moderate
+     - The lock runs the rows at both supply ends. R_L is 1.0 kohm and XMT is W = 520, so XMT keeps 110 mV at ff 85 C 1.71 V. Both CM loops were given margin for the extraction.
+     - headroom bench (make headroom) at ss -40 C and ff 85 C, both at 1.71 V. Every row runs at both supply ends in the whole run.
+   * - D5
+     - The settling row sees only hold drift on a symmetric schematic, 0.3 us after the output is frozen.
+     - moderate
+     - The settle bench prints the time from the start of the reset at which each driver output and each OTA output enters its 5 mV band for good.
+     - settle bench: the driver outputs settle by 0.31 us and the OTA outputs by 0.11 us (ss -40 C), against the row's 1.0 us.
+   * - D6
+     - make channel rewrote the committed plot.
+     - minor
+     - make channel writes build/channel_tt.png. make channel-plot writes doc/channel_tt.png, and the README's caption names it.
+     - make channel-plot.
+   * - D7
+     - A 0.3 us reset after a 300 mV input common-mode step nears the offset limit (0.97 mV at 3 sigma of 30 at ss -40 C).
+     - minor
+     - Neither is a case of the specification. The datasheet will characterise offset against reset length and common-mode step (not built yet).
+     - Rerun after D3 with the offset bench (reset_length = 0.3 us and cm_step = 0.3 V, the step taken with the 10 mV DC step 0.2 us before the reset), ss -40 C, 30 samples, on the landed schematic with mult added: 1.16 mV at 3 sigma about a mean of -0.20 mV, one sample beyond 1 mV. The datasheet's characterisation is not built yet.

@@ -28,7 +28,7 @@ def main(argv):
     bottom.legend(loc="upper left", fontsize=8)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"channel bench, schematic, {folder.name}", fontsize=10)
+    figure.suptitle(f"channel bench, extracted amp_core with schematic blocks, {folder.name}", fontsize=10)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)

@@ -16,46 +16,54 @@ The gain is a ratio of like parts, A = G_m R2 times the two capacitive dividers 
 
 ## Results
 
-Every figure below comes from the whole sign-off run that `make test` makes (`signoff run signoff/frame_null.toml`, report in build/signoff/frame_null/report.json), on the schematic netlists of the four cells with estimated wire loads. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and rows marked with both temperatures run each corner at -40 and 85 C. No layout is drawn yet, so no figure comes from an extracted netlist, and the model is not built.
+Every figure below comes from one whole sign-off run of the frame_null configuration (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz, 500 ohm source, 1 pF load | 16.5 to 19.5 dB | 18.31 to 18.56 dB | ff -40 C to ss 85 C | ac |
-| -3 dB bandwidth | 20 MHz or more (stretch 30) | 36.9 MHz | ss 85 C | ac |
-| Input-referred offset after auto-zero, 3 sigma of 30 | 1.0 mV | 0.40 mV | ff | offset |
-| Offset before auto-zero, 3 sigma of 30 (reported) | none | 5.2 mV | ff | offset |
-| Output settling 1.0 us after a 0.6 us reset starts | 5 mV | 0.0004 mV | ss 85 C | settle |
-| Droop of the held offset over 100 us at 85 C, 10 samples | 1 mV | 0.0007 mV | ff 85 C | droop |
-| Input-referred noise at 1 MHz, .noise estimate | 10 nV/rtHz | 8.27 nV/rtHz | ss 85 C | noise |
-| Power | 6 mW | 4.32 mW | tt | power |
-| HD3 at 0.8 Vppd and 2 MHz (stretch) | -45 dBc | -69.1 dBc | tt | hd3 |
-| Beat tone through the whole channel with its sequencer | 16.5 to 19.5 dB | 18.46 dB | tt | channel |
-| Tone after auto-zero, every corner | 16.5 to 19.5 dB | 18.29 to 18.55 dB | ff -40 C to ss 85 C | channel |
-| Residual of a nulled 10 mV DC step, input-referred | 1 mV | 0.000002 mV | ss 85 C | channel |
-| Phase margin, OTA differential loop (worse state) | 60 deg | 87.7 deg | ff -40 C | stability |
-| Phase margin, OTA CMFB | 45 deg | 48.9 deg | ff -40 C | stability |
-| Phase margin, transconductor CM loop | 45 deg | 47.6 deg | ss -40 C | stability |
-| Worst common-mode error after start-up | 100 mV | 19.8 mV | ff 85 C | startup |
-| Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 18.29 to 18.55 dB | ff -40 C to ss 85 C | startup |
+| Gain at 1 MHz, 500 ohm source, 1 pF load | 16.5 to 19.5 dB | 17.81 to 18.27 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | ac |
+| -3 dB bandwidth | 20 MHz or more (stretch 30) | 33.1 MHz | ss 85 C 1.71 V | ac |
+| Input-referred offset after auto-zero, 3 sigma of 30, both temperatures | 1.0 mV | 0.40 mV | ff 85 C | offset |
+| Offset before auto-zero, 3 sigma of 30 (reported) | none | 3.78 mV | ff | offset |
+| Output settling 1.0 us after a 0.6 us reset starts | 5 mV | 0.010 mV | ss 85 C 1.71 V | settle |
+| Droop of the held offset over 100 us at 85 C, 10 samples | 1 mV | 0.0003 mV | ff 85 C | droop |
+| Input-referred noise at 1 MHz, .noise estimate | 10 nV/rtHz | 8.59 nV/rtHz | ss 85 C 1.71 V | noise |
+| Power, tt only | 6 mW | 4.30 mW | tt | power |
+| HD3 at 0.8 Vppd and 2 MHz (stretch), tt only | -45 dBc | -69.1 dBc | tt | hd3 |
+| Beat tone through the whole channel with its sequencer, tt only | 16.5 to 19.5 dB | 18.08 dB | tt | channel |
+| Tone after auto-zero, every corner | 16.5 to 19.5 dB | 17.81 to 18.26 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | channel |
+| Residual of a nulled 10 mV DC step, input-referred | 1 mV | 0.0003 mV | ss -40 C 1.89 V | channel |
+| Phase margin, OTA differential loop (worse state) | 60 deg | 92.2 deg | ff -40 C 1.89 V | stability |
+| Phase margin, OTA CMFB | 45 deg | 53.2 deg | ff -40 C 1.71 V | stability |
+| Phase margin, transconductor CM loop | 45 deg | 58.4 deg | ss -40 C 1.89 V | stability |
+| Worst common-mode error after start-up | 100 mV | 47.8 mV | ss -40 C 1.71 V | startup |
+| Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.87 to 18.20 dB | ff 85 C to ss 85 C | startup |
+| Common-mode kicks of 20 uA to 1 mA, settling to 1 mV (own row) | 1 us | 0.29 us | ss 85 C 1.89 V | cm_kick |
+| Common-mode kicks, peak to peak of the last 100 ns (own row) | 0.05 mV | 0.009 mV | ff 85 C 1.71 V | cm_kick |
 | Model against transistors, bandwidth | 10 % | not built yet | | model |
 | Sequencer bench, reset test, flow and slack | 0 failures, no negative slack | not built yet | | sequencer, flow |
 
-The residual and settling figures are tiny because the schematic is symmetric outside the mismatch runs. The offset and droop rows carry the mismatch. The noise figure is an estimate from .noise in the hold state, with the held nodes tied through noiseless 100 Mohm resistors, because ngspice has no periodic noise analysis.
+The drawn core has a configuration of its own, signoff/amp_core.toml, which checks its layout (zero DRC errors in KLayout's deck and in Magic's full rules, and an LVS match) and holds one row on the extracted core: the OTA's differential phase margin through R2, at least 60 degrees, is 92.2 degrees at ff -40 C 1.89 V (core_loop bench, the channel's other blocks as schematic loads). The cell is 384 by 447 um.
+
+The residual and settling figures are small because the extracted core is nearly symmetric outside the mismatch runs. The settle bench also prints when each output enters its 5 mV band for good: the driver outputs by 0.31 us after the reset starts and the OTA outputs by 0.11 us (ss -40 C), against the 1.0 us of the row. The noise figure is an estimate from .noise in the hold state, with the held nodes tied through noiseless 100 Mohm resistors, because ngspice has no periodic noise analysis.
 
 ![Channel at tt through a reset and a 2 MHz tone](doc/channel_tt.png)
 
-The picture is made by `make channel` from the channel bench at tt on the schematic. A 10 mV DC step reaches the output until the reset at 0.4 us nulls it, and the 2 MHz tone that starts at 2.2 us comes out 18.5 dB larger.
+The picture is made by `make channel-plot` from the channel bench at tt, on the extracted amp_core with the other blocks as schematics. A 10 mV DC step reaches the output until the reset at 0.4 us nulls it, and the 2 MHz tone that starts at 2.2 us comes out 18.1 dB larger.
+
+![Layout of amp_core](doc/amp_core_layout.png)
+
+The layout picture is made by `make layout-png`. The C_IN array (25 + 25 units of 20 um in whole columns inside a ring of dummies) fills the lower half, with the S_IN switches and their driver below it. C_OUT (3 + 3 units of 18 um, also ringed) sits above it with S_OUT and R_B on each side, and the OTA, with its common-centroid input pair and its guard ring, is on top, mirrored about the vertical axis.
 
 ## Running it
 
-Two commands do all the set-up that a fresh machine needs and run the work. The first runs the channel at the typical corner, with the sequencer co-simulated, and writes a picture of its output through a reset and a 2 MHz tone to doc/channel_tt.png. The second runs the tests: the pytest cases of the measurements, then `signoff run` on every configuration in signoff/.
+Two commands do all the set-up that a fresh machine needs and run the work. The first draws amp_core and runs the channel at the typical corner on its extracted layout, with the sequencer co-simulated, and writes a picture of its output through a reset and a 2 MHz tone to build/channel_tt.png. The second runs the tests: the pytest cases of the measurements, then `signoff run` on every configuration in signoff/ (frame_null, then amp_core).
 
 ```
 make channel
 make test
 ```
 
-The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI.
+The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 
@@ -64,11 +72,14 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: bias, transconductor, ota, autozero, amp_core, driver, and the channel top |
+| layout/ | the klayout.db script of amp_core, its OTA cell and the Magic scripts of its device cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | the ngspice benches of the rows, and the fixtures they share |
 | measure/ | the Python measurements that the benches' post scripts and command benches run |
-| tests/ | pytest cases of the measurements, on waveforms of known answer in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases of the measurements, on waveforms of known answer in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations of the channel and of the drawn core, their locked limits and the pending list |
 | doc/ | design notes, the design review table and plots |
 
-`make headroom` prints vdd minus vref and vds minus vdsat of every transistor at ss -40 C 1.71 V.
+`make headroom` prints vdd minus vref and vds minus vdsat of every transistor on the schematic at ss -40 C and ff 85 C, both at 1.71 V.
+
+The planted faults are patches that `signoff run` applies to a copy: the transconductor's CM compensation capacitor left out (caught by stability_gm_cm) and one C_IN column wired to the other side (caught by amp_core's LVS).

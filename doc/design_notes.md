@@ -44,6 +44,8 @@ Each note is a failure met while building the channel, with its cause and the fi
 
 **Summing node pole inside the loop.** With about 1.5 pF of transconductor drain on each summing node, R2 parallel R_L puts a pole near 98 MHz, not 400 MHz. C2 = 0.6 pF across each R2 is sized so that R2 C2 matches R_L times the summing node capacitance, which cancels it.
 
+**C_IN carried one unit's mismatch.** Copies made with `m` share one mismatch draw, and the kit's MIM and res_high_po models divide their mismatch term by the square root of `mult`, which `m` does not set. C_IN (m = 25) therefore varied like a single 20 um unit, five times too much, C_OUT 1.7 times and R_S like one unit. The three are now written with `mult` equal to `m`. In the offset bench at ss -40 C (30 samples, schematic), the offset after auto-zero stayed at 0.390 mV at 3 sigma and the offset before auto-zero fell from 4.27 to 3.61 mV. The drawn C_IN and C_OUT units are separate devices in the extraction, each with its own draw.
+
 ## Common-mode loops
 
 **OTA common mode oscillated with its CMFB frozen.** Broken at the CMFB gates (XM3, XM4) in the hold at ff -40 C 1.89 V, the loop gain was 20.7 at DC and peaked at 27 near 2.8 MHz, and its phase rose through +180 degrees at 5.6 MHz. With the CMFB gates held at their operating point, a 20 uA kick into op and on grew into a rail-to-rail oscillation of the output common mode, so the CMFB was holding down a pair of right-half-plane poles. We held one group of gates at a time in the frozen-CMFB run to find the positive path:
@@ -64,7 +66,27 @@ The output common mode reaches nbias through the gate-drain capacitance of XM7 a
 
 **Numerical ringing in the kick bench.** The first cm_kick run read 81 uV peak to peak over the last 100 ns after the 1 mA kicks, an alternating step-to-step pattern of the trapezoidal rule. The deck integrates with Gear and reads a few uV.
 
-**C_IN carried one unit's mismatch.** Copies made with `m` share one mismatch draw, and the kit's MIM and res_high_po models divide their mismatch term by the square root of `mult`, which `m` does not set. C_IN (m = 25) therefore varied like a single 20 um unit, five times too much, C_OUT 1.7 times and R_S like one unit. The three are now written with `mult` equal to `m`. In the offset bench at ss -40 C (30 samples, schematic), the offset after auto-zero stayed at 0.390 mV at 3 sigma and the offset before auto-zero fell from 4.27 to 3.61 mV. The drawn C_IN and C_OUT units are separate devices in the extraction, each with its own draw.
+## Layout
+
+amp_core is drawn by layout/amp_core.py, which places device cells written by the kit's own Magic generators (layout/devices_*.tcl) and the OTA cell of layout/ota_layout.py. The capacitor arrays form the body, with the S_IN switches and the phi1a driver below C_IN, the phi1 driver and C_OUT with S_OUT and R_B above it, and the OTA on top, mirrored about one vertical axis.
+
+**Empty first device cell.** In batch mode Magic's first `magic::gencell` found no box tool and wrote an empty, unnamed cell. The device scripts set `box 0 0 0 0` and load a named cell before each call.
+
+**XM7 ten times too wide.** Magic's MOS generators take w per finger, not the total of the SPICE line. The device tables give w per finger, and the OTA script checks each device cell's finger width, length and count before placing it.
+
+**Resistor lengths off the grid.** Magic snaps a resistor's length to 0.01 um, so a 15.625 um segment came out 15.63. XRS1 and XRS2 are five 12.5 um segments, XRDEG two of 10.33 and two of 10.32 um, and XRF 32 of 3.12 um (99.84 um against 100, within LVS's 1 %).
+
+**Off-grid wire ends.** KLayout's x.1b flagged met1 and met2 ends taken from terminal centres between 5 nm grid points. Every coordinate is snapped to 5 nm.
+
+**nsdm gaps between unit transistors.** Separate unit cells at 1.5 and 2.0 um pitch left 0.17 um gaps in their nsdm (nsdm.1). One nsdm rectangle covers each unit row.
+
+**Tap strip contacts in the guard ring.** The inner tap strips' contacts ran into the ring's own contact column (licon.2, mcon.2). The strips keep their contacts 1 um from their ends.
+
+**No common centroid for 25 + 25 units in a full 10 x 5 block.** The unit positions of such a block cannot be split into two halves of equal sum, and the same holds for 3 + 3 C_OUT units in one row of six. Both arrays have a dummy centre column, and each side takes whole columns (C_IN DPNPNNDPNPPND, C_OUT DPNNDPPND), so both centroids land on the axis.
+
+**Cross-coupled C_IN plates.** The first cut interleaved the sides in both directions, so every met5 row line crossed top plates of the other side. The extraction gave 286 fF from gp to gn and about 163 fF from each gate to the other input, worth an estimated 0.45 dB of gain. With whole columns and the buses outside the array these are 17 fF (gp to gn), 15 fF (gp to inn) and 27 fF (gn to inp). The last two differ because the column plan is not mirror-symmetric.
+
+**LVS opens at the switches.** The dp spine began above the row where the S_OUT drains join it, and the supply lines under the S_IN switches stopped short of their well rings. Both now run the full length.
 
 ## Driver
 
@@ -92,23 +114,28 @@ The output common mode reaches nbias through the gate-drain capacitance of XM7 a
 
 ## Open points
 
-A reset that starts with the gates far from vgb (a common-mode step of several hundred mV at the mixer between chirps) saturates the OTA and is not finished in 0.6 us. During such a sample vref, which has 2.4 pF and a slow error amplifier, is dragged by the OTA outputs through C_OUT and R_B. No bench applies a common-mode step at the input yet.
+A reset that starts with the gates far from vgb (a common-mode step of several hundred mV at the mixer between chirps) saturates the OTA and is not finished in 0.6 us. During such a sample vref, which has 2.4 pF and a slow error amplifier, is dragged by the OTA outputs through C_OUT and R_B. The offset bench takes a common-mode step and a shorter reset as parameters (cm_step, reset_length). A 0.3 us reset after a 300 mV step gave 1.16 mV at 3 sigma of 30 at ss -40 C on the schematic, beyond the 1.0 mV of the nominal case, and neither is a case of the specification.
+
+The OTA's CMFB phase still rises by 4.2 degrees near 250 kHz before it falls (ff -40 C 1.89 V, schematic), which is the bias ripple that passes the 100 kohm tail filter.
+
+On the extracted core the fast start's driver output common mode is 47.8 mV low 3 us after the reset at ss -40 C 1.71 V and still recovering, against 14 mV on the schematic. The row's limit is 100 mV.
 
 ## CPU time of one typical run
 
-Measured with `signoff sim` at tt on this machine, one ngspice thread a run.
+Measured at tt -40 C 1.89 V on the extracted amp_core, one ngspice thread a run, from the run folders of a whole run (nine runs at once on eight cores, so the figures are somewhat high). The stability figure is a `signoff sim` of that bench less the 11 s that signoff takes around a run.
 
 | Bench | CPU s |
 |---|---|
-| ac (pinned .ac and a sampled transient) | 7 |
+| ac (pinned .ac and a sampled transient) | 16 |
 | noise | 3 |
-| settle | 6 |
-| offset (one mismatch sample) | 7 |
-| droop (100 us of hold) | 12 |
-| power | 7 |
-| hd3 | 11 |
-| channel | 10 |
-| stability (three loops, two states) | 10 |
-| startup (three starts in one run) | 41 |
+| settle | 11 |
+| offset (one mismatch sample) | 13 |
+| droop (100 us of hold) | 21 |
+| power | 10 |
+| hd3 | 22 |
+| channel | 22 |
+| stability (three loops, two states) | 16 |
+| cm_kick (sixteen kicks, two states) | 15 |
+| startup (three starts in one run) | 108 |
 
-The startup bench sits at the plan's 40 s budget, because it simulates three channels over 104 us.
+The extracted core roughly doubles each run against the schematic, because it holds 304 devices (the split fingers and the dummies among them) and 400 wiring capacitors. The startup bench is now far past the plan's 40 s budget, and the offset row's 210 runs take the largest share of a whole run.
