@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, waveform
+from . import loop, transient, waveform
 from .post import need, parameters
 from .waveform import WaveformError
 
@@ -29,16 +29,8 @@ def settling_time(t, v, kick, stop, band):
     """
     times, values = waveform.window(t, v, kick - TAIL, kick, least=4)
     level = float(np.mean(values[times < kick]))
-    times, values = waveform.window(t, v, kick, stop, least=4)
-    outside = np.nonzero(np.abs(values - level) > band)[0]
-    if not len(outside):
-        return 0.0
-    last = outside[-1]
-    if last == len(values) - 1:
-        raise WaveformError(f"still {abs(values[-1] - level) * 1e3:.3g} mV away from {level:.4g} V at {times[-1]:.4g} s")
-    before, after = abs(values[last] - level), abs(values[last + 1] - level)
-    share = (before - band) / (before - after) if before != after else 0.0
-    return float(times[last] + share * (times[last + 1] - times[last]) - kick)
+    waveform.window(t, v, kick, stop, least=4)
+    return transient.time_into_band(t, v, kick, stop, level, band)
 
 
 def tail_pp(t, v, stop):

@@ -35,16 +35,20 @@ def settling_time(t, v, start, final_start, final_stop, band):
     The final value is the mean over the final window. A waveform that is inside the band from
     start on reads 0; one that is outside it at the end of the record raises.
     """
-    final = mean(t, v, final_start, final_stop)
-    times, values = window(t, v, start, final_stop, least=2)
-    outside = np.nonzero(np.abs(values - final) > band)[0]
+    return time_into_band(t, v, start, final_stop, mean(t, v, final_start, final_stop), band)
+
+
+def time_into_band(t, v, start, stop, level, band):
+    """Time after start at which v comes within band of level for good, up to stop."""
+    times, values = window(t, v, start, stop, least=2)
+    outside = np.nonzero(np.abs(values - level) > band)[0]
     if not len(outside):
         return 0.0
     last = outside[-1]
     if last == len(values) - 1:
-        raise WaveformError(f"the waveform is still outside its {band:g} band at {times[-1]:g} s")
+        raise WaveformError(f"still {abs(values[-1] - level) * 1e3:.3g} mV away from {level:.4g} V at {times[-1]:.4g} s")
     # the crossing into the band, interpolated between the last sample out and the first in
-    before, after = abs(values[last] - final), abs(values[last + 1] - final)
+    before, after = abs(values[last] - level), abs(values[last + 1] - level)
     share = (before - band) / (before - after) if before != after else 0.0
     return float(times[last] + share * (times[last + 1] - times[last]) - start)
 
