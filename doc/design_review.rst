@@ -116,7 +116,7 @@ A third review read the landed netlists, benches and waveforms and ran short ben
    * - D4
      - The corners never ran ff at 1.71 V, where XMT was in triode (-8.6 mV of margin) and the transconductor's CM loop gain fell from 517 to 186.
      - moderate
-     - The lock runs the rows at both supply ends. R_L is 1.0 kohm and XMT is W = 520, so XMT keeps 110 mV at ff 85 C 1.71 V. Both CM loops were given margin for the extraction.
+     - The lock runs the rows at both supply ends. R_L is 1.0 kohm and XMT is W = 520, so XMT keeps 112 mV at ff 85 C 1.71 V (and every device meant to saturate keeps 100.9 mV or more at ss -40 C 1.71 V). Both CM loops were given margin for the extraction.
      - headroom bench (make headroom) at ss -40 C and ff 85 C, both at 1.71 V. Every row runs at both supply ends in the whole run.
    * - D5
      - The settling row sees only hold drift on a symmetric schematic, 0.3 us after the output is frozen.

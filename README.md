@@ -16,7 +16,7 @@ The gain is a ratio of like parts, A = G_m R2 times the two capacitive dividers 
 
 ## Results
 
-Every figure below comes from one whole sign-off run of the frame_null configuration (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
+Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of this revision (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from one whole sign-off run of the frame_null configura
 | Phase margin, OTA CMFB | 45 deg | 53.2 deg | ff -40 C 1.71 V | stability |
 | Phase margin, transconductor CM loop | 45 deg | 58.4 deg | ss -40 C 1.89 V | stability |
 | Worst common-mode error after start-up | 100 mV | 47.8 mV | ss -40 C 1.71 V | startup |
-| Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.87 to 18.20 dB | ff 85 C to ss 85 C | startup |
+| Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.81 to 18.25 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | startup |
 | Common-mode kicks of 20 uA to 1 mA, settling to 1 mV (own row) | 1 us | 0.29 us | ss 85 C 1.89 V | cm_kick |
 | Common-mode kicks, peak to peak of the last 100 ns (own row) | 0.05 mV | 0.009 mV | ff 85 C 1.71 V | cm_kick |
 | Model against transistors, bandwidth | 10 % | not built yet | | model |
@@ -64,6 +64,8 @@ make test
 ```
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
+
+On this machine's 8 cores `.ci/run` took 25 minutes of wall time and 176 CPU-minutes, of which the frame_null run took about 23 minutes (the 210 offset runs are the largest share) and amp_core's about 2.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 

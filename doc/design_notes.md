@@ -14,7 +14,7 @@ Each note is a failure met while building the channel, with its cause and the fi
 
 **CM loop phase margin of 40 degrees.** A 20 uA sense tail with 1.6 pF on the actuator gate crossed over too fast. A 10 uA tail and 4 pF give 58 to 75 degrees over the corners in a block bench with an ideal transimpedance in place of the OTA, and 47.6 degrees at ss -40 C in the channel's stability bench.
 
-**CM actuator in triode at ff 85 C 1.71 V.** The corners had never put ff at the low supply. There XMT kept 0.208 V of vsd against a vdsat of 0.216 V (headroom bench, -8.6 mV of margin), and the transconductor's CM loop gain fell from 517 to 186. R_L is now 1.0 kohm, which moves the top node about 80 mV up, and XMT is W = 520 (26 fingers), so it keeps 110 mV of margin there. The cut in R_L raises the R_L noise current by 10 % and leaves the gain alone, because the summing node is a virtual ground.
+**CM actuator in triode at ff 85 C 1.71 V.** The corners had never put ff at the low supply. There XMT kept 0.208 V of vsd against a vdsat of 0.216 V (headroom bench, -8.6 mV of margin), and the transconductor's CM loop gain fell from 517 to 186. R_L is now 1.0 kohm, which moves the top node about 80 mV up, and XMT is W = 520 (26 fingers), so it keeps 112 mV of margin there (make headroom, which now runs ff 85 C 1.71 V beside ss -40 C 1.71 V, where the least margin is 100.9 mV in the vref amplifier's tail). The cut in R_L raises the R_L noise current by 10 % and leaves the gain alone, because the summing node is a virtual ground.
 
 **One replica instead of two.** The plan mirrors the core's current into a separate replica of one transconductor side. The core's degenerated device is that replica (one 20 um finger with one resistor unit, 1/19 of a side), so vgb is the core gate and a mirror error is gone.
 
@@ -111,6 +111,8 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 **Benches started from a hold with the gates near 0 V.** ngspice takes the operating point with the co-simulated phases low, so the floating gates sat near 70 mV. The 0.1 us of sample before rst_n's release could not pull 40 pF that far, and the reset that followed began with the gates 400 mV below vgb. The transconductor was off, the OTA saturated, and the sample closed before it recovered, with the driver gates 0.4 V above vref. A mismatch sample then showed 0.94 mV of apparent droop (droop bench, tt 85 C) that was really the recovery. The benches with the sequencer now hold the floating nodes near their sampled values through the operating point (.ic), and the same sample shows 0.6 uV.
 
 **Transients limited to the print step.** ngspice takes the print step as the largest time step unless one is given, so a 2 ns step made the startup bench take 200 s of CPU. Every transient gives its own largest step.
+
+**Loop probes found by device names.** The stability bench edited element lines of the ota subcircuit by name, which the flat extraction of amp_core renumbers. It now finds each break by nets and terminals: the gates on cmfb (or ctop) of every MOSFET whose drain is elsewhere, so the diode XM11 stays whole, and every terminal on op (on) of a device that also touches sp (sn). On the schematic it moves exactly the terminals that the old placement moved and gives the same margins at ff -40 C and ss -40 C 1.89 V. On a flattened amp_core with renamed devices and added wiring capacitance it read within 0.3 degrees of the schematic.
 
 ## Open points
 
