@@ -1,13 +1,12 @@
 """Settling of the common-mode loops after current kicks (cm_kick bench)."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import loop, transient, waveform
-from .post import need, parameters
+from .post import need, report
 from .waveform import WaveformError
 
 # kicks in the deck's order: (node pair, current in A)
@@ -70,16 +69,5 @@ def figures(folder, table):
     yield "tail_pp_mv", loop.worst(spread, low_is_bad=False) * 1e3
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        for name, value in figures(folder, parameters(folder)):
-            print(f"{name} = {value:.6g}")
-    except WaveformError as error:
-        print(f"Error: cm_kick: {error}")
-        return 1
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("cm_kick", figures))

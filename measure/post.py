@@ -202,13 +202,18 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    return report(argv[1], BENCHES[argv[1]])
+
+
+def report(bench, figures):
+    """Print the figures of the run in SIGNOFF_DIR; 1 if a waveform is missing or garbled."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         table = parameters(folder)
-        for name, value in BENCHES[argv[1]](folder, table):
+        for name, value in figures(folder, table):
             print(f"{name} = {value:.6g}")
     except WaveformError as error:
-        print(f"Error: {argv[1]}: {error}")
+        print(f"Error: {bench}: {error}")
         return 1
     return 0
 
