@@ -65,7 +65,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` took 25 minutes of wall time and 176 CPU-minutes, of which the frame_null run took about 23 minutes (the 210 offset runs are the largest share) and amp_core's about 2.
+On this machine's 8 cores `.ci/run` on a clean clone took 22.5 minutes of wall time and 157 CPU-minutes, of which the frame_null run took about 21 minutes (the 210 offset runs are the largest share) and amp_core's about 2. An earlier clean-clone run of the same circuits, with the machine otherwise busy, took 25 minutes and 176 CPU-minutes and gave the same figures.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 
