@@ -4,7 +4,9 @@
 // asynchronous chirp reset into the 50 MHz domain. While the synchronised reset
 // is high the channel samples (phi1a and phi1 high, one clock after phi2 and
 // valid drop); when it falls phi1a opens first, phi1 three clocks later, phi2
-// closes one clock after that, and valid follows 16 clocks after phi2.
+// closes one clock after that, and valid follows 16 clocks after phi2. After
+// rst_n, valid waits for the first complete chirp reset, because the sample
+// that rst_n's own release leaves behind is of whatever the input held then.
 module sequencer #(
     parameter int PHI1_DELAY  = 3,
     parameter int PHI2_DELAY  = 4,
@@ -24,6 +26,8 @@ module sequencer #(
     logic                   sync_first;
     logic                   reset_sync;
     logic [COUNT_WIDTH-1:0] count;
+    logic                   reset_seen_low;
+    logic                   sample_taken;
 
     // Synchroniser
     // Both flops preset high, so leaving rst_n runs one full release.
@@ -47,6 +51,21 @@ module sequencer #(
             count <= count + 1'b1;
     end
 
+    // First complete reset since rst_n
+    // The synchroniser comes out of rst_n high, so a reset counts only once it
+    // has been seen low and has then held the sample state (phi1a and phi1 high).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_seen_low <= 1'b0;
+            sample_taken   <= 1'b0;
+        end else begin
+            if (!reset_sync)
+                reset_seen_low <= 1'b1;
+            if (reset_sync && reset_seen_low && phi1a && phi1)
+                sample_taken <= 1'b1;
+        end
+    end
+
     // Phases
     // Each phase is a flop, and phi1a and phi1 wait for phi2 to be low in the
     // register, so the phases never overlap. A pulse seen for one clock drops
@@ -66,7 +85,7 @@ module sequencer #(
             phi1a <= 1'b0;
             phi1  <= phi1 && (count < COUNT_WIDTH'(PHI1_DELAY));
             phi2  <= phi2 || (!phi1 && !phi1a && count >= COUNT_WIDTH'(PHI2_DELAY));
-            valid <= phi2 && (count >= COUNT_WIDTH'(VALID_DELAY));
+            valid <= phi2 && sample_taken && (count >= COUNT_WIDTH'(VALID_DELAY));
         end
     end
 
