@@ -55,6 +55,9 @@ headroom: setup
 build:
 	mkdir -p $@
 
+# Model, logic and datasheet targets
+include $(wildcard mk/*.mk)
+
 clean:
 	rm -rf build
 

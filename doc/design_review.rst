@@ -54,17 +54,17 @@ First review
      - valid rose before the settling point that a row guarantees.
      - minor
      - phi1 falls three clocks after phi1a, valid 16 clocks after phi2. The synchroniser adds one clock, so valid comes 1.042 to 1.061 us after the reset starts.
-     - The sequencer's self-checking bench is not built yet. A d_cosim smoke run measured both clock phases.
+     - sequencer bench (row logic_bench): at every clock edge phi1 falls exactly 3 clocks after phi1a, phi2 rises 1 clock after phi1 and valid 16 clocks after phi2, in ten cases, with 0 failed checks. A d_cosim smoke run measured both clock phases.
    * - R9
      - The CI budget left out planted faults.
      - minor
      - Circuit faults are to be aimed at short benches, and each bench's CPU time is recorded in the design notes.
-     - The planted faults are not built yet. A start-up fault was run by hand (see C1).
+     - Four planted faults, each aimed at a short bench: the transconductor's CM compensation left out (stability), R_S of 9 units in place of 19 (ac, gain row), one C_IN column wired to the wrong side (amp_core LVS) and phi1 released one clock late (sequencer bench). A start-up fault was run by hand (see C1).
    * - R10
      - The source pole was misstated.
      - minor
      - The pole table carries about 250 MHz.
-     - ac bench bandwidth, 36.9 to 61.7 MHz over the corners. The model is not built yet.
+     - ac bench bandwidth, 36.9 to 61.7 MHz over the corners on the schematic. The model bench fits the source pole at 154 to 157 MHz on the extracted blocks, lower than either figure, and the model's bandwidth agrees with the transistors within -1.9 to -1.1 % (row model_agreement).
 
 Second review
 -------------
@@ -106,8 +106,8 @@ A third review read the landed netlists, benches and waveforms and ran short ben
    * - D2
      - rst_n released mid-chirp raised valid on a sample of the beat tone (tt, 23.8 mV per side, 2 MHz, rst_n low for 0.1 us at 3.169 us, held offset -42.9 mV).
      - serious
-     - valid must stay low after rst_n until the first complete chirp reset. Not built yet: it comes with the sequencer's self-checking bench.
-     - Not built yet (sequencer bench, listed in signoff/pending).
+     - valid now waits for the first complete chirp reset after rst_n. Two flops cleared by rst_n gate it: the synchronised reset must be seen low, then high with phi1a and phi1 high. The phases and the release that rst_n's own release runs are unchanged, so the loops still close from power-up. A chirp_rst already high at rst_n's release does not count, so valid then waits for the reset after it.
+     - sequencer bench (row logic_bench), case rst_n_mid_chirp on the real-number model at typical: rst_n low for 0.1 us with the same tone running. The sequencer of the review raised valid 0.457 us after the release with -40.35 mV held input-referred (360 failed checks). The fixed sequencer keeps valid low until the next reset, which nulls the output to -0.0007 mV with a tone gain of 18.09 dB (0 failed checks). A pytest case runs both sequencers.
    * - D3
      - SPICE m= copies share one mismatch draw, and the kit divides the MIM and res_high_po mismatch by the square root of mult, so C_IN carried five times its sigma, C_OUT 1.7 times and R_S one unit's.
      - moderate

@@ -104,6 +104,16 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 
 **One analysis and one sequencer a process.** Icarus runs a .vvp once in an ngspice process, so a deck with the co-simulated sequencer can run one analysis and hold one sequencer. The startup bench runs its three starts as three channels on one sequencer in one transient, and the ac bench drives its sampled channel from sources with the sequencer's timing.
 
+**valid raised by rst_n's own release.** rst_n holds the sample state and presets the synchroniser high, so its release ran a full release sequence and valid rose 0.46 us later on whatever the input held at that moment (D2 of the design review). Two flops cleared by rst_n now gate valid, so it rises only after a reset that was seen low, then high with phi1a and phi1 high.
+
+**Input quiet until S_OUT opens.** The testbench first started its tone as chirp_rst fell and every null read -33 to -40 mV, because the sample closes two or three clocks after that edge (synchroniser) and stored the tone's first cycle on C_IN. With the tone 100 ns later the null still read -1.6 mV, because S_OUT opens three clocks after S_IN and C_OUT took up the tone through the OTA. The model's frame gives the same picture (-7.5 mV at 0 ns, -25 uV at 100 ns, -0.15 uV at 200 ns). The testbench now starts its tone 160 ns after chirp_rst falls, and the datasheet asks for a quiet input until then.
+
+**Icarus quirks in the testbench.** Icarus 13 returns 1 from $isunknown on a concatenation of known variables, so the checks use a reduction XOR compared with x. rst_n driven low at time 0 gave the flops no negedge, so it starts at x and falls at 1 ns. Checks on rising clock edges raced with rst_n edges at the same time step, so the transition checks run on the falling edge.
+
+**Reset test on the routed netlist.** A first reset test sampled the outputs 1 ns after rst_n fell and counted 8 unknowns on the routed netlist, because the unit delays through the input buffer and flop had not passed. It samples 5 ns after the assertion.
+
+**Per-corner slack.** OpenROAD can't link a netlist without its LEF (ORD-2010), so the flow bench times the routed netlist with OpenSTA, one corner's Liberty at a time, with the flow's SDC (5 % derate) and its SPEF. The flow's own two-corner report agreed within 4 ps.
+
 ## Benches
 
 **Hold-state ties lost to leakage.** With S_IN widened, the 1 Gohm ties of the hold-state benches let the gates sit 6.7 mV below vgb at ss 85 C, beyond the 5 mV check, because about 7 pA of junction leakage flows there. The ties are 100 Mohm now, still noiseless, and the check stays at 5 mV.
@@ -113,6 +123,24 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 **Transients limited to the print step.** ngspice takes the print step as the largest time step unless one is given, so a 2 ns step made the startup bench take 200 s of CPU. Every transient gives its own largest step.
 
 **Loop probes found by device names.** The stability bench edited element lines of the ota subcircuit by name, which the flat extraction of amp_core renumbers. It now finds each break by nets and terminals: the gates on cmfb (or ctop) of every MOSFET whose drain is elsewhere, so the diode XM11 stays whole, and every terminal on op (on) of a device that also touches sp (sn). On the schematic it moves exactly the terminals that the old placement moved and gives the same margins at ff -40 C and ss -40 C 1.89 V. On a flattened amp_core with renamed devices and added wiring capacitance it read within 0.3 degrees of the schematic.
+
+## Model
+
+**Probe on a net of the core.** The first block deck probed xdut.op, which is a net of amp_core, not of the channel. The probes name xdut.xcore.op, which the flat extraction keeps.
+
+**Residual counted twice.** The model's first residual parameter was the transistors' whole residual, which already holds the part of S_IN's step that C_OUT did not take up, so the model gave -0.66 uV against -0.19 uV at tt. The bench now measures S_OUT's own step across its opening, and the model gives -0.17 uV.
+
+**Tone window bounded by times.** Six chirps of the frame read -1.99 uV against -0.66 uV for the rest, because rounding let one extra sample into the tone window and biased the mean by a fraction of the tone. The window is counted in samples.
+
+**Races on the step grid.** Clock edges, tone updates and model steps at the same time stamp race in Icarus, so the frame testbench puts its clock 37 ps off the step grid and its tone on half steps. The sequencer testbench still samples on the grid, which moves its reads by one 0.1 ns step and nothing measurable.
+
+**Pole table against the extracted blocks.** The model bench fits the source pole at 156 MHz, the core's real pole at 44 MHz with a pair near 294 MHz (Q 0.93), the transconductor at 690 MHz and the driver at 580 MHz (tt), against the plan's 250, 60 and 300 MHz. The product of the five block responses matches the channel's .ac within 0.01 dB below 40 MHz, so the -1 to -2 % bandwidth error is the pole fits.
+
+**Sequence errors that the model can't show.** A missing sample leaves the mixer DC and the chain's own offset at the output (90 mV for 10 mV of mixer DC). phi1 opening before phi1a leaves only S_IN's differential step, which the nominal extracted core makes 2.2 uV at the gates, so that error moves the output by 15 uV. A mismatched S_IN would make it larger, and a testbench that must see it can give the model a larger STEP_IN_MV.
+
+## Crossed corners
+
+The short benches (ac, noise, stability, settle, cm_kick and startup) ran outside CI at four crossings that the locked corners leave out: slow transistors with low resistors and capacitors (ss_low_rc, 1.71 V, -40 C), fast transistors with high ones (ff_high_rc, 1.89 V, 85 C), and the skewed processes sf and fs (1.8 V, 27 C), each at both supply and temperature ends (`make crossed`, 64 runs, 25 min of wall time on two cores). Every row held. The least margins were a start-up common-mode error of 80.9 mV at ff_high_rc -40 C 1.71 V (limit 100 mV), a bandwidth of 32.9 MHz and a noise of 8.67 nV/rtHz at ff_high_rc 85 C 1.71 V, a CMFB margin of 55.0 degrees at ss_low_rc -40 C 1.71 V, and a transconductor CM margin of 57.7 degrees at ff_high_rc -40 C 1.89 V. The headroom bench at 1.71 V and both temperature ends (schematic) found every device that must saturate in saturation, but below the plan's 100 mV budget in a few places: the transconductor CM loop's XMC3 and XMC4 with 52 mV and XMC1 and XMC2 with 99 mV at sf -40 C, XMT with 56 mV at ss_low_rc 85 C, the bias block's XME1 with 84 mV at sf -40 C, and its XME5 with 92 to 96 mV at fs and at ss_low_rc 85 C. No row depends on that budget, so nothing was changed.
 
 ## Open points
 
@@ -139,5 +167,8 @@ Measured at tt -40 C 1.89 V on the extracted amp_core, one ngspice thread a run,
 | stability (three loops, two states) | 16 |
 | cm_kick (sixteen kicks, two states) | 15 |
 | startup (three starts in one run) | 108 |
+| model (block runs, Icarus, the channel's .ac), one corner | 22 to 33 |
+| sequencer (both testbenches in Icarus) | 6 |
+| flow (the stock OpenROAD flow and OpenSTA at two corners) | 143 to 155 |
 
 The extracted core roughly doubles each run against the schematic, because it holds 304 devices (the split fingers and the dummies among them) and 400 wiring capacitors. The startup bench is now far past the plan's 40 s budget, and the offset row's 210 runs take the largest share of a whole run.
