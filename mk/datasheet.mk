@@ -1,0 +1,69 @@
+# Datasheet: plots, typical runs, the electrical table and the reset-length characterisation
+DATASHEET_CONFIG = build/datasheet/datasheet.toml
+DATASHEET_JOBS ?= 2
+RUN ?= build/signoff/frame_null
+TYPICAL ?= build/datasheet/typical build/datasheet/droop_tt build/datasheet/offset_tt
+NOTE ?=
+GRID = --corner ss --at temp=-40 --at vdd=1.71 --at reset_length=0.3e-6,0.45e-6,0.6e-6 --at cm_step=0,0.15,0.3
+
+.PHONY: datasheet datasheet-typical datasheet-table characterise
+
+# The datasheet's own benches run through a configuration that adds them to the channel's.
+define DATASHEET_TOML
+# Made by mk/datasheet.mk: the channel's configuration and the datasheet's own benches
+include = "signoff/frame_null.toml"
+name = "datasheet"
+
+[[bench]]
+name = "datasheet_ac"
+deck = "benches/datasheet_ac.sp"
+
+[[bench]]
+name = "datasheet_noise"
+deck = "benches/datasheet_noise.sp"
+
+[[bench]]
+name = "datasheet_settle"
+deck = "benches/datasheet_settle.sp"
+post = "python3 -m measure.post settle"
+as_printed = ["settle_mv"]
+endef
+export DATASHEET_TOML
+
+$(DATASHEET_CONFIG): signoff/frame_null.toml mk/datasheet.mk
+	mkdir -p $(@D)
+	printf '%s\n' "$$DATASHEET_TOML" > $@
+	$(SIGNOFF) validate $@
+
+# Gain and phase at three corners, noise density at tt, offset histogram at tt
+datasheet: setup rtl layout $(DATASHEET_CONFIG)
+	$(PYTHON) -m measure.datasheet stamp build/datasheet/ac build/datasheet/noise build/datasheet/offset_tt
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) datasheet_ac --corner tt,ss,ff -j $(DATASHEET_JOBS) --out build/datasheet/ac
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) datasheet_noise --corner tt -j 1 --out build/datasheet/noise
+	$(SIGNOFF) sim signoff/frame_null.toml offset --corner tt --at temp=27 --at vdd=1.8 --samples 30 -j $(DATASHEET_JOBS) --out build/datasheet/offset_tt
+	$(PYTHON) -m measure.datasheet plots --ac build/datasheet/ac --noise build/datasheet/noise --offset build/datasheet/offset_tt --out doc
+
+# The typical column: every bench at tt, 1.8 V and 27 C, and droop at its own 85 C
+datasheet-typical: setup rtl layout
+	$(PYTHON) -m measure.datasheet stamp build/datasheet/typical build/datasheet/droop_tt
+	$(SIGNOFF) sim signoff/frame_null.toml ac settle noise power hd3 channel startup stability cm_kick --corner tt --at temp=27 --at vdd=1.8 -j $(DATASHEET_JOBS) --out build/datasheet/typical
+	$(SIGNOFF) sim signoff/frame_null.toml droop --corner tt --at temp=85 --at vdd=1.8 --samples 10 -j $(DATASHEET_JOBS) --out build/datasheet/droop_tt
+
+# make datasheet-table RUN=build/signoff/frame_null fills doc/datasheet.md from a whole run.
+# Several RUN folders need a NOTE that says what they are, and each should have been stamped
+# (measure.datasheet stamp) before its signoff sim.
+datasheet-table: setup
+	$(PYTHON) -m measure.datasheet table $(foreach folder,$(RUN),--run $(folder)) $(foreach folder,$(TYPICAL),--typical $(folder)) $(if $(NOTE),--note "$(NOTE)")
+
+# Offset after auto-zero and settling against reset length and input common-mode step, at ss -40 C 1.71 V
+# signoff sim exits 1 when a grid point misses the offset row, which the grid may do. The last
+# step then decides: it fails unless every point of the grid has all its runs' figures.
+characterise: setup rtl layout $(DATASHEET_CONFIG)
+	$(PYTHON) -m measure.datasheet stamp build/characterise/offset build/characterise/settle
+	$(SIGNOFF) sim signoff/frame_null.toml offset $(GRID) --samples 30 -j $(DATASHEET_JOBS) --out build/characterise/offset \
+	    || echo "signoff sim offset: a point missed its row or a run failed"
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) datasheet_settle $(GRID) -j $(DATASHEET_JOBS) --out build/characterise/settle \
+	    || echo "signoff sim datasheet_settle: a run failed"
+	$(PYTHON) -m measure.datasheet characterise --offset build/characterise/offset --settle build/characterise/settle \
+	    --csv build/characterise/characterisation.csv \
+	    --note "From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the datasheet_settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics."

@@ -1,0 +1,195 @@
+# FRAME-NULL datasheet
+
+FRAME-NULL is the baseband amplifier of one I or Q channel of a D-band FMCW radar receiver, in SKY130 at 1.8 V. It takes the differential output of a Gilbert-cell mixer with a 500 ohm load per side, amplifies it by 18 dB over more than 20 MHz, and drives the channel's ADC (1 pF per side). In each chirp's reset interval it stores the DC of the whole path on MIM capacitors, the mixer's self-mixing included, and holds that correction through the chirp that follows. The channel needs a 10 uA reference and a 50 MHz clock, and its own sequencer turns the chirp-reset pulse into the switch phases.
+
+```
+              C_IN             transconductor           OTA with R2 (TIA)         C_OUT              driver
+ inp/inn ---||---+--> [ NMOS pair, R_S, R_L, CM loop ] ==> [ Miller + CT-CMFB ] ---||---+--> [ LVT followers ] --> outp/outn
+ 500 ohm         |                                                                      |                        1 pF per side
+ per side    S_IN (phi1a)                                                      R_B + S_OUT (phi1)
+                 |                                                                      |
+                vgb <------ bias: constant-gm core, vgb buffer, mirrors of iref ------> vref
+ clk, rst_n, chirp_rst --> sequencer --> phi1a, phi1 (to the channel), phi2, valid (to the system)
+```
+
+The gain is a ratio of like parts, so it holds to within a few tenths of a dB over process, supply and temperature. C_IN (20 pF per side) takes the mixer's DC and common mode, so neither the transconductor nor the OTA ever sees them. In the reset, S_IN ties the transconductor gates to vgb and S_OUT ties the driver gates to vref through R_B. The sequencer opens S_IN first and S_OUT three clocks later, so the output sample also takes in the charge that S_IN left on C_IN. During the chirp nothing but leakage charges the held nodes, so the channel has no high-pass corner.
+
+## Pins
+
+The analog channel (spice/channel.spice, subcircuit `channel`) and the sequencer (rtl/sequencer.sv) are placed side by side. The sequencer's phi1a and phi1 reach the channel through kit buffers (sky130_fd_sc_hd__buf_2).
+
+| Pin | Block | Direction | Description |
+|---|---|---|---|
+| inp, inn | channel | analog in | Mixer output, AC-coupled through C_IN. Source 500 ohm per side, common mode 0.3 to 1.5 V |
+| outp, outn | channel | analog out | To the ADC, 1 pF per side. Common mode vdd/2, swing 0.8 Vppd |
+| iref | channel | analog in | Reference current of 10 uA, which flows into the pin |
+| phi1a | channel | logic in | High closes S_IN (input sample). From the sequencer through a buffer |
+| phi1 | channel | logic in | High closes S_OUT (output sample). From the sequencer through a buffer |
+| vdd | channel | supply | 1.71 to 1.89 V |
+| vss | channel | supply | Ground |
+| clk | sequencer | logic in | 50 MHz clock |
+| rst_n | sequencer | logic in | Asynchronous reset, active low. Holds the sample state (phi1a and phi1 high) |
+| chirp_rst | sequencer | logic in | Chirp reset, asynchronous, high for the reset interval |
+| phi1a, phi1 | sequencer | logic out | Sample phases, to the channel |
+| phi2 | sequencer | logic out | High in the hold. No switch of the channel uses it |
+| valid | sequencer | logic out | High once the output has settled after a complete reset |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Source resistance, per side | | 500 | | ohm |
+| Source common mode | 0.3 | | 1.5 | V |
+| Load capacitance, per side | | 1 | | pF |
+| Reference current into iref | | 10 | | uA |
+| Clock | | 50 | | MHz |
+| Reset pulse (chirp_rst high) | 0.3 | 0.6 | | us |
+
+Process corners are tt, ss (with high resistors and capacitors) and ff (with low ones). The 0.3 us reset is the least for a full null, and the characterisation below shows what it costs. The benches drive the source at a common mode of 0.9 V, and the characterisation steps it to 1.2 V. The ends of the common-mode range (0.3 and 1.5 V) have not been simulated.
+
+## Electrical characteristics
+
+Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from.
+
+<!-- electrical begin -->
+Interim table, not from a whole sign-off run. Min and max come from signoff sim runs of the benches at each row's own corners, ends and samples (build/datasheet/corners: ac, settle, noise, channel, stability, cm_kick; build/datasheet/corners_long: startup, droop, offset) and from the typical runs (make datasheet-typical, make datasheet). The logic and model rows were not run. Revisions: build/datasheet/corners at cb18d1c with uncommitted changes, build/datasheet/corners_long at cb18d1c with uncommitted changes, build/datasheet/typical at cb18d1c with uncommitted changes, build/datasheet/droop_tt at cb18d1c with uncommitted changes, build/datasheet/offset_tt at cb18d1c with uncommitted changes.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench, netlist |
+|---|---|---|---|---|---|---|---|
+| Gain at 1 MHz | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.1 | 18.27 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | ac, extracted amp_core, other blocks schematic |
+| -3 dB bandwidth | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 20 | ac, extracted amp_core, other blocks schematic |
+| -3 dB bandwidth, stretch | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 30 (stretch) | ac, extracted amp_core, other blocks schematic |
+| Gain of a 2 MHz tone after auto-zero, whole channel | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.26 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
+| Beat tone gain, whole channel, typical corner | tt; 27 C; 1.8 V | 18.08 (tt 27 C 1.8 V) | 18.08 | 18.08 (tt 27 C 1.8 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
+| Input-referred offset after auto-zero, 3 sigma | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -0.3733 (ff 85 C 1.89 V, 3 sigma of 30) | -0.3621 to 0.3921 | 0.4042 (ff 85 C 1.89 V, 3 sigma of 30) | mV | -1 to 1 | offset, extracted amp_core, other blocks schematic |
+| Input-referred offset before auto-zero, 3 sigma | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -3.78 (ff 85 C 1.89 V, 3 sigma of 30) | -3.583 to 3.504 | 3.688 (ff 85 C 1.89 V, 3 sigma of 30) | mV | reported | offset, extracted amp_core, other blocks schematic |
+| Residual of a nulled 10 mV DC step, input-referred | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | -0.0002709 (ss -40 C 1.89 V) | -0.0001554 | 2.614e-5 (ff 85 C 1.89 V) | mV | -1 to 1 | channel, extracted amp_core, other blocks schematic |
+| Output settling error 1.0 us after a 0.6 us reset starts | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 0.0001465 (ff -40 C 1.71 V) | 0.001444 | 0.01021 (ss 85 C 1.71 V) | mV | at most 5 | settle, extracted amp_core, other blocks schematic |
+| Droop of the held offset over 100 us, input-referred | tt, ss and ff; 85 C; 1.71, 1.8 and 1.89 V; 10 samples each | -0.0002662 (ff 85 C 1.89 V, sample 4) | -0.0002345 to 5.873e-5 | 6.075e-5 (ss 85 C 1.71 V, sample 10) | mV | -1 to 1 | droop, extracted amp_core, other blocks schematic |
+| Input-referred noise at 1 MHz (estimate from .noise) | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 6.504 (ff -40 C 1.89 V) | 7.556 | 8.591 (ss 85 C 1.71 V) | nV/rtHz | at most 10 | noise, extracted amp_core, other blocks schematic |
+| Supply power | tt; 27 C; 1.8 V | 4.3 (tt 27 C 1.8 V) | 4.3 | 4.3 (tt 27 C 1.8 V) | mW | at most 6 | power, extracted amp_core, other blocks schematic |
+| HD3 at 0.8 Vppd and 2 MHz | tt; 27 C; 1.8 V | -69.09 (tt 27 C 1.8 V) | -69.09 | -69.09 (tt 27 C 1.8 V) | dBc | at most -45 (stretch) | hd3, extracted amp_core, other blocks schematic |
+| Common-mode error after start-up | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 7.053 (ff -40 C 1.89 V) | 9.776 | 47.85 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
+| Tone gain in the first hold after start-up | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.25 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
+| Phase margin, OTA differential loop | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 92.21 (ff -40 C 1.89 V) | 95.03 | 98.07 (ss 85 C 1.71 V) | deg | at least 60 | stability, extracted amp_core, other blocks schematic |
+| Phase margin, OTA common-mode loop | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 53.22 (ff -40 C 1.71 V) | 59.46 | 69.06 (ss -40 C 1.89 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
+| Phase margin, transconductor common-mode loop | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 58.43 (ss -40 C 1.89 V) | 65.41 | 74.83 (ff 85 C 1.71 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
+| Recovery from common-mode kicks, to 1 mV | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 0.2187 (ff -40 C 1.89 V) | 0.2655 | 0.2933 (ss 85 C 1.89 V) | us | at most 1 | cm_kick, extracted amp_core, other blocks schematic |
+| Common-mode ringing after kicks, peak to peak | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 0.006141 (ss -40 C 1.89 V) | 0.007516 | 0.008999 (ff 85 C 1.71 V) | mV | at most 0.05 | cm_kick, extracted amp_core, other blocks schematic |
+| Model against transistors, bandwidth error | not in this run |  | not run |  | % | -10 to 10 | model |
+| Self-checking bench of the sequencer around the model: failed checks | not in this run |  | not run |  |  | at most 0 | sequencer |
+| Reset test in Icarus: outputs unknown after reset | not in this run |  | not run |  |  | at most 0 | sequencer |
+| Sequencer through the stock OpenROAD flow: routing violations | not in this run |  | not run |  |  | at most 0 | flow |
+| Sequencer: worst setup slack at the slow corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
+| Sequencer: worst hold slack at the slow corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
+| Sequencer: worst setup slack at the fast corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
+| Sequencer: worst hold slack at the fast corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
+<!-- electrical end -->
+
+## Frequency response, noise and offset
+
+![Gain and phase at three corners](datasheet_ac.png)
+
+Gain and phase of the channel in the hold state, from `make datasheet` (datasheet_ac bench through `signoff sim` at tt 27 C 1.8 V, ss -40 C 1.71 V and ff 85 C 1.89 V), on the extracted amp_core with the other blocks as schematics. The gain at 1 MHz is 18.10, 18.19 and 17.88 dB and the -3 dB bandwidth 42.0, 36.0 and 49.8 MHz. The small phase lead below 100 kHz comes from the 100 Mohm ties that hold-state benches put on the held nodes (with C_OUT they make a corner near 0.8 kHz). The channel itself has no high-pass corner in the hold.
+
+![Input-referred noise density](datasheet_noise.png)
+
+Input-referred noise density in the hold state, an estimate from .noise (datasheet_noise bench, `make datasheet`, tt 27 C 1.8 V, extracted amp_core), without the source resistors' own noise. It is 7.56 nV/rtHz at 1 MHz. Below about 100 kHz the flicker noise of the input devices dominates. The noise that each sample freezes into the held offset is not in this figure, because ngspice's devices are silent in a transient.
+
+![Offset after auto-zero](datasheet_offset.png)
+
+Input-referred offset 1 us into the hold, with 10 mV of differential DC at the input through the reset, for 30 mismatch samples (offset bench, `make datasheet`, tt 27 C 1.8 V, extracted amp_core, mismatch on every block). The mean is 0.015 mV and sigma 0.126 mV, so mean plus and minus 3 sigma (dashed) lie at -0.36 and 0.39 mV, against the specification's 1.0 mV.
+
+![Channel at tt through a reset and a 2 MHz tone](channel_tt.png)
+
+The whole channel with its sequencer co-simulated, at tt on the extracted amp_core with the other blocks as schematics (channel bench, made by `make channel-plot`). A 10 mV DC step reaches the output until the reset at 0.4 us nulls it, and the 2 MHz tone that starts at 2.2 us comes out 18.1 dB larger.
+
+## Reset length and common-mode step
+
+The offset and settling rows hold for the nominal 0.6 us reset with the input common mode unchanged. `make characterise` repeats both benches with shorter resets and with a step of the input common mode, taken together with the 10 mV DC step 0.2 us before the reset starts. It runs at ss -40 C 1.71 V, where the sample is slowest. The offset column is 3 sigma of 30 mismatch samples about their mean, the worse of mean minus and mean plus 3 sigma, and the settling columns give the error 1.0 us after the reset starts and the time from the reset's start at which both driver outputs enter their 5 mV band for good.
+
+<!-- characterisation begin -->
+From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the datasheet_settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/offset (revision 3249342 with uncommitted changes) and build/characterise/settle (revision 3249342 with uncommitted changes).
+
+| Reset (us) | CM step (mV) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset | Settling error (mV) | Output in 5 mV band (us) | Settling |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.3 | 0 | 30 | 0.0116 | 0.275 | 0.385 | met | 0.0008508 | 0.19 | met |
+| 0.3 | 150 | 30 | -0.00795 | 0.226 | 0.375 | met | 0.003873 | 0.301 | met |
+| 0.3 | 300 | 30 | -0.135 | -0.983 | 1.42 | miss | 0.01426 | 0.44 | met |
+| 0.45 | 0 | 30 | 0.0149 | 0.279 | 0.388 | met | 0.0006859 | 0.199 | met |
+| 0.45 | 150 | 30 | 0.0144 | 0.275 | 0.386 | met | 0.003727 | 0.348 | met |
+| 0.45 | 300 | 30 | 0.0118 | 0.255 | 0.386 | met | 0.01481 | 0.516 | met |
+| 0.6 | 0 | 30 | 0.015 | 0.279 | 0.388 | met | 0.003178 | 0.202 | met |
+| 0.6 | 150 | 30 | 0.015 | 0.278 | 0.388 | met | 0.002594 | 0.367 | met |
+| 0.6 | 300 | 30 | 0.0149 | 0.276 | 0.387 | met | 0.01248 | 0.567 | met |
+<!-- characterisation end -->
+
+Every point meets 1.0 mV except the corner of the grid. A 0.3 us reset after a 300 mV common-mode step gives 1.42 mV at 3 sigma about a mean of -0.13 mV, against 0.39 mV at every other point. No sample went beyond 1 mV (the largest is -0.98 mV), but sigma is 3.5 times the nominal one. A schematic run of the same case gave 1.16 mV (FRAME-NULL design review, D7). The cause is likely the one the design notes give under Open points: the step leaves the transconductor gates far from vgb when the reset starts, the OTA saturates, and a 0.3 us sample does not quite recover. A 0.45 us reset recovers in full (0.386 mV). Where the mixer's common mode can step by more than 150 mV between chirps, the reset should therefore be 0.45 us or longer.
+
+The settling error 1.0 us after the reset starts stays below 0.015 mV at every point, and the driver outputs are inside their band by 0.57 us. The settle bench carries no mismatch, so the spread of the short reset does not show there.
+
+## Sequencer timing
+
+![Sequencer phases through a chirp reset](sequencer_timing.png)
+
+The sequencer brings chirp_rst into the clock domain through two flops, so every phase follows an edge of chirp_rst by a whole number of clocks. The table counts the rising edges of clk after the chirp_rst edge, the first edge after it being 1.
+
+| Event | clk edge | phi1a | phi1 | phi2 | valid |
+|---|---|---|---|---|---|
+| chirp_rst rises, hold ends | 3 | 0 | 0 | 0 | 0 |
+| sample starts | 4 | 1 | 1 | 0 | 0 |
+| chirp_rst falls, S_IN opens | 3 | 0 | 1 | 0 | 0 |
+| S_OUT opens | 6 | 0 | 0 | 0 | 0 |
+| hold starts | 7 | 0 | 0 | 1 | 0 |
+| output valid | 23 | 0 | 0 | 1 | 1 |
+
+The edge numbers are read from the RTL, and the co-simulated phases of the offset bench agree (with a 0.3 us reset ending at 0.7037 us, phi1 fell at 0.806 us, on edge 6). phi2 and valid fall together, and phi1a and phi1 rise one clock later, so the phases never overlap. After the reset, phi1a falls first, phi1 three clocks later and phi2 one clock after that. valid rises 16 clocks after phi2, which is 0.44 to 0.46 us after chirp_rst falls. For the nominal 0.6 us reset this is 1.04 to 1.06 us after the reset starts, later than the 1.0 us at which the settling row holds the output within 5 mV.
+
+While rst_n is low the sequencer holds the sample state (phi1a and phi1 high, phi2 and valid low), so the analog loops are closed from power-up. When rst_n is released, the sequencer runs one release sequence, but valid stays low until the first complete chirp reset, because the sample that the release leaves behind holds whatever the input carried at that moment. A chirp_rst that rises during a release sequence returns the sequencer to the sample state. A pulse that the synchroniser sees for one clock only drops phi2 for 0.1 us and valid for 0.42 us without taking a sample, and the held correction stays. Every phase is a flop output, so no pulse glitches a phase.
+
+## Application notes
+
+### The reset interval must be quiet
+
+The sample is a point sample. Whatever the input carries when S_IN and then S_OUT open is stored as offset and subtracted from the whole chirp that follows. A tone of amplitude a at the input at that instant is stored as up to a of input-referred offset (up to a times the gain at the output), depending on its phase. For example, a leftover beat tone of 1 mV at the end of the reset uses up the whole 1 mV offset limit. The mixer's DC, its self-mixing and any slow common-mode drift are what the reset is for, and they may be present.
+
+Note that the quiet interval ends when S_OUT opens, not when chirp_rst falls. S_OUT opens 5 to 6 clocks (0.10 to 0.12 us) after chirp_rst falls, and a tone that starts before then passes the transconductor and the OTA and is stored on C_OUT. The model's frame run (`make frame` with the tone moved, typical parameters, 10 mV tone, no sampled noise) shows the size of it:
+
+| Tone start after chirp_rst falls | Residual, input-referred |
+|---|---|
+| 0 ns | -7.48 mV |
+| 100 ns | -25 uV |
+| 200 ns | -0.15 uV |
+
+The chirp and any tone must therefore be off from the start of chirp_rst until at least 0.16 us after it falls, which the sequencer's testbench also uses.
+
+### What valid means
+
+valid is high when the last reset was complete and the hold has lasted 16 clocks, so the output has settled to within 5 mV of its held value (the settling row). At every point of the characterisation grid the driver outputs were inside that band before valid rose. It falls within three clocks of the next chirp_rst. valid says nothing about the input: a tone present at the sample, or a mixer whose DC changed during the chirp, is not flagged.
+
+### First reset after power-up and after the mixer powers up
+
+C_IN takes the mixer's DC and common mode only while S_IN is closed, that is, in a reset or while rst_n is low. After power-up valid stays low until the first complete chirp reset. When the mixer powers up, or its DC or common mode moves for another reason, while the channel is in the hold, the step reaches the transconductor gates through C_IN and can push the channel out of its range until the next reset. The first chirp after either event must therefore follow a full reset that starts after the mixer has settled, before its data is used. That reset should be 0.45 us or longer when the common mode has moved by more than 150 mV (see the characterisation above, where a 300 mV step was fully recovered by 0.45 us at ss -40 C). valid does not know about the mixer, so the system must discard that chirp itself.
+
+## Frame record from the model
+
+![Residual of each chirp in a frame](frame_residuals.png)
+
+`make frame` runs the sequencer's RTL and the real-number model of the channel, with its typical parameters from the model bench, over a frame of 64 chirps of 100 us, each after a quiet 0.6 us reset. The mixer's differential DC steps from 10 to 24 mV in 2 mV steps and back every eighth chirp, its common mode moves by 5 mV a chirp, and a 10 mV beat tone at 2 MHz runs from 0.2 us after each reset ends. Each sample freezes 20 uV rms of input-referred noise (a seeded estimate of kT/C on C_IN and C_OUT and of the chain's wideband noise through R_B, because no ngspice transient carries noise). The residual DC of each chirp, with the tone averaged out over whole periods, is 21 uV rms and 56 uV at worst, and it does not follow the mixer's DC. The tone sees 18.09 dB in every chirp. The model has no common-mode path, so the common-mode steps test nothing here, and the offset and droop rows, not this record, give the channel's mismatch and leakage.
+
+## Layout
+
+![Layout of amp_core](amp_core_layout.png)
+
+amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole columns inside a ring of dummies) fills the lower half, with the S_IN switches below it. C_OUT (3 + 3 units of 18 um) sits above it with S_OUT and R_B on each side, and the OTA, with its common-centroid input pair, is on top. The picture is made by `make layout-png`.
+
+## Making this datasheet
+
+| Command | What it runs | Writes |
+|---|---|---|
+| `make datasheet` | datasheet_ac at tt, ss and ff, datasheet_noise at tt, offset at tt 27 C 1.8 V with 30 samples | doc/datasheet_ac.png, doc/datasheet_noise.png, doc/datasheet_offset.png |
+| `make datasheet-typical` | every bench of the table at tt 1.8 V 27 C, and droop at tt 85 C | build/datasheet/typical, build/datasheet/droop_tt |
+| `make datasheet-table RUN=build/signoff/frame_null` | nothing, it reads a whole sign-off run and the typical runs | the electrical characteristics above |
+| `make characterise` | offset (30 samples a point) and datasheet_settle over the reset-length and common-mode grid at ss -40 C 1.71 V | the reset-length table above, build/characterise/characterisation.csv |
