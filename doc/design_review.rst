@@ -49,7 +49,7 @@ First review
      - The sample freezes the chain's wideband noise and any tone present.
      - minor
      - R_B C_OUT of about 35 ns. The channel bench keeps its tone off through the reset. The datasheet will state that the reset interval must be quiet.
-     - channel bench (tone_db, null_mv). The sampled noise is an estimate, not simulated, because ngspice's devices are silent in a transient. The datasheet is not built yet.
+     - channel bench (tone_db, null_mv). The sampled noise is an estimate, not simulated, because ngspice's devices are silent in a transient. The datasheet states that the input must be quiet from the start of chirp_rst until S_OUT opens, 0.10 to 0.12 us after chirp_rst falls, and gives the model's figures for a tone that starts earlier.
    * - R8
      - valid rose before the settling point that a row guarantees.
      - minor
@@ -131,5 +131,5 @@ A third review read the landed netlists, benches and waveforms and ran short ben
    * - D7
      - A 0.3 us reset after a 300 mV input common-mode step nears the offset limit (0.97 mV at 3 sigma of 30 at ss -40 C).
      - minor
-     - Neither is a case of the specification. The datasheet will characterise offset against reset length and common-mode step (not built yet).
-     - Rerun after D3 with the offset bench (reset_length = 0.3 us and cm_step = 0.3 V, the step taken with the 10 mV DC step 0.2 us before the reset), ss -40 C, 30 samples, on the landed schematic with mult added: 1.16 mV at 3 sigma about a mean of -0.20 mV, one sample beyond 1 mV. The datasheet's characterisation is not built yet.
+     - Neither is a case of the specification. The datasheet characterises offset and settling against reset length and common-mode step (make characterise) and advises a reset of 0.45 us or more where the mixer's common mode can step by more than 150 mV.
+     - Rerun after D3 with the offset bench (reset_length = 0.3 us and cm_step = 0.3 V, the step taken with the 10 mV DC step 0.2 us before the reset), ss -40 C, 30 samples, on the landed schematic with mult added: 1.16 mV at 3 sigma about a mean of -0.20 mV, one sample beyond 1 mV. make characterise on the extracted core at ss -40 C 1.71 V, 30 samples a point: 1.42 mV at 3 sigma for 0.3 us after 300 mV (a miss, recorded), 0.375 to 0.388 mV at the other eight points of 0.3, 0.45 and 0.6 us by 0, 150 and 300 mV.

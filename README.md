@@ -39,12 +39,20 @@ Every figure below comes from the whole sign-off run of the frame_null configura
 | Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.81 to 18.25 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | startup |
 | Common-mode kicks of 20 uA to 1 mA, settling to 1 mV (own row) | 1 us | 0.29 us | ss 85 C 1.89 V | cm_kick |
 | Common-mode kicks, peak to peak of the last 100 ns (own row) | 0.05 mV | 0.009 mV | ff 85 C 1.71 V | cm_kick |
-| Model against transistors, bandwidth | 10 % | not built yet | | model |
-| Sequencer bench, reset test, flow and slack | 0 failures, no negative slack | not built yet | | sequencer, flow |
+| Real-number model against the transistors, bandwidth error | 10 % | -1.9 to -1.1 % | ff to ss | model |
+| Sequencer's self-checking bench around the model, failed checks | 0 | 0 | | sequencer |
+| Reset test in Icarus, unknown outputs after reset | 0 | 0 | | sequencer |
+| Sequencer through the stock OpenROAD flow, routing violations | 0 | 0 | | flow |
+| Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 13.37 ns | slow | flow |
+| Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.117 ns | fast | flow |
 
 The drawn core has a configuration of its own, signoff/amp_core.toml, which checks its layout (zero DRC errors in KLayout's deck and in Magic's full rules, and an LVS match) and holds one row on the extracted core: the OTA's differential phase margin through R2, at least 60 degrees, is 92.2 degrees at ff -40 C 1.89 V (core_loop bench, the channel's other blocks as schematic loads). The cell is 384 by 447 um.
 
 The residual and settling figures are small because the extracted core is nearly symmetric outside the mismatch runs. The settle bench also prints when each output enters its 5 mV band for good: the driver outputs by 0.31 us after the reset starts and the OTA outputs by 0.11 us (ss -40 C), against the 1.0 us of the row. The noise figure is an estimate from .noise in the hold state, with the held nodes tied through noiseless 100 Mohm resistors, because ngspice has no periodic noise analysis.
+
+The real-number model (model/channel_model.sv) holds the gain as the product of its block gains, six poles (the source, the transconductor, the core's real pole and its pair, and the driver), the two storages as phi1a and phi1 drive them, the residual offset and the droop. Its signals are `real`, and each pole is stepped every STEP_NS by its exact discrete update. The model bench simulates, at each corner, the transconductor's G_m into a virtual ground, the extracted core's transimpedance with its real loads, the C_IN and C_OUT dividers and the driver into 1 pF, fits their poles, runs the model in Icarus and compares its bandwidth with the channel's .ac on the same netlists. At tt the model gives 41.40 MHz against 41.96 MHz and 18.09 dB against 18.10 dB. The datasheet (doc/datasheet.md) gives the model's record of a 64-chirp frame.
+
+The sequencer (rtl/sequencer.sv) waits after rst_n for the first complete chirp reset before it raises valid, so a sample taken at rst_n's own release is never flagged valid. Its self-checking testbench runs ten cases on the model (the nominal reset, resets of one and two clocks, a long reset, resets during the release, back-to-back resets, rst_n low mid-chirp and reset edges on clock edges) and checks the phase order and counts at every clock edge, and the null and the tone gain after each reset. The stock OpenROAD flow places and routes it on sky130hd in a 60 by 60 um die (41 cells, 13 flops), with the slow and fast Liberty, a 5 % derate and a 0.1 ns hold margin, and the flow bench times the routed netlist with OpenSTA at each corner with that corner's Liberty alone. `make gate-sim` runs both testbenches on the routed netlist with the kit's functional cell models (0 failed checks and 0 unknown outputs, with unit delays and no SDF).
 
 ![Channel at tt through a reset and a 2 MHz tone](doc/channel_tt.png)
 
@@ -63,7 +71,7 @@ make channel
 make test
 ```
 
-The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
+The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
 On this machine's 8 cores `.ci/run` on a clean clone took 22.5 minutes of wall time and 157 CPU-minutes, of which the frame_null run took about 21 minutes (the 210 offset runs are the largest share) and amp_core's about 2. An earlier clean-clone run of the same circuits, with the machine otherwise busy, took 25 minutes and 176 CPU-minutes and gave the same figures.
 
@@ -76,12 +84,35 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | spice/ | one block a file: bias, transconductor, ota, autozero, amp_core, driver, and the channel top |
 | layout/ | the klayout.db script of amp_core, its OTA cell and the Magic scripts of its device cells |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number model of the channel and the testbench of its 64-chirp frame |
+| tb/ | the sequencer's self-checking testbench around the model, and its reset test |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | benches/ | the ngspice benches of the rows, and the fixtures they share |
 | measure/ | the Python measurements that the benches' post scripts and command benches run |
 | tests/ | pytest cases of the measurements, on waveforms of known answer in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the channel and of the drawn core, their locked limits and the pending list |
-| doc/ | design notes, the design review table and plots |
+| doc/ | the datasheet, design notes, the design review table and plots |
+| mk/ | make targets of the model, the sequencer and its flow, the datasheet and the crossed corners |
+| corners/ | the configuration of the crossed corners, run outside CI |
 
-`make headroom` prints vdd minus vref and vds minus vdsat of every transistor on the schematic at ss -40 C and ff 85 C, both at 1.71 V.
+Runs too long for CI, and the design aids, are make targets whose results are recorded in the datasheet or the design notes:
 
-The planted faults are patches that `signoff run` applies to a copy: the transconductor's CM compensation capacitor left out (caught by stability_gm_cm) and one C_IN column wired to the other side (caught by amp_core's LVS).
+| Target | What it does |
+|---|---|
+| `make headroom` | vdd minus vref and vds minus vdsat of every transistor on the schematic at ss -40 C and ff 85 C, both at 1.71 V |
+| `make frame` | a frame of 64 chirps through the sequencer and the model, with a drifting mixer DC and a beat tone, and the residual of each chirp |
+| `make model-corners` | the model bench at tt, ss and ff |
+| `make gate-sim` | the flow, then the sequencer's testbench and reset test on the routed netlist |
+| `make sequencer-timing` | the timing diagram of the sequencer through a reset |
+| `make datasheet`, `make datasheet-typical`, `make datasheet-table RUN=...` | the datasheet's plots, its typical runs and its table of electrical characteristics from a whole sign-off run |
+| `make characterise` | offset and settling against reset length and input common-mode step at ss -40 C 1.71 V |
+| `make crossed` | the short benches at crossed corners (corners/crossed.toml): ss transistors with low passives, ff with high passives, sf and fs, each at both supply and temperature ends |
+
+The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each caught by a row:
+
+| Fault | Caught by |
+|---|---|
+| the transconductor's CM compensation capacitor left out | stability_gm_cm (stability bench) |
+| R_S drawn as 9 units in place of 19, which moves the model's G_m and the gain | gain (ac bench) |
+| one C_IN column wired to the other side | amp_core's LVS |
+| phi1 released one clock late, its count compared with <= where < is meant | logic_bench (sequencer bench) |
