@@ -16,7 +16,7 @@ The gain is a ratio of like parts, A = G_m R2 times the two capacitive dividers 
 
 ## Results
 
-Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of this revision (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
+Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision cf266ce (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone took 22.5 minutes of wall time and 157 CPU-minutes, of which the frame_null run took about 21 minutes (the 210 offset runs are the largest share) and amp_core's about 2. An earlier clean-clone run of the same circuits, with the machine otherwise busy, took 25 minutes and 176 CPU-minutes and gave the same figures.
+On this machine's 8 cores `.ci/run` on a clean clone of revision cf266ce took 21.4 minutes of wall time and 142 CPU-minutes. The frame_null run took about 20 minutes (17.4 for its rows, of which the 210 offset runs are the largest share, and 2.3 for its three planted faults), and amp_core's about 1.5. Both ended with SIGNOFF PASS.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 

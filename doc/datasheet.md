@@ -51,41 +51,41 @@ Process corners are tt, ss (with high resistors and capacitors) and ff (with low
 
 ## Electrical characteristics
 
-Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from.
+Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from. The whole run below is the one that `.ci/run` made on a clean clone of revision cf266ce. The generator reads the run's report.json and refuses a run whose inputs differ from the checkout, and the layout GDS, which is rebuilt with a new time stamp in each checkout, is one of them, so the table is written in the checkout that made the run.
 
 <!-- electrical begin -->
-Interim table, not from a whole sign-off run. Min and max come from signoff sim runs of the benches at each row's own corners, ends and samples (build/datasheet/corners: ac, settle, noise, channel, stability, cm_kick; build/datasheet/corners_long: startup, droop, offset) and from the typical runs (make datasheet-typical, make datasheet). The logic and model rows were not run. Revisions: build/datasheet/corners at cb18d1c with uncommitted changes, build/datasheet/corners_long at cb18d1c with uncommitted changes, build/datasheet/typical at cb18d1c with uncommitted changes, build/datasheet/droop_tt at cb18d1c with uncommitted changes, build/datasheet/offset_tt at cb18d1c with uncommitted changes.
+Min and max from the whole sign-off run in build/signoff/frame_null (verdict PASS, revision cf266ce), typical (tt, 1.8 V, 27 C) from build/datasheet/typical at cb18d1c with uncommitted changes, build/datasheet/droop_tt at cb18d1c with uncommitted changes, build/datasheet/offset_tt at cb18d1c with uncommitted changes.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench, netlist |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 MHz | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.1 | 18.27 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | ac, extracted amp_core, other blocks schematic |
-| -3 dB bandwidth | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 20 | ac, extracted amp_core, other blocks schematic |
-| -3 dB bandwidth, stretch | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 30 (stretch) | ac, extracted amp_core, other blocks schematic |
-| Gain of a 2 MHz tone after auto-zero, whole channel | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.26 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
+| Gain at 1 MHz | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.1 | 18.27 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | ac, extracted amp_core, other blocks schematic |
+| -3 dB bandwidth | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 20 | ac, extracted amp_core, other blocks schematic |
+| -3 dB bandwidth, stretch | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 30 (stretch) | ac, extracted amp_core, other blocks schematic |
+| Gain of a 2 MHz tone after auto-zero, whole channel | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.26 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
 | Beat tone gain, whole channel, typical corner | tt; 27 C; 1.8 V | 18.08 (tt 27 C 1.8 V) | 18.08 | 18.08 (tt 27 C 1.8 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
-| Input-referred offset after auto-zero, 3 sigma | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -0.3733 (ff 85 C 1.89 V, 3 sigma of 30) | -0.3621 to 0.3921 | 0.4042 (ff 85 C 1.89 V, 3 sigma of 30) | mV | -1 to 1 | offset, extracted amp_core, other blocks schematic |
+| Input-referred offset after auto-zero, 3 sigma | tt, ss and ff; -40 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -0.3733 (ff 85 C 1.89 V, 3 sigma of 30) | -0.3621 to 0.3921 | 0.4042 (ff 85 C 1.89 V, 3 sigma of 30) | mV | -1 to 1 | offset, extracted amp_core, other blocks schematic |
 | Input-referred offset before auto-zero, 3 sigma | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -3.78 (ff 85 C 1.89 V, 3 sigma of 30) | -3.583 to 3.504 | 3.688 (ff 85 C 1.89 V, 3 sigma of 30) | mV | reported | offset, extracted amp_core, other blocks schematic |
-| Residual of a nulled 10 mV DC step, input-referred | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | -0.0002709 (ss -40 C 1.89 V) | -0.0001554 | 2.614e-5 (ff 85 C 1.89 V) | mV | -1 to 1 | channel, extracted amp_core, other blocks schematic |
-| Output settling error 1.0 us after a 0.6 us reset starts | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 0.0001465 (ff -40 C 1.71 V) | 0.001444 | 0.01021 (ss 85 C 1.71 V) | mV | at most 5 | settle, extracted amp_core, other blocks schematic |
+| Residual of a nulled 10 mV DC step, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | -0.0002709 (ss -40 C 1.89 V) | -0.0001554 | 2.614e-5 (ff 85 C 1.89 V) | mV | -1 to 1 | channel, extracted amp_core, other blocks schematic |
+| Output settling error 1.0 us after a 0.6 us reset starts | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.0001465 (ff -40 C 1.71 V) | 0.001444 | 0.01021 (ss 85 C 1.71 V) | mV | at most 5 | settle, extracted amp_core, other blocks schematic |
 | Droop of the held offset over 100 us, input-referred | tt, ss and ff; 85 C; 1.71, 1.8 and 1.89 V; 10 samples each | -0.0002662 (ff 85 C 1.89 V, sample 4) | -0.0002345 to 5.873e-5 | 6.075e-5 (ss 85 C 1.71 V, sample 10) | mV | -1 to 1 | droop, extracted amp_core, other blocks schematic |
-| Input-referred noise at 1 MHz (estimate from .noise) | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 6.504 (ff -40 C 1.89 V) | 7.556 | 8.591 (ss 85 C 1.71 V) | nV/rtHz | at most 10 | noise, extracted amp_core, other blocks schematic |
+| Input-referred noise at 1 MHz (estimate from .noise) | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 6.504 (ff -40 C 1.89 V) | 7.556 | 8.591 (ss 85 C 1.71 V) | nV/rtHz | at most 10 | noise, extracted amp_core, other blocks schematic |
 | Supply power | tt; 27 C; 1.8 V | 4.3 (tt 27 C 1.8 V) | 4.3 | 4.3 (tt 27 C 1.8 V) | mW | at most 6 | power, extracted amp_core, other blocks schematic |
 | HD3 at 0.8 Vppd and 2 MHz | tt; 27 C; 1.8 V | -69.09 (tt 27 C 1.8 V) | -69.09 | -69.09 (tt 27 C 1.8 V) | dBc | at most -45 (stretch) | hd3, extracted amp_core, other blocks schematic |
-| Common-mode error after start-up | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 7.053 (ff -40 C 1.89 V) | 9.776 | 47.85 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
-| Tone gain in the first hold after start-up | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.25 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
-| Phase margin, OTA differential loop | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 92.21 (ff -40 C 1.89 V) | 95.03 | 98.07 (ss 85 C 1.71 V) | deg | at least 60 | stability, extracted amp_core, other blocks schematic |
-| Phase margin, OTA common-mode loop | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 53.22 (ff -40 C 1.71 V) | 59.46 | 69.06 (ss -40 C 1.89 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
-| Phase margin, transconductor common-mode loop | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 58.43 (ss -40 C 1.89 V) | 65.41 | 74.83 (ff 85 C 1.71 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
-| Recovery from common-mode kicks, to 1 mV | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 0.2187 (ff -40 C 1.89 V) | 0.2655 | 0.2933 (ss 85 C 1.89 V) | us | at most 1 | cm_kick, extracted amp_core, other blocks schematic |
-| Common-mode ringing after kicks, peak to peak | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | 0.006141 (ss -40 C 1.89 V) | 0.007516 | 0.008999 (ff 85 C 1.71 V) | mV | at most 0.05 | cm_kick, extracted amp_core, other blocks schematic |
-| Model against transistors, bandwidth error | not in this run |  | not run |  | % | -10 to 10 | model |
-| Self-checking bench of the sequencer around the model: failed checks | not in this run |  | not run |  |  | at most 0 | sequencer |
-| Reset test in Icarus: outputs unknown after reset | not in this run |  | not run |  |  | at most 0 | sequencer |
-| Sequencer through the stock OpenROAD flow: routing violations | not in this run |  | not run |  |  | at most 0 | flow |
-| Sequencer: worst setup slack at the slow corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
-| Sequencer: worst hold slack at the slow corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
-| Sequencer: worst setup slack at the fast corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
-| Sequencer: worst hold slack at the fast corner, 5% derate | not in this run |  | not run |  | ns | at least 0 | flow |
+| Common-mode error after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.053 (ff -40 C 1.89 V) | 9.776 | 47.85 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
+| Tone gain in the first hold after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.25 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
+| Phase margin, OTA differential loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 92.21 (ff -40 C 1.89 V) | 95.03 | 98.07 (ss 85 C 1.71 V) | deg | at least 60 | stability, extracted amp_core, other blocks schematic |
+| Phase margin, OTA common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 53.22 (ff -40 C 1.71 V) | 59.46 | 69.06 (ss -40 C 1.89 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
+| Phase margin, transconductor common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 58.43 (ss -40 C 1.89 V) | 65.41 | 74.83 (ff 85 C 1.71 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
+| Recovery from common-mode kicks, to 1 mV | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.2187 (ff -40 C 1.89 V) | 0.2655 | 0.2933 (ss 85 C 1.89 V) | us | at most 1 | cm_kick, extracted amp_core, other blocks schematic |
+| Common-mode ringing after kicks, peak to peak | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.006141 (ss -40 C 1.89 V) | 0.007516 | 0.008999 (ff 85 C 1.71 V) | mV | at most 0.05 | cm_kick, extracted amp_core, other blocks schematic |
+| Model against transistors, bandwidth error | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | -1.879 (ff 85 C 1.89 V) | -1.331 | -1.066 (ss -40 C 1.71 V) | % | -10 to 10 | model, model against the extracted core |
+| Self-checking bench of the sequencer around the model: failed checks | tt; 27 C; 1.8 V | 0 (tt 27 C 1.8 V) | 0 | 0 (tt 27 C 1.8 V) |  | at most 0 | sequencer, RTL in Icarus |
+| Reset test in Icarus: outputs unknown after reset | tt; 27 C; 1.8 V | 0 (tt 27 C 1.8 V) | 0 | 0 (tt 27 C 1.8 V) |  | at most 0 | sequencer, RTL in Icarus |
+| Sequencer through the stock OpenROAD flow: routing violations | tt; 27 C; 1.8 V | 0 (tt 27 C 1.8 V) | 0 | 0 (tt 27 C 1.8 V) |  | at most 0 | flow, RTL through the OpenROAD flow |
+| Sequencer: worst setup slack at the slow corner, 5% derate | tt; 27 C; 1.8 V | 13.37 (tt 27 C 1.8 V) | 13.37 | 13.37 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
+| Sequencer: worst hold slack at the slow corner, 5% derate | tt; 27 C; 1.8 V | 0.8868 (tt 27 C 1.8 V) | 0.8868 | 0.8868 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
+| Sequencer: worst setup slack at the fast corner, 5% derate | tt; 27 C; 1.8 V | 14.96 (tt 27 C 1.8 V) | 14.96 | 14.96 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
+| Sequencer: worst hold slack at the fast corner, 5% derate | tt; 27 C; 1.8 V | 0.1167 (tt 27 C 1.8 V) | 0.1167 | 0.1167 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
 <!-- electrical end -->
 
 ## Frequency response, noise and offset

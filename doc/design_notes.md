@@ -138,13 +138,19 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 
 **Sequence errors that the model can't show.** A missing sample leaves the mixer DC and the chain's own offset at the output (90 mV for 10 mV of mixer DC). phi1 opening before phi1a leaves only S_IN's differential step, which the nominal extracted core makes 2.2 uV at the gates, so that error moves the output by 15 uV. A mismatched S_IN would make it larger, and a testbench that must see it can give the model a larger STEP_IN_MV.
 
+## Datasheet
+
+**Grid point with a run short.** A characterisation point with fewer than its 30 samples first read as a plain miss and passed the completeness check. Such a point is now incomplete, which fails `make characterise`.
+
+**Run of another checkout.** The table generator checks every input hash in the run's report.json against the checkout, and the layout GDS is rebuilt with a new time stamp in each checkout, so the table of a clean-clone CI run is written in that clone.
+
 ## Crossed corners
 
 The short benches (ac, noise, stability, settle, cm_kick and startup) ran outside CI at four crossings that the locked corners leave out: slow transistors with low resistors and capacitors (ss_low_rc, 1.71 V, -40 C), fast transistors with high ones (ff_high_rc, 1.89 V, 85 C), and the skewed processes sf and fs (1.8 V, 27 C), each at both supply and temperature ends (`make crossed`, 64 runs, 25 min of wall time on two cores). Every row held. The least margins were a start-up common-mode error of 80.9 mV at ff_high_rc -40 C 1.71 V (limit 100 mV), a bandwidth of 32.9 MHz and a noise of 8.67 nV/rtHz at ff_high_rc 85 C 1.71 V, a CMFB margin of 55.0 degrees at ss_low_rc -40 C 1.71 V, and a transconductor CM margin of 57.7 degrees at ff_high_rc -40 C 1.89 V. The headroom bench at 1.71 V and both temperature ends (schematic) found every device that must saturate in saturation, but below the plan's 100 mV budget in a few places: the transconductor CM loop's XMC3 and XMC4 with 52 mV and XMC1 and XMC2 with 99 mV at sf -40 C, XMT with 56 mV at ss_low_rc 85 C, the bias block's XME1 with 84 mV at sf -40 C, and its XME5 with 92 to 96 mV at fs and at ss_low_rc 85 C. No row depends on that budget, so nothing was changed.
 
 ## Open points
 
-A reset that starts with the gates far from vgb (a common-mode step of several hundred mV at the mixer between chirps) saturates the OTA and is not finished in 0.6 us. During such a sample vref, which has 2.4 pF and a slow error amplifier, is dragged by the OTA outputs through C_OUT and R_B. The offset bench takes a common-mode step and a shorter reset as parameters (cm_step, reset_length). A 0.3 us reset after a 300 mV step gave 1.16 mV at 3 sigma of 30 at ss -40 C on the schematic, beyond the 1.0 mV of the nominal case, and neither is a case of the specification.
+A reset that starts with the gates far from vgb (a common-mode step of several hundred mV at the mixer between chirps) saturates the OTA and is not finished in 0.6 us. During such a sample vref, which has 2.4 pF and a slow error amplifier, is dragged by the OTA outputs through C_OUT and R_B. The offset bench takes a common-mode step and a shorter reset as parameters (cm_step, reset_length). A 0.3 us reset after a 300 mV step gave 1.16 mV at 3 sigma of 30 at ss -40 C on the schematic, beyond the 1.0 mV of the nominal case, and neither is a case of the specification. On the extracted core `make characterise` gives 1.42 mV for that case (sigma 0.43 mV against 0.12 mV nominal, the largest sample -0.98 mV) and 0.375 to 0.388 mV at the other eight points of 0.3, 0.45 and 0.6 us by 0, 150 and 300 mV, so a 0.45 us reset recovers in full. The datasheet records the miss and advises 0.45 us or more where the mixer's common mode can step by more than 150 mV.
 
 The OTA's CMFB phase still rises by 4.2 degrees near 250 kHz before it falls (ff -40 C 1.89 V, schematic), which is the bias ripple that passes the 100 kohm tail filter.
 
