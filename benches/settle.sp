@@ -6,10 +6,11 @@ FRAME-NULL settle: output recovery through a real reset with 10 mV DC at the inp
 .include chirp.spice
 .include held.spice
 
-.param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_stop=2.2e-6
+* cm_step moves the input common mode with the DC step (the datasheet's characterisation).
+.param vcm_in=0.9 cm_step=0 t_dc=0.2e-6 t_reset=0.4037e-6 t_stop=2.2e-6
 .csparam t_stop={t_stop}
-vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + 5m})
-vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in - 5m})
+vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step + 5m})
+vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step - 5m})
 
 .control
 save v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on) v(phi1)

@@ -459,10 +459,10 @@ def offset_grid(folder, expected=30, limit_mv=1.0):
 
 
 def settle_grid(folder):
-    """Settling error and band-entry time of each datasheet_settle run."""
-    runs = sorted((Path(folder) / "spec" / "datasheet_settle").glob("*"))
+    """Settling error and band-entry time of each settle run."""
+    runs = sorted((Path(folder) / "spec" / "settle").glob("*"))
     if not runs:
-        raise DatasheetError(f"{folder}: no datasheet_settle runs")
+        raise DatasheetError(f"{folder}: no settle runs")
     records = []
     for run in runs:
         reset, step, temp, vdd = run_parameters(run)

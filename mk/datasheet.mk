@@ -21,12 +21,6 @@ deck = "benches/datasheet_ac.sp"
 [[bench]]
 name = "datasheet_noise"
 deck = "benches/datasheet_noise.sp"
-
-[[bench]]
-name = "datasheet_settle"
-deck = "benches/datasheet_settle.sp"
-post = "python3 -m measure.post settle"
-as_printed = ["settle_mv"]
 endef
 export DATASHEET_TOML
 
@@ -58,12 +52,12 @@ datasheet-table: setup
 # Offset after auto-zero and settling against reset length and input common-mode step, at ss -40 C 1.71 V
 # signoff sim exits 1 when a grid point misses the offset row, which the grid may do. The last
 # step then decides: it fails unless every point of the grid has all its runs' figures.
-characterise: setup rtl layout $(DATASHEET_CONFIG)
+characterise: setup rtl layout
 	$(PYTHON) -m measure.datasheet stamp build/characterise/offset build/characterise/settle
 	$(SIGNOFF) sim signoff/frame_null.toml offset $(GRID) --samples 30 -j $(DATASHEET_JOBS) --out build/characterise/offset \
 	    || echo "signoff sim offset: a point missed its row or a run failed"
-	$(SIGNOFF) sim $(DATASHEET_CONFIG) datasheet_settle $(GRID) -j $(DATASHEET_JOBS) --out build/characterise/settle \
-	    || echo "signoff sim datasheet_settle: a run failed"
+	$(SIGNOFF) sim signoff/frame_null.toml settle $(GRID) -j $(DATASHEET_JOBS) --out build/characterise/settle \
+	    || echo "signoff sim settle: a run failed"
 	$(PYTHON) -m measure.datasheet characterise --offset build/characterise/offset --settle build/characterise/settle \
 	    --csv build/characterise/characterisation.csv \
-	    --note "From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the datasheet_settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics."
+	    --note "From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics."

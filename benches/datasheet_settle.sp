@@ -1,24 +1,0 @@
-FRAME-NULL datasheet settle: output recovery through a reset after a DC and common-mode step
-.include ../spice/channel.spice
-.include supply.spice
-.include fixture.spice
-.include sequencer.spice
-.include chirp.spice
-.include held.spice
-
-* The common-mode step comes with the 10 mV DC step, 0.2 us before the reset, as in the
-* offset bench. reset_length (chirp.spice) sets the reset.
-.param vcm_in=0.9 cm_step=0 t_dc=0.2e-6 t_reset=0.4037e-6 t_stop=2.2e-6
-.csparam t_stop={t_stop}
-vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step + 5m})
-vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step - 5m})
-
-.control
-save v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on) v(phi1)
-tran 5n $&t_stop 0 5n
-let settle_out = v(outp) - v(outn)
-let settle_ota = v(xdut.xcore.op) - v(xdut.xcore.on)
-wrdata tran.txt settle_out v(outp) v(outn)
-wrdata ota.txt settle_ota v(xdut.xcore.op) v(xdut.xcore.on)
-wrdata phase.txt v(phi1)
-.endc

@@ -111,7 +111,7 @@ The whole channel with its sequencer co-simulated, at tt on the extracted amp_co
 The offset and settling rows hold for the nominal 0.6 us reset with the input common mode unchanged. `make characterise` repeats both benches with shorter resets and with a step of the input common mode, taken together with the 10 mV DC step 0.2 us before the reset starts. It runs at ss -40 C 1.71 V, where the sample is slowest. The offset column is 3 sigma of 30 mismatch samples about their mean, the worse of mean minus and mean plus 3 sigma, and the settling columns give the error 1.0 us after the reset starts and the time from the reset's start at which both driver outputs enter their 5 mV band for good.
 
 <!-- characterisation begin -->
-From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the datasheet_settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/offset (revision 3249342 with uncommitted changes) and build/characterise/settle (revision 3249342 with uncommitted changes).
+From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/offset (revision 3249342 with uncommitted changes) and build/characterise/settle (revision 3249342 with uncommitted changes).
 
 | Reset (us) | CM step (mV) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset | Settling error (mV) | Output in 5 mV band (us) | Settling |
 |---|---|---|---|---|---|---|---|---|---|
@@ -192,4 +192,4 @@ amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole colum
 | `make datasheet` | datasheet_ac at tt, ss and ff, datasheet_noise at tt, offset at tt 27 C 1.8 V with 30 samples | doc/datasheet_ac.png, doc/datasheet_noise.png, doc/datasheet_offset.png |
 | `make datasheet-typical` | every bench of the table at tt 1.8 V 27 C, and droop at tt 85 C | build/datasheet/typical, build/datasheet/droop_tt |
 | `make datasheet-table RUN=build/signoff/frame_null` | nothing, it reads a whole sign-off run and the typical runs | the electrical characteristics above |
-| `make characterise` | offset (30 samples a point) and datasheet_settle over the reset-length and common-mode grid at ss -40 C 1.71 V | the reset-length table above, build/characterise/characterisation.csv |
+| `make characterise` | offset (30 samples a point) and settle over the reset-length and common-mode grid at ss -40 C 1.71 V | the reset-length table above, build/characterise/characterisation.csv |
