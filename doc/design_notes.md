@@ -142,6 +142,8 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 
 **Grid point with a run short.** A characterisation point with fewer than its 30 samples first read as a plain miss and passed the completeness check. Such a point is now incomplete, which fails `make characterise`.
 
+**Settle deck copied for the characterisation.** The settling grid was first run with a copy of the settle deck that added a common-mode step. The settle bench now takes cm_step itself (0 by default, so its row is unchanged) and the copy is gone. The settle bench reproduced two grid points of the recorded table to every printed digit (0.3 us reset, 0 and 300 mV, ss -40 C 1.71 V) and the CI figure at ss 85 C 1.71 V (0.0102 mV).
+
 **Run of another checkout.** The table generator checks every input hash in the run's report.json against the checkout, and the layout GDS is rebuilt with a new time stamp in each checkout, so the table of a clean-clone CI run is written in that clone.
 
 ## Crossed corners
