@@ -73,7 +73,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone of revision cf266ce took 21.4 minutes of wall time and 142 CPU-minutes. The frame_null run took about 20 minutes (17.4 for its rows, of which the 210 offset runs are the largest share, and 2.3 for its three planted faults), and amp_core's about 1.5. Both ended with SIGNOFF PASS.
+On this machine's 8 cores `.ci/run` on a clean clone of revision cf266ce took 21.4 minutes of wall time and 142 CPU-minutes. The frame_null run took about 20 minutes (17.4 for its rows, of which the 210 offset runs are the largest share, and 2.3 for its three planted faults), and amp_core's about 1.5. Both ended with SIGNOFF PASS. A later clean-clone run of revision e8c5774, whose settle bench takes a common-mode step parameter that is 0 by default, gave the same values.csv to every digit and took 24.7 minutes and 161 CPU-minutes, both configurations again SIGNOFF PASS.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 
