@@ -624,7 +624,10 @@ def main():
         found = centroids(columns, rows, pitch)
         print(f"{name}: {found['P'][2]} + {found['N'][2]} units, centroids at {found['P'][:2]} and {found['N'][:2]} um")
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    layout.write(sys.argv[1])
+    # no time stamps, so every build of a revision is the same file
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(sys.argv[1], options)
 
 
 if __name__ == "__main__":
