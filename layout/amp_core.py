@@ -544,9 +544,10 @@ def build(layout, ota_cell, ota_pins):
     left.label("met1", "phi1a", gate.center().x, gate.center().y)
     left.label("met3", "vgb", AXIS, sum(bottom_lines["vgb"]) / 2)
 
-    # lines between the arrays: supplies under the C_IN buses, then the phi1 driver,
-    # S_OUT gates and vref clear of them
-    gap_lines = {"vss": (155.4, 156.6), "vdd": (157.6, 158.8),
+    # lines between the arrays: vss under both gate buses and vdd in the gap between the
+    # input buses, so the supply couples alike into each side, then the phi1 driver, S_OUT
+    # gates and vref clear of them
+    gap_lines = {"vss": (154.0, 159.4), "vdd": (162.4, 163.0),
                  "phi1_n": (173.0, 174.2), "phi1_b": (175.2, 176.4), "vref": (177.4, 178.6)}
     for net, (low, high) in gap_lines.items():
         x1 = SPINE[net][0] if net in ("vss", "vdd") else 8.0

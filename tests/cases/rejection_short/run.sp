@@ -1,0 +1,2 @@
+FRAME-NULL rejection case
+.param vcm_in=0.9

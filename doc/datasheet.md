@@ -130,6 +130,11 @@ Every point meets 1.0 mV except the corner of the grid. A 0.3 us reset after a 3
 
 The settling error 1.0 us after the reset starts stays below 0.015 mV at every point, and the driver outputs are inside their band by 0.57 us. The settle bench carries no mismatch, so the spread of the short reset does not show there.
 
+## Supply and common-mode rejection
+
+<!-- rejection begin -->
+<!-- rejection end -->
+
 ## Sequencer timing
 
 ![Sequencer phases through a chirp reset](sequencer_timing.png)
