@@ -14,12 +14,17 @@ FRAME-NULL offset: input-referred offset 1 us into the hold, with 10 mV DC at th
 vsource_p srcp 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step + 5m} {t_step} {vcm_in + cm_step + 5m} {t_step + 1n} {vcm_in + cm_step + 7.5m})
 vsource_n srcn 0 pwl(0 {vcm_in} {t_dc} {vcm_in} {t_dc + 1n} {vcm_in + cm_step - 5m} {t_step} {vcm_in + cm_step - 5m} {t_step + 1n} {vcm_in + cm_step - 7.5m})
 
+* The clock stops 30 cycles after the reset, once valid is up and the sequencer only waits.
+.param clock_cycles={floor((t_reset + reset_length)/20n) + 30}
+
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on) v(phi1)
-tran 5n $&t_stop 0 5n
+tran 5n $&t_stop 0 20n
+wrdata phase.txt v(phi1)
+* The windows are read from a 5 ns grid, because the quiet hold runs in steps of up to 20 ns.
+linearize v(srcp) v(srcn) v(outp) v(outn) v(xdut.xcore.op) v(xdut.xcore.on)
 let offset_in = v(srcp) - v(srcn)
 let offset_out = v(outp) - v(outn)
 let offset_ota = v(xdut.xcore.op) - v(xdut.xcore.on)
 wrdata tran.txt offset_in offset_out offset_ota
-wrdata phase.txt v(phi1)
 .endc

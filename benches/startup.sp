@@ -11,12 +11,27 @@ xslow slow_vdd slow_outp slow_outn slow_srcp slow_srcn phase1a_logic phase1_logi
 xrail rail_vdd rail_outp rail_outn rail_srcp rail_srcn phase1a_logic phase1_logic start_fixture ramp_start=0 ramp={t_ramp_fast}
 .ic v(xrail.xdut.sp)={vdd} v(xrail.xdut.sn)={vdd} v(xrail.xdut.xcore.op)={vdd} v(xrail.xdut.xcore.on)={vdd}
 
-* sequencer: rst_n released 0.5 us after the ramps, one reset 0.5 us later, the clock
-* stopped once valid is up, because its edges cost most of the run
+* sequencer: rst_n released 0.5 us after the ramps, one reset 0.5 us later
 .include sequencer.spice
-vclock clk 0 pulse(0 {vdd} {t_ramp_slow + 0.3u} 100p 100p 9.9n 20n 95)
 vrst_n rst_n 0 pwl(0 0 {t_ramp_slow + 0.5u} 0 {t_ramp_slow + 0.5001u} {vdd})
 vchirp chirp_rst 0 pwl(0 0 {t_ramp_slow + 1u} 0 {t_ramp_slow + 1.0001u} {vdd} {t_ramp_slow + 1.6u} {vdd} {t_ramp_slow + 1.6001u} 0)
+
+* clock and its pacer, as in chirp.spice
+* The clock runs for 95 cycles from t_clock, until valid is up. Its edges come 130 ps after
+* each 20 ns, because rst_n and chirp_rst change on such an edge and the sequencer must see
+* them first, as it did when all three were pulse sources with the same 100 ps edges. The
+* pacer's corners fall 10 ps before the rising edges. clock_run rises in 1 ps, because the
+* pacer counts its phase from the middle of that edge, and falls clear of the pacer's corners.
+.param t_clock={t_ramp_slow + 0.3u}
+vclock_run clock_run 0 pwl(0 0 {t_clock - 5n} 0 {t_clock - 4.999n} {vdd} {t_clock + 1.891u} {vdd} {t_clock + 1.8911u} 0)
+aclock 0 clock_free clock_model
+.model clock_model d_osc(cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase={360*(0.5 - 0.129/20)})
+aclock_run [clock_run] [clock_run_d] to_logic
+aclock_gate [clock_free clock_run_d] clk_d clock_gate
+.model clock_gate d_and(rise_delay=1p fall_delay=1p)
+apacer clock_run pacer pacer_model
+.model pacer_model square(cntl_array=[0 {vdd}] freq_array=[1m 50e6] out_low=0 out_high=1 duty_cycle=0.744 rise_time=7.44n fall_time=5.12n)
+rpacer pacer 0 1meg
 
 .subckt start_fixture supply outp outn srcp srcn phase1a_logic phase1_logic ramp_start=0 ramp=1e-6
 * supply and phase buffers follow the ramp
@@ -41,7 +56,8 @@ save v(fast_vdd) v(slow_vdd) v(rail_vdd) v(fast_outp) v(fast_outn) v(slow_outp) 
 + v(xfast.xdut.sp) v(xfast.xdut.sn) v(xfast.xdut.vcm1) v(xfast.xdut.xcore.op) v(xfast.xdut.xcore.on)
 + v(xslow.xdut.sp) v(xslow.xdut.sn) v(xslow.xdut.vcm1) v(xslow.xdut.xcore.op) v(xslow.xdut.xcore.on)
 + v(xrail.xdut.sp) v(xrail.xdut.sn) v(xrail.xdut.vcm1) v(xrail.xdut.xcore.op) v(xrail.xdut.xcore.on)
-tran 20n 104u 0 50n uic
+* Steps of up to 1 us through the quiet parts of the ramps, and the truncation error sets them elsewhere.
+tran 20n 104u 0 1u uic
 let cm_gm = (v(xfast.xdut.sp) + v(xfast.xdut.sn))/2 - v(xfast.xdut.vcm1)
 let cm_ota = (v(xfast.xdut.xcore.op) + v(xfast.xdut.xcore.on))/2 - v(xfast.xdut.vcm1)
 let cm_driver = (v(fast_outp) + v(fast_outn))/2 - v(fast_vdd)/2
@@ -49,6 +65,9 @@ let tone_in = v(fast_srcp) - v(fast_srcn)
 let tone_out = v(fast_outp) - v(fast_outn)
 wrdata cm_fast.txt cm_gm cm_ota cm_driver
 wrdata tone_fast.txt tone_in tone_out
+let out_p = v(fast_outp) - v(fast_vdd)/2
+let out_n = v(fast_outn) - v(fast_vdd)/2
+wrdata out_fast.txt out_p out_n
 let cm_gm = (v(xslow.xdut.sp) + v(xslow.xdut.sn))/2 - v(xslow.xdut.vcm1)
 let cm_ota = (v(xslow.xdut.xcore.op) + v(xslow.xdut.xcore.on))/2 - v(xslow.xdut.vcm1)
 let cm_driver = (v(slow_outp) + v(slow_outn))/2 - v(slow_vdd)/2
@@ -56,6 +75,9 @@ let tone_in = v(slow_srcp) - v(slow_srcn)
 let tone_out = v(slow_outp) - v(slow_outn)
 wrdata cm_slow.txt cm_gm cm_ota cm_driver
 wrdata tone_slow.txt tone_in tone_out
+let out_p = v(slow_outp) - v(slow_vdd)/2
+let out_n = v(slow_outn) - v(slow_vdd)/2
+wrdata out_slow.txt out_p out_n
 let cm_gm = (v(xrail.xdut.sp) + v(xrail.xdut.sn))/2 - v(xrail.xdut.vcm1)
 let cm_ota = (v(xrail.xdut.xcore.op) + v(xrail.xdut.xcore.on))/2 - v(xrail.xdut.vcm1)
 let cm_driver = (v(rail_outp) + v(rail_outn))/2 - v(rail_vdd)/2
@@ -63,4 +85,7 @@ let tone_in = v(rail_srcp) - v(rail_srcn)
 let tone_out = v(rail_outp) - v(rail_outn)
 wrdata cm_rail.txt cm_gm cm_ota cm_driver
 wrdata tone_rail.txt tone_in tone_out
+let out_p = v(rail_outp) - v(rail_vdd)/2
+let out_n = v(rail_outn) - v(rail_vdd)/2
+wrdata out_rail.txt out_p out_n
 .endc
