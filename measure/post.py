@@ -83,6 +83,23 @@ def settle(folder, table):
                 times.append(found)
     yield "settle_time_us", max(times)
 
+    # each output against vdd/2 over the check window, where a held common-mode error shows
+    vdd, = need(table, "vdd")
+    time, (_, v_p, v_n) = waveform.read(Path(folder) / "tran.txt")
+    errors = output_cm_mv(time, (v_p, v_n), vdd, t_reset + 1.0e-6, t_stop)
+    yield "out_cm_p_mv", errors[0]
+    yield "out_cm_n_mv", errors[1]
+    yield "out_cm_mv", loop.worst(errors, low_is_bad=False)
+
+
+def output_cm_mv(time, outputs, vdd, start, stop):
+    """Signed worst distance of each output from vdd/2 over the window, in mV."""
+    errors = []
+    for v in outputs:
+        _, values = waveform.window(time, v, start, stop, least=2)
+        errors.append(loop.worst((values - vdd / 2) * 1e3, low_is_bad=False))
+    return errors
+
 
 def offset(folder, table):
     time, (v_in, v_out, v_ota) = waveform.read(Path(folder) / "tran.txt")
@@ -180,7 +197,7 @@ def channel(folder, table):
 def startup(folder, table):
     """Worst common-mode error at the end of each start, and the tone gain in each first hold."""
     fast, slow, tone_start, tone_stop, freq = need(table, "t_ramp_fast", "t_ramp_slow", "tone_start", "tone_stop", "f_tone")
-    errors, gains = [], []
+    errors, gains, outputs = [], [], []
     for name in ("fast", "slow", "rail"):
         time, nodes = waveform.read(Path(folder) / f"cm_{name}.txt")
         end = time[-1]
@@ -188,7 +205,14 @@ def startup(folder, table):
         time, (v_in, v_out) = waveform.read(Path(folder) / f"tone_{name}.txt")
         gains.append(transient.tone_gain_db(time, v_in, v_out, freq, slow + tone_start + 1 / freq, slow + tone_stop))
         yield f"first_hold_{name}_db", gains[-1]
+
+        # each output against vdd/2 over the same window, where a held common-mode error shows
+        time, sides = waveform.read(Path(folder) / f"out_{name}.txt")
+        end = time[-1]
+        outputs.append(loop.worst([transient.mean(time, v, end - 0.5e-6, end) * 1e3 for v in sides], low_is_bad=False))
+        yield f"out_cm_{name}_mv", outputs[-1]
     yield "cm_err_mv", abs(loop.worst(errors, low_is_bad=False))
+    yield "out_cm_mv", loop.worst(outputs, low_is_bad=False)
     yield "first_hold_db", loop.worst(gains)
     outside = [gain for gain in gains if not 16.5 <= gain <= 19.5]
     if outside:

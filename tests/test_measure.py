@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bandwidth, kick, loop, stability, transient, waveform
+from measure import bandwidth, kick, loop, post, stability, transient, waveform
 from measure.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -323,3 +323,77 @@ def test_break_on_two_nets_raises():
 def test_garbled_netlist_raises():
     with pytest.raises(WaveformError):
         stability.insert_probe("* nothing but a title\n.subckt amp_core a b\n.ends\n", "diff")
+
+
+# outputs against vdd/2
+
+SETTLE_TABLE = {"t_reset": 0.4e-6, "t_stop": 2.2e-6, "vdd": 1.8}
+
+
+def settle_folder(path, swapped=False):
+    time, (diff, out_p, out_n) = case("settle_cm.txt")
+    sides = (out_n, out_p) if swapped else (out_p, out_n)
+    rows = np.array([time, diff, time, sides[0], time, sides[1]]).T
+    text = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+    for name in ("tran.txt", "ota.txt"):
+        (path / name).write_text(text)
+    return path
+
+
+def test_settle_output_cm_known_answer(tmp_path):
+    figures = dict(post.settle(settle_folder(tmp_path), SETTLE_TABLE))
+    assert figures["out_cm_p_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["out_cm_n_mv"] == pytest.approx(-40, abs=0.01)
+    assert figures["out_cm_mv"] == pytest.approx(-40, abs=0.01)
+
+
+def test_settle_output_cm_in_both_orders(tmp_path):
+    figures = dict(post.settle(settle_folder(tmp_path, swapped=True), SETTLE_TABLE))
+    assert figures["out_cm_p_mv"] == pytest.approx(-40, abs=0.01)
+    assert figures["out_cm_n_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["out_cm_mv"] == pytest.approx(-40, abs=0.01)
+
+
+def test_settle_output_cm_needs_vdd(tmp_path):
+    table = {name: value for name, value in SETTLE_TABLE.items() if name != "vdd"}
+    with pytest.raises(WaveformError, match="vdd"):
+        dict(post.settle(settle_folder(tmp_path), table))
+
+
+STARTUP_TABLE = {"t_ramp_fast": 1e-6, "t_ramp_slow": 0.0, "tone_start": 0.2e-6, "tone_stop": 1.7e-6, "f_tone": 2e6}
+
+
+def startup_folder(path, outputs):
+    for start, name in zip(("fast", "slow", "rail"), outputs):
+        (path / f"cm_{start}.txt").write_text((CASES / "startup_cm.txt").read_text())
+        (path / f"tone_{start}.txt").write_text((CASES / "startup_tone.txt").read_text())
+        (path / f"out_{start}.txt").write_text((CASES / f"startup_out_{name}.txt").read_text())
+    return path
+
+
+def test_startup_output_cm_known_answer(tmp_path):
+    figures = dict(post.startup(startup_folder(tmp_path, "abc"), STARTUP_TABLE))
+    assert figures["out_cm_fast_mv"] == pytest.approx(5, abs=0.1)
+    assert figures["out_cm_slow_mv"] == pytest.approx(-20, abs=0.1)
+    assert figures["out_cm_rail_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["out_cm_mv"] == pytest.approx(-20, abs=0.1)
+    assert figures["cm_err_mv"] == pytest.approx(6, abs=0.01)
+    assert figures["first_hold_db"] == pytest.approx(20 * math.log10(8), abs=0.01)
+
+
+def test_startup_output_cm_in_both_orders(tmp_path):
+    figures = dict(post.startup(startup_folder(tmp_path, "cba"), STARTUP_TABLE))
+    assert figures["out_cm_fast_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["out_cm_rail_mv"] == pytest.approx(5, abs=0.1)
+    assert figures["out_cm_mv"] == pytest.approx(-20, abs=0.1)
+
+
+@pytest.mark.parametrize("broken", ["garbled.txt", "ragged.txt", None])
+def test_startup_missing_or_garbled_output_raises(tmp_path, broken):
+    startup_folder(tmp_path, "abc")
+    if broken:
+        (tmp_path / "out_rail.txt").write_text((CASES / broken).read_text())
+    else:
+        (tmp_path / "out_rail.txt").unlink()
+    with pytest.raises(WaveformError):
+        dict(post.startup(tmp_path, STARTUP_TABLE))

@@ -67,6 +67,28 @@ def main():
     write("kick_latched.txt", "sum_cm steps by 5 mV at the fourth kick and stays there",
           [time, columns[0], time, columns[1], time, columns[2]])
 
+    # settle bench outputs at vdd = 1.8 V, reset at 0.4 us, check from 1.4 us to 2.2 us: outp held
+    # 12 mV above vdd/2, outn 30 mV below it with a further 10 mV that decays from the check time,
+    # and a 300 mV excursion of outn before the check that must not count
+    time = np.linspace(0, 2.2e-6, 4401)
+    after = np.clip(time - 0.4e-6, 0, None)
+    out_p = 0.912 + 0.2 * np.exp(-after / 50e-9) * (time >= 0.4e-6)
+    out_n = np.where(time < 1.4e-6, 1.2, 0.87 - 0.010 * np.exp(-np.clip(time - 1.4e-6, 0, None) / 100e-9))
+    write("settle_cm.txt", "outp at vdd/2 + 12 mV, outn at vdd/2 - 30 mV less 10 mV decaying from 1.4 us, vdd = 1.8 V",
+          [time, out_p - out_n, time, out_p, time, out_n])
+
+    # start-up records with the ramps ending at 0: common-mode errors, a 2 MHz tone of gain 8 from
+    # 0.2 us, and each output against vdd/2 with the tone on it, whose mean over the last 0.5 us
+    # (one cycle) is the DC level alone
+    time = np.linspace(0, 2e-6, 4001)
+    tone = 0.01 * np.sin(2 * np.pi * 2e6 * (time - 0.2e-6)) * (time >= 0.2e-6)
+    write("startup_cm.txt", "common-mode errors of 2, -4 and 6 mV", [time, np.full_like(time, 2e-3), time,
+          np.full_like(time, -4e-3), time, np.full_like(time, 6e-3)])
+    write("startup_tone.txt", "10 mV tone at 2 MHz from 0.2 us, output 8 times larger", [time, 2 * tone, time, 16 * tone])
+    for name, p_mv, n_mv in (("a", 5, -3), ("b", -20, 7), ("c", 11, 12)):
+        write(f"startup_out_{name}.txt", f"outp {p_mv} mV and outn {n_mv} mV from vdd/2, 40 mV of tone on each",
+              [time, p_mv * 1e-3 + 4 * tone, time, n_mv * 1e-3 - 4 * tone])
+
     (HERE / "garbled.txt").write_text(NOTE + "a waveform cut off in the middle of a line\n1.0e-9 0.5\n2.0e-9 0.\u00a7\n")
     (HERE / "empty.txt").write_text(NOTE + "a waveform with no samples\n")
     (HERE / "ragged.txt").write_text(NOTE + "a waveform with a missing column\n1e-9 0.1 1e-9 0.2\n2e-9 0.1\n")
