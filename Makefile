@@ -29,13 +29,18 @@ test: setup pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole. signoff exits 1 on FAIL and 2 on ERROR.
+# Every configuration in signoff/, whole and side by side, each into its own log, which is
+# printed once all have ended. The target fails unless every log ends in SIGNOFF PASS or OPEN.
 signoff: rtl layout
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
-	done
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    echo "== signoff run $$config > build/$$(basename $$config .toml).signoff.log"; \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    echo; echo "== $$log"; cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "== $$config: no SIGNOFF PASS or OPEN"; status=1; }; \
+	done; exit $$status
 
 # The channel at typical, with a picture of its output through a reset and a tone.
 channel: setup rtl layout
