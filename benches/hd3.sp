@@ -14,7 +14,8 @@ vsource_n srcn 0 sin({vcm_in} {-tone_peak} {f_tone} {t_tone})
 
 .control
 save v(outp) v(outn)
-tran 2n $&t_stop 0 2n
+* Steps of at most 1 ns, because a third harmonic near -70 dBc reads about 1 dB high with 2 ns.
+tran 2n $&t_stop 0 1n
 let hd3_out = v(outp) - v(outn)
 wrdata tran.txt hd3_out
 .endc
