@@ -6,7 +6,7 @@ The benches with the co-simulated sequencer spent most of their time steps on th
 
 The clock rises at 5.08 ns and every 20 ns after, which is where the bridge used to pass the edges of the pulse source. In the offset, droop and settle benches the phases now switch within 3 ps of where they did. A second XSPICE source, the pacer, drives nothing. Its corners are temporary breakpoints, which unlike permanent ones do not shorten the steps that follow, and one of them falls 10 ps before each rising edge. chirp.spice holds both, with `clock_cycles` as before, and the clock reaches the sequencer as the digital node `clk_d`, so a bench that brings its own clock must drive that node (the startup bench does).
 
-**An event-driven clock alone made Icarus step back.** With the pacer left out, the droop bench with a 20 ns largest step printed "time reversal in Icarus Shim VPI" at the clock edges on which the phases change (105, 165 and 185 ns, tt -40 C 1.89 V, extracted amp_core), and signoff voids such a run. d_cosim advances Icarus to the end of a converged step. When Icarus answers with a phase change in the middle of that step, d_cosim cuts the step back to just after the change, and if the truncation error then rejects the shortened step, the simulator returns to a time before the edge that Icarus has already passed. A 10 ns step still failed once, and only 5 ns steps ran clean. The pulse source never met this, because the step that held an edge started within about 10 ps of it. The pacer restores that point before every rising edge, and no run since has printed the message.
+**An event-driven clock alone made Icarus step back.** With the pacer left out, the droop bench with a 20 ns largest step printed "time reversal in Icarus Shim VPI" at the clock edges on which the phases change (105, 165 and 185 ns, tt -40 C 1.89 V, extracted amp_core), and signoff voids such a run. d_cosim advances Icarus to the end of a converged step. When Icarus answers with a phase change in the middle of that step, d_cosim cuts the step back to just after the change, and if the truncation error then rejects the shortened step, the simulator returns to a time before the edge that Icarus has already passed. A 10 ns step still failed once, and only 5 ns steps ran clean. The pulse source never met this, because the step that held an edge started within about 10 ps of it. The pacer restores that point before every rising edge. Every point of the offset, droop, settle, startup, channel, hd3 and power rows has since run without the message (signoff sim, offset and droop with 3 samples a point).
 
 **The pacer stopped in femtosecond steps.** In the startup bench the first pacer stopped its control 35 ps before one of its own corners. The square model then set breakpoints ever closer to the current time, about a dozen time points fell within 0.1 fs of each other, and the post rejected cm_fast.txt as not strictly increasing. clock_run now falls where the pacer is far from a corner (1 ns into a cycle in chirp.spice, in the middle of the high part in the startup bench).
 
@@ -34,13 +34,7 @@ In the startup bench the slow channel's common-mode loops oscillate between 62 a
 
 The settle bench also prints out_cm_mv, the signed worst of outp - vdd/2 and outn - vdd/2 over the check window (from 1.0 us after the reset starts to the end of the record), and the startup bench prints the mean of each output against its own supply's half over the last 0.5 us of each start, with out_cm_mv the worst of the three starts.
 
-| Bench | Corner | out_cm_mv |
-|---|---|---|
-| settle | tt -40 C 1.89 V | -7.65 |
-| settle | ss 85 C 1.71 V | -7.77 |
-| startup | tt -40 C 1.89 V | -11.8 (rail start) |
-| startup | ff -40 C 1.71 V | -11.8 (rail start) |
-| startup | ss -40 C 1.71 V | -49.7 (fast start) |
+Over the rows' twelve points (signoff sim of both benches, extracted amp_core) the settle bench reads -4.4 mV at ff 85 C 1.89 V to -9.7 mV at ss -40 C 1.71 V, with both outputs within 3 uV of each other. The startup bench reads -49.7 mV at ss -40 C 1.71 V and +26.3 mV at ss 85 C 1.89 V, both from the fast start, and -4.2 to -20.9 mV from the slow and rail starts.
 
 ## CPU time of one run
 
