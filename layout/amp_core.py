@@ -197,7 +197,7 @@ class Resistor(Placed):
 
 def load_devices(layout):
     names = ["az_cin_unit", "az_cout_unit", "az_sin_n", "az_sin_p", "az_sout_p",
-             "az_small_n", "az_inv_p", "az_rb"]
+             "az_small_n", "az_inv_p", "az_rb", "lim_sense_n", "lim_mirror_p", "lim_clamp_n", "lim_res"]
     return {name: Device(layout, name) for name in names}
 
 
@@ -461,6 +461,86 @@ def draw_sout(canvas, devices, lines):
     return dp_y
 
 
+# output limiter
+
+LIMITER_LINES = ["vss", "vdd", "lref", "l", "j", "dp", "op"]
+LIMITER_DP = (50.0, 53.0)
+LIMITER_OP = (56.0, 59.0)
+
+
+def draw_limiter(canvas, devices, base):
+    """The output limiter of one side, left of the OTA: resistor chains, then the transistors,
+    all with their bottoms at base, over horizontal met3 lines of their nets below them.
+    Returns the lines as {net: (low, high)}."""
+    lines = {}
+    for k, net in enumerate(LIMITER_LINES):
+        high = base - 3.0 - 2.0 * k
+        lines[net] = (high - 1.2, high)
+    left, right = -17.5, 62.0
+    for net, (low, high) in lines.items():
+        canvas.rect("met3", left, low, right, high)
+
+    def drop(net, x, y):
+        """A met1 landing at (x, y) with met2 down to the net's line."""
+        low, high = lines[net]
+        canvas.rect("met1", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        canvas.cuts("via1", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.06)
+        canvas.rect("met2", x - 0.3, low, x + 0.3, y + 0.3)
+        canvas.cuts("via2", x - 0.3, low, x + 0.3, high, 0.08)
+
+    # resistor chains: R_J of six segments, then R_B of two, each from its net to vss
+    pads = devices["lim_res"].boxes[LAYERS["met1"]]
+    low_pad, high_pad = sorted(pads, key=lambda b: b.bottom)
+    x = left + 0.5
+    for net, count in (("j", 6), ("lref", 2)):
+        xs = []
+        for k in range(count):
+            canvas.place(devices["lim_res"], x, base)
+            xs.append(x)
+            x += 2.2
+        x += 1.0
+        for k in range(count - 1):
+            pad = high_pad if k % 2 == 0 else low_pad
+            canvas.rect("met1", xs[k] + pad.left, base + pad.bottom + 0.3, xs[k + 1] + pad.right, base + pad.bottom + 1.2)
+        for xr, pad, end in ((xs[0], low_pad, net), (xs[-1], low_pad if count % 2 == 0 else high_pad, "vss")):
+            cx = xr + pad.center().x
+            cy = base + pad.bottom + 0.45 if pad is low_pad else base + pad.top - 0.45
+            drop(end, cx, cy)
+
+    # transistors (cell, left strip, right strip, gate), the rings of each group on a met1 rail
+    groups = [("vss", [("lim_sense_n", "vdd", "lref", "vdd"), ("lim_sense_n", "vdd", "lref", "vdd"),
+                       ("lim_sense_n", "l", "lref", "dp")]),
+              ("vdd", [("lim_mirror_p", "l", "vdd", "l"), ("lim_mirror_p", "l", "vdd", "l"),
+                       ("lim_mirror_p", "j", "vdd", "l")]),
+              ("vss", [("lim_clamp_n", "op", "vss", "j"), ("lim_clamp_n", "op", "vss", "j")])]
+    pitch = 5.3
+    x += 2.0
+    for ring_net, members in groups:
+        rings = []
+        for name, left_net, right_net, gate_net in members:
+            device = fet(canvas, devices[name], x, base)
+            for strip, net, outward in ((device.left(), left_net, -1), (device.right(), right_net, 1)):
+                y = strip.center().y
+                edge = strip.left if outward < 0 else strip.right
+                landing = edge + outward * 1.3
+                canvas.rect("met1", min(edge, landing), y - 0.25, max(edge, landing), y + 0.25)
+                drop(net, landing, y)
+            gate = device.gate()
+            top = device.outline().top + 0.7
+            canvas.rect("met1", gate.left, gate.bottom, gate.right, top)
+            drop(gate_net, gate.center().x, top)
+            ring = device.ring()
+            canvas.rect("met1", ring.left, base - 1.3, ring.right, ring.top)
+            rings.append(ring)
+            x += pitch
+        rail = (rings[0].left, rings[-1].right + 2.1)
+        canvas.rect("met1", rail[0], base - 1.3, rail[1], base - 0.7)
+        drop(ring_net, rail[1] - 0.3, base - 1.0)
+    if x - pitch > LIMITER_DP[0] - 6.0:
+        raise ValueError(f"the limiter reaches x {x - pitch:.1f}, into its dp and op columns")
+    return lines
+
+
 # OTA pins
 
 def pin_boxes(pins, net):
@@ -514,12 +594,14 @@ def build(layout, ota_cell, ota_pins):
     def ota_pin(net):
         return [(metal, ota_trans * box) for metal, box in pin_boxes(ota_pins, net)]
 
-    # op and on: bus under the OTA, met2 up to the pin
+    # op and on: bus under the OTA, met2 up to the pin, and out to its limiter
     for net in ("op", "on"):
         pin = min((box for metal, box in ota_pin(net) if metal == "met2"), key=lambda b: b.bottom)
         x = pin.center().x
         low, high = COUT_BUSES[net]
-        draw_bus(left, net, COUT_BUSES, cout_top, min(spans[net][0], x - 0.3), max(spans[net][1], x + 0.3))
+        reach = (LIMITER_OP[0], 0.0) if net == "op" else (0.0, mirror_x(LIMITER_OP[0]))
+        draw_bus(left, net, COUT_BUSES, cout_top, min(spans[net][0], x - 0.3, reach[0] or spans[net][0]),
+                 max(spans[net][1], x + 0.3, reach[1]))
         left.stack("met2", "met4", x - 0.3, cout_top + low, x + 0.3, cout_top + high)
         left.rect("met2", pin.left, cout_top + low, pin.right, pin.top)
 
@@ -571,6 +653,27 @@ def build(layout, ota_cell, ota_pins):
         sx1, sx2 = SPINE["dp"]
         canvas.rect("met4", sx1, dp_y - 0.3, sx2, cout_top + COUT_BUSES[net][1])
         canvas.label("met4", net, (sx1 + sx2) / 2, dp_y + 5.0)
+
+    # output limiters beside the OTA, joined to the dp spine, the op bus and the supply spines
+    base = ota_y + 20.0
+    for canvas, side in ((left, 0), (right, 1)):
+        lines = draw_limiter(canvas, devices, base)
+        net = ("dp", "dn")[side]
+        low, high = lines["dp"]
+        sx1, sx2 = LIMITER_DP
+        canvas.rect("met4", sx1, cout_top + COUT_BUSES[net][1] - 0.5, sx2, high)
+        canvas.cuts("via3", sx1, low, sx2, high)
+        net = ("op", "on")[side]
+        low, high = lines["op"]
+        sx1, sx2 = LIMITER_OP
+        canvas.rect("met4", sx1, cout_top + COUT_BUSES[net][0], sx2, high)
+        canvas.cuts("via3", sx1, low, sx2, high)
+        for net in ("vss", "vdd"):
+            low, high = lines[net]
+            sx1, sx2 = SPINE[net]
+            canvas.rect("met3", sx1, low, sx2, high)
+            canvas.rect("met4", sx1, ota_y, sx2, high)
+            canvas.cuts("via3", sx1, low, sx2, high)
 
     # supply straps up to the OTA rails
     for net in ("vss", "vdd"):
