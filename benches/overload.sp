@@ -6,13 +6,14 @@ FRAME-NULL overload: held offset and output common mode after overloads in the c
 * Five channels on one sequencer, each nulled on 10 mV of DC, then overloaded for 3 us in
 * the hold: steps of +100, -100, +300 and -300 mV per side, and a 2 MHz burst of 200 mV per
 * side. A 2.5 mV per side step at the end gives each channel's gain.
-.param vcm_in=0.9 t_dc=0.2e-6 t_reset=0.4037e-6 t_over=2.2e-6 t_length=3e-6 f_burst=2e6
-.param t_gain=6.5e-6 t_stop=7.0e-6
+.param vcm_in=0.9 t_dc=0.1e-6 t_reset=0.2037e-6 t_over=1.8e-6 t_length=3e-6 f_burst=2e6
+.param t_gain=6.1e-6 t_stop=6.6e-6
 .param step_1=0.1 step_2=-0.1 step_3=0.3 step_4=-0.3 burst_5=0.2
 .csparam t_stop={t_stop}
 
-* The clock stops once valid is up, because the hold needs no edges and they cost most of the run.
-.param clock_cycles=100
+* The reset comes early and the clock stops four cycles after valid rises, because the
+* hold needs no edges and each clock edge costs the five channels about fifteen time steps.
+.param clock_cycles=66
 
 vsupply vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
@@ -62,7 +63,7 @@ save v(phase1_logic) v(valid_logic)
 + v(case3_srcp) v(case3_srcn) v(case3_outp) v(case3_outn) v(xcase3.xdut.dp) v(xcase3.xdut.dn)
 + v(case4_srcp) v(case4_srcn) v(case4_outp) v(case4_outn) v(xcase4.xdut.dp) v(xcase4.xdut.dn)
 + v(case5_srcp) v(case5_srcn) v(case5_outp) v(case5_outn) v(xcase5.xdut.dp) v(xcase5.xdut.dn)
-tran 10n $&t_stop 0 10n
+tran 20n $&t_stop 0 20n
 wrdata phase.txt v(phase1_logic) v(valid_logic)
 let case_in = v(case1_srcp) - v(case1_srcn)
 let case_out = v(case1_outp) - v(case1_outn)

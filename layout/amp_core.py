@@ -463,22 +463,21 @@ def draw_sout(canvas, devices, lines):
 
 # output limiter
 
-LIMITER_LINES = ["vss", "vdd", "lref", "l", "j", "dp", "op"]
+LIMITER_LINES = ["dp", "op", "j", "l", "lref", "vdd", "vss"]
 LIMITER_DP = (50.0, 53.0)
 LIMITER_OP = (56.0, 59.0)
 
 
-def draw_limiter(canvas, devices, base):
+def draw_limiter(canvas, devices, base, reach):
     """The output limiter of one side, left of the OTA: resistor chains, then the transistors,
-    all with their bottoms at base, over horizontal met3 lines of their nets below them.
+    all with their bottoms at base, over horizontal met3 lines of their nets below them. Each
+    line runs from its leftmost to its rightmost drop and on over its net's x span in reach.
     Returns the lines as {net: (low, high)}."""
     lines = {}
     for k, net in enumerate(LIMITER_LINES):
         high = base - 3.0 - 2.0 * k
         lines[net] = (high - 1.2, high)
-    left, right = -17.5, 62.0
-    for net, (low, high) in lines.items():
-        canvas.rect("met3", left, low, right, high)
+    drops = []
 
     def drop(net, x, y):
         """A met1 landing at (x, y) with met2 down to the net's line."""
@@ -487,11 +486,12 @@ def draw_limiter(canvas, devices, base):
         canvas.cuts("via1", x - 0.3, y - 0.3, x + 0.3, y + 0.3, 0.06)
         canvas.rect("met2", x - 0.3, low, x + 0.3, y + 0.3)
         canvas.cuts("via2", x - 0.3, low, x + 0.3, high, 0.08)
+        drops.append((net, x))
 
     # resistor chains: R_J of six segments, then R_B of two, each from its net to vss
     pads = devices["lim_res"].boxes[LAYERS["met1"]]
     low_pad, high_pad = sorted(pads, key=lambda b: b.bottom)
-    x = left + 0.5
+    x = -17.0
     for net, count in (("j", 6), ("lref", 2)):
         xs = []
         for k in range(count):
@@ -508,11 +508,12 @@ def draw_limiter(canvas, devices, base):
             drop(end, cx, cy)
 
     # transistors (cell, left strip, right strip, gate), the rings of each group on a met1 rail
-    groups = [("vss", [("lim_sense_n", "vdd", "lref", "vdd"), ("lim_sense_n", "vdd", "lref", "vdd"),
-                       ("lim_sense_n", "l", "lref", "dp")]),
-              ("vdd", [("lim_mirror_p", "l", "vdd", "l"), ("lim_mirror_p", "l", "vdd", "l"),
+    # XMLS comes last, next to the dp column, because every femtofarad on dp divides the gain.
+    groups = [("vdd", [("lim_mirror_p", "l", "vdd", "l"), ("lim_mirror_p", "l", "vdd", "l"),
                        ("lim_mirror_p", "j", "vdd", "l")]),
-              ("vss", [("lim_clamp_n", "op", "vss", "j"), ("lim_clamp_n", "op", "vss", "j")])]
+              ("vss", [("lim_sense_n", "vdd", "lref", "vdd"), ("lim_sense_n", "vdd", "lref", "vdd"),
+                       ("lim_clamp_n", "op", "vss", "j"), ("lim_clamp_n", "op", "vss", "j"),
+                       ("lim_sense_n", "l", "lref", "dp")])]
     pitch = 5.3
     x += 2.0
     for ring_net, members in groups:
@@ -538,6 +539,10 @@ def draw_limiter(canvas, devices, base):
         drop(ring_net, rail[1] - 0.3, base - 1.0)
     if x - pitch > LIMITER_DP[0] - 6.0:
         raise ValueError(f"the limiter reaches x {x - pitch:.1f}, into its dp and op columns")
+
+    for net, (low, high) in lines.items():
+        xs = [x for name, x in drops if name == net] + list(reach.get(net, ()))
+        canvas.rect("met3", min(xs) - 0.5, low, max(xs) + 0.5, high)
     return lines
 
 
@@ -657,7 +662,8 @@ def build(layout, ota_cell, ota_pins):
     # output limiters beside the OTA, joined to the dp spine, the op bus and the supply spines
     base = ota_y + 20.0
     for canvas, side in ((left, 0), (right, 1)):
-        lines = draw_limiter(canvas, devices, base)
+        lines = draw_limiter(canvas, devices, base, {"dp": LIMITER_DP, "op": LIMITER_OP,
+                                                     "vss": SPINE["vss"], "vdd": SPINE["vdd"]})
         net = ("dp", "dn")[side]
         low, high = lines["dp"]
         sx1, sx2 = LIMITER_DP
@@ -671,7 +677,6 @@ def build(layout, ota_cell, ota_pins):
         for net in ("vss", "vdd"):
             low, high = lines[net]
             sx1, sx2 = SPINE[net]
-            canvas.rect("met3", sx1, low, sx2, high)
             canvas.rect("met4", sx1, ota_y, sx2, high)
             canvas.cuts("via3", sx1, low, sx2, high)
 

@@ -35,9 +35,12 @@ XMI4 phi1_n phi1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * S_OUT and R_B
 * The PMOS does the work near vref. Both halves stay small because their channel
-* charge lands on C_OUT, and R_B swamps their on-resistance anyway.
+* charge lands on C_OUT, and R_B swamps their on-resistance anyway. The PMOS is long
+* because an overload can hold dp near vdd with bp at vref, and at 0.15 um its
+* subthreshold and DIBL leakage there reached 6 nA at ff 85 C, enough to move the held
+* offset by 1 mV in 3 us.
 XSOUTP1 dp phi1_n bp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, offsets some PMOS charge
-XSOUTP2 dp phi1_b bp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, see below
+XSOUTP2 dp phi1_b bp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 1 pA at dp = vdd, ff 85 C; R_on still well under R_B
 XSOUTN1 dn phi1_n bn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSOUTP1
 XSOUTN2 dn phi1_b bn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XSOUTP2
 XRBP bp vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, R_B C_OUT near 30 ns
@@ -45,19 +48,25 @@ XRBN bn vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ matches XRBP
 
 
 * output limiters
-XMLRP vdd vdd lrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLBP lrefp vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-XMLSP lp dp lrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLUP lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLMP jp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLJP jp vss vss sky130_fd_pr__res_high_po w=0.35 l=150
-XMLCP op jp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XMLRN vdd vdd lrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLBN lrefn vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-XMLSN ln dn lrefn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLUN ln ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLMN jn ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLJN jn vss vss sky130_fd_pr__res_high_po w=0.35 l=150
-XMLCN on jn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* In the hold dp follows op through C_OUT, so an overload that drives op to the rail lifts
+* dp above vdd, and S_OUT's PMOS drains the held charge. Each limiter compares its held
+* node with vdd and pulls its OTA output down once the node reaches the rail. XMLS sits on
+* the source of a replica that matches it to vdd, so the trip tracks process and supply.
+* Below the trip j stays near 0 V and XMLC is off, so the linear swing sees nothing.
+XMLRP vdd vdd lrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XMLSP at the same density
+XMLBP lrefp vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 20 uA through XMLRP
+XMLSP lp dp lrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA at dp = vdd
+XMLUP lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XMLMP, so the trip sits at the rail
+XMLMP jp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XMLSP's current into j
+XMLJP jp vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, XMLCP turns on near 4 uA
+XMLCP op jp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ sinks the OTA's whole output current
+XMLRN vdd vdd lrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLRP
+XMLBN lrefn vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ matches XMLBP
+XMLSN ln dn lrefn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLSP
+XMLUN ln ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLUP
+XMLMN jn ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLMP
+XMLJN jn vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matches XMLJP
+XMLCN on jn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ matches XMLCP
+
 
 .ends autozero

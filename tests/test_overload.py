@@ -1,0 +1,111 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure import overload
+from measure.post import parameters
+from measure.waveform import WaveformError
+
+RUN = Path(__file__).parent / "cases" / "overload_run"
+
+
+def figures(folder):
+    return dict(overload.figures(folder, parameters(folder)))
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(RUN, folder)
+    return folder
+
+
+def test_known_shifts_and_common_modes():
+    found = figures(RUN)
+    for name, shift, cm in (("step_1", 0.5, -20), ("step_2", -2.0, 30), ("step_3", 0.25, -60),
+                            ("step_4", 1.5, 10), ("burst_5", -0.1, 5)):
+        assert found[f"shift_{name}_mv"] == pytest.approx(shift, abs=0.01)
+        assert found[f"cm_{name}_mv"] == pytest.approx(cm, abs=0.1)
+        assert found[f"gain_{name}"] == pytest.approx(8.0, rel=1e-3)
+    assert found["shift_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert found["cm_mv"] == pytest.approx(60, abs=0.1)
+    assert found["held_margin_mv"] == pytest.approx(20, abs=0.1)
+
+
+def test_worst_in_both_orders(run):
+    one = figures(run)
+    for first, second in (("case1.txt", "case2.txt"), ("case3.txt", "case4.txt")):
+        a, b = (run / first).read_text(), (run / second).read_text()
+        (run / first).write_text(b)
+        (run / second).write_text(a)
+    other = figures(run)
+    assert other["shift_step_1_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert other["cm_step_4_mv"] == pytest.approx(-60, abs=0.1)
+    for name in ("shift_mv", "cm_mv", "held_margin_mv"):
+        assert other[name] == pytest.approx(one[name])
+
+
+def test_shift_takes_the_channel_gain(run):
+    # the same output over a 4 mV input step in place of 5 mV is a gain of 10, so the shift reads 8/10 of itself
+    path = run / "case2.txt"
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            rows.append(line)
+            continue
+        values = [float(word) for word in line.split()]
+        if values[0] > 6.5e-6:
+            values[1] -= 1e-3
+        rows.append(" ".join(f"{value:.8e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    assert figures(run)["shift_step_2_mv"] == pytest.approx(-1.6, abs=0.01)
+
+
+def test_missing_case_raises(run):
+    (run / "case5.txt").unlink()
+    with pytest.raises(WaveformError):
+        figures(run)
+
+
+def test_garbled_case_raises(run):
+    path = run / "case3.txt"
+    path.write_text(path.read_text().replace("e-06", "e-0x", 1))
+    with pytest.raises(WaveformError):
+        figures(run)
+
+
+def test_case_with_a_signal_short_raises(run):
+    path = run / "case1.txt"
+    lines = [line if line.startswith("#") else " ".join(line.split()[:6]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError):
+        figures(run)
+
+
+def test_valid_low_in_a_window_raises(run):
+    path = run / "phase.txt"
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("#"):
+            values = [float(word) for word in line.split()]
+            if 5.0e-6 < values[0] < 5.5e-6:
+                values[3] = 0.0
+            line = " ".join(f"{value:.8e}" for value in values)
+        rows.append(line)
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(WaveformError, match="valid"):
+        figures(run)
+
+
+def test_deck_without_its_parameters_raises(run):
+    (run / "run.sp").write_text(".param vdd=1.8 t_over=2.2e-6\n")
+    with pytest.raises(WaveformError):
+        figures(run)
+
+
+def test_gain_step_inside_the_window_after_raises(run):
+    table = parameters(run)
+    table["t_gain"] = table["t_over"] + table["t_length"] + 1.1e-6
+    with pytest.raises(WaveformError):
+        dict(overload.figures(run, table))

@@ -60,7 +60,7 @@ The picture is made by `make channel-plot` from the channel bench at tt, on the 
 
 ![Layout of amp_core](doc/amp_core_layout.png)
 
-The layout picture is made by `make layout-png`. The C_IN array (25 + 25 units of 20 um in whole columns inside a ring of dummies) fills the lower half, with the S_IN switches and their driver below it. C_OUT (3 + 3 units of 18 um, also ringed) sits above it with S_OUT and R_B on each side, and the OTA, with its common-centroid input pair and its guard ring, is on top, mirrored about the vertical axis.
+The layout picture is made by `make layout-png`. The C_IN array (25 + 25 units of 20 um in whole columns inside a ring of dummies) fills the lower half, with the S_IN switches and their driver below it. C_OUT (3 + 3 units of 18 um, also ringed) sits above it with S_OUT and R_B on each side, and the OTA, with its common-centroid input pair and its guard ring, is on top, mirrored about the vertical axis. The two output limiters sit left and right of the OTA, each over the met3 lines of its nets, and reach the dp (dn) spine and the op (on) bus.
 
 ## Running it
 
