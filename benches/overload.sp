@@ -11,8 +11,8 @@ FRAME-NULL overload: held offset and output common mode after overloads in the c
 .param step_1=0.1 step_2=-0.1 step_3=0.3 step_4=-0.3 burst_5=0.2
 .csparam t_stop={t_stop}
 
-* The reset comes early and the clock stops four cycles after valid rises, because the
-* hold needs no edges and each clock edge costs the five channels about fifteen time steps.
+* The reset comes early and the clock stops four cycles after valid rises, because the hold
+* needs no edges and each edge costs the five channels a dozen time steps.
 .param clock_cycles=66
 
 vsupply vdd 0 {vdd}

@@ -18,7 +18,7 @@ SIGNALS = ("in", "out", "cm", "held")
 # one after it and the common mode start this far after its end
 BEFORE = (-0.3e-6, -0.1e-6)
 AFTER = (1.0e-6, 1.2e-6)
-CM = (0.95e-6, 1.05e-6)
+CM = (0.9e-6, 1.1e-6)
 # gain step: means over the span before it, and after it once settled
 GAIN_SETTLE = 0.25e-6
 GAIN_SPAN = 0.2e-6
