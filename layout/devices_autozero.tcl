@@ -23,7 +23,7 @@ device az_cout_unit sky130::sky130_fd_pr__cap_mim_m3_1 w 18 l 18 nx 1 ny 1
 # switches, gate contact on top and the ring's met1 at the bottom
 device az_sin_n sky130::sky130_fd_pr__nfet_01v8 w 24 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
 device az_sin_p sky130::sky130_fd_pr__pfet_01v8 w 12 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
-device az_sout_p sky130::sky130_fd_pr__pfet_01v8 w 3 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100
+device az_sout_p sky130::sky130_fd_pr__pfet_01v8_hvt w 3 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
 device az_small_n sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
 
 # switch drivers

@@ -35,14 +35,13 @@ XMI4 phi1_n phi1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * S_OUT and R_B
 * The PMOS does the work near vref. Both halves stay small because their channel
-* charge lands on C_OUT, and R_B swamps their on-resistance anyway. The PMOS is long
-* because an overload can hold dp near vdd with bp at vref, and at 0.15 um its
-* subthreshold and DIBL leakage there reached 6 nA at ff 85 C, enough to move the held
-* offset by 1 mV in 3 us.
+* charge lands on C_OUT, and R_B swamps their on-resistance anyway. The PMOS is a high-Vt
+* device because an overload can hold dp near vdd with bp at vref, where a standard one
+* leaks 6 nA at ff 85 C, enough to move the held offset by 1 mV in 3 us.
 XSOUTP1 dp phi1_n bp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, offsets some PMOS charge
-XSOUTP2 dp phi1_b bp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ under 1 pA at dp = vdd, ff 85 C; R_on still well under R_B
+XSOUTP2 dp phi1_b bp vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.6 kohm at ss -40 C, 5 pA at dp = vdd, ff 85 C
 XSOUTN1 dn phi1_n bn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSOUTP1
-XSOUTN2 dn phi1_b bn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XSOUTP2
+XSOUTN2 dn phi1_b bn vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XSOUTP2
 XRBP bp vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, R_B C_OUT near 30 ns
 XRBN bn vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ matches XRBP
 
