@@ -40,7 +40,7 @@ XMLC must sink the whole output current of the saturated OTA, because the OTA le
 
 ## Cost to the other rows
 
-Worst corner of each row that the change touches, on the extracted core, before the change (the same bench on the revision before it) and now. Every other row read within its old value's last digit at its worst corner (noise 8.59 nV/rtHz, bandwidth 33.2 MHz, settling 0.010 mV, transconductor CM margin 58.4 deg, channel null and tone, droop, model agreement -1.35 %).
+Worst corner of each row that the change touches, on the extracted core. The figures before the change come from the same bench on the revision before it, except start-up and core_loop, which come from the last whole sign-off run in the README.
 
 | Row | Before | Now | Run |
 |---|---|---|---|
@@ -48,9 +48,11 @@ Worst corner of each row that the change touches, on the extracted core, before 
 | HD3 at 0.8 Vppd | -69.1 dBc | -68.0 dBc | hd3, tt |
 | Phase margin, OTA differential | 92.2 deg | 91.4 deg | stability, ff -40 C 1.89 V |
 | Phase margin, OTA CMFB | 53.2 deg | 52.6 deg | stability, ff -40 C 1.71 V |
-| core_loop, amp_core alone | 92.2 deg | 91.4 deg | core_loop, ff -40 C 1.89 V |
+| core_loop, amp_core alone | 92.2 deg | 91.4 deg | core_loop, worst corner |
 | Offset after auto-zero, 3 sigma of 30 | 0.40 mV | 0.42 mV | offset, ff 85 C |
 | Start-up common-mode error | 47.8 mV | 48.3 mV | startup, ss -40 C 1.71 V |
 | Power | 4.30 mW | 4.37 mW | power, tt |
 
-The limiters draw about 20 uA each through XMLR and XMLB. XMLC's drain and the op wiring load the OTA output, which costs its loops under a degree. The common-mode kicks settle faster than before (0.19 us at ss 85 C 1.89 V), because a 1 mA kick into op and on now trips the limiters.
+The other rows were rerun at their worst corners only, and read: bandwidth 33.2 MHz (ss 85 C 1.71 V), noise 8.59 nV/rtHz (ss 85 C 1.71 V), settling 0.010 mV (ss 85 C 1.71 V), transconductor CM margin 58.4 deg (ss -40 C 1.89 V), channel tone 17.97 to 18.06 dB and null 0.0002 mV (tt, four points), droop 0.0003 mV (ff 85 C, four samples), model agreement -1.35 % (tt), common-mode kicks 0.19 us and 0.0014 mV (ss 85 C 1.89 V).
+
+The limiters draw about 20 uA each through XMLR and XMLB. XMLC's drain and the op wiring load the OTA output, which costs its loops under a degree.
