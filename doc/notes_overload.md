@@ -14,7 +14,7 @@ The overload bench runs five channels on one co-simulated sequencer. Each is nul
 
 The same figures per case carry the case's name (shift_step_3_mv, cm_burst_5_mv and so on).
 
-The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 62 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time), of which ngspice's own analysis is about 49 s. Most of that is device evaluation of five extracted cores, so the plan's 40 s is not reached.
+The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 62 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s is not reached.
 
 ## Limiter
 
@@ -33,6 +33,8 @@ XMLC must sink the whole output current of the saturated OTA, because the OTA le
 **A resistor load on the limiter's reference softened it.** With XMLS's source on a resistor alone, its own current lifted the reference, and XMLC, its gate on 50 kohm, could not sink the saturated OTA's current. dp stayed at 2.17 V at ss -40 C 1.71 V. The replica XMLR holds the reference node, the comparator load is 150 kohm and XMLC is 40 um wide. A 20 um XMLC let dp settle 40 to 50 mV higher.
 
 **Leakage at the rail at ff 85 C.** With dp held within 20 mV of vdd, the shift was still -1.25 mV at ff 85 C 1.71 V (schematic). There the standard S_OUT PMOS of 0.15 um, with its source at dp and bp at vref, leaks 6.5 nA at dp = vdd through subthreshold and DIBL current, and 1 mV of shift in 3 us takes about 6 nA. A 0.5 um device leaked 0.3 pA, but its larger channel charge raised the offset after auto-zero from 0.40 to 0.48 mV at 3 sigma of 30 (offset bench, ff 85 C, extracted). The high-Vt device of 0.15 um leaks 5 pA and gives 0.42 mV on the same run, with 2.6 kohm of on-resistance at ss -40 C against 2.0 kohm before.
+
+**A stronger mirror costs full scale at 1.71 V.** With the mirror into j at twice the sense current in place of half, dp settles 16 mV under vdd at ss -40 C 1.71 V and 60 mV under it at ss 85 C 1.71 V (schematic), but the comparator then starts inside the linear swing, and HD3 at 0.8 Vppd fell to -52.9 and -58.9 dBc at those corners against -66.8 and -68.8 dBc (hd3 bench, schematic; the revision before the limiter gives -66.9 and -68.9). The mirror stays at one half, and dp settles above vdd where the leak is smallest.
 
 **Limiter wiring divided the gain.** The first layout ran every limiter net along the whole limiter, so dp carried about 80 um of met3, and the gain fell by 0.067 dB at ff 85 C 1.71 V (ac bench, extracted). Each line now covers only its own drops, XMLS sits next to the dp column, and the loss is 0.035 dB.
 
