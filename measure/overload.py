@@ -9,17 +9,16 @@ from . import loop, transient, waveform
 from .post import need, report
 from .waveform import WaveformError
 
-# cases in the deck's order: each file holds the differential input and output, the output
+# cases in the deck's order, each file with the differential input and output, the output
 # common mode and the higher of the two held driver gates
 CASES = ("step_1", "step_2", "step_3", "step_4", "burst_5")
 SIGNALS = ("in", "out", "cm", "held")
 
-# quiet windows, in s: the held offset before the overload ends this far ahead of it, and the
-# one after it and the common mode start this far after its end
+# quiet windows in s, from the start of the overload (BEFORE) and from its end (AFTER, CM)
 BEFORE = (-0.3e-6, -0.1e-6)
 AFTER = (1.0e-6, 1.2e-6)
 CM = (0.9e-6, 1.1e-6)
-# gain step: means over the span before it, and after it once settled
+# gain step, means over the span before it and after it once settled
 GAIN_SETTLE = 0.25e-6
 GAIN_SPAN = 0.2e-6
 
