@@ -509,8 +509,7 @@ def draw_limiter(canvas, devices, base, reach):
 
     # transistors (cell, left strip, right strip, gate), the rings of each group on a met1 rail
     # XMLS comes last, next to the dp column, because every femtofarad on dp divides the gain.
-    groups = [("vdd", [("lim_mirror_p", "l", "vdd", "l"), ("lim_mirror_p", "l", "vdd", "l"),
-                       ("lim_mirror_p", "j", "vdd", "l")]),
+    groups = [("vdd", [("lim_mirror_p", "l", "vdd", "l"), ("lim_mirror_p", "j", "vdd", "l")]),
               ("vss", [("lim_sense_n", "vdd", "lref", "vdd"), ("lim_sense_n", "vdd", "lref", "vdd"),
                        ("lim_clamp_n", "op", "vss", "j"), ("lim_clamp_n", "op", "vss", "j"),
                        ("lim_sense_n", "l", "lref", "dp")])]

@@ -55,14 +55,14 @@ XRBN bn vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ matches XRBP
 XMLRP vdd vdd lrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XMLSP at the same density
 XMLBP lrefp vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 20 uA through XMLRP
 XMLSP lp dp lrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA at dp = vdd
-XMLUP lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XMLMP, so the trip sits at the rail
-XMLMP jp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XMLSP's current into j
+XMLUP lp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a stronger mirror starts inside the swing at 1.71 V
+XMLMP jp lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XMLSP's current into j
 XMLJP jp vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm, XMLCP turns on near 4 uA
 XMLCP op jp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ sinks the OTA's whole output current
 XMLRN vdd vdd lrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLRP
 XMLBN lrefn vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ matches XMLBP
 XMLSN ln dn lrefn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLSP
-XMLUN ln ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLUP
+XMLUN ln ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLUP
 XMLMN jn ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLMP
 XMLJN jn vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ matches XMLJP
 XMLCN on jn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ matches XMLCP
