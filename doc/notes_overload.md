@@ -40,8 +40,6 @@ XMLC must sink the whole output current of the saturated OTA, because the OTA le
 
 **Limiter wiring divided the gain.** The first layout ran every limiter net along the whole limiter, so dp carried about 80 um of met3, and the gain fell by 0.067 dB at ff 85 C 1.71 V (ac bench, extracted). Each line now covers only its own drops, XMLS sits next to the dp column, and the loss is 0.035 dB.
 
-**Gain measured after the overload.** On the faulty circuit the gain read after an overload is 8.47 against 8.25 with the limiter (ss 85 C 1.71 V, schematic), because the discharged dp moves the follower's operating point. The gain step only refers the shift to the input.
-
 ## Cost to the other rows
 
 Worst corner of each row that the change touches, on the extracted core. The figures before the change come from the same bench on the revision before it, except start-up and core_loop, which come from the last whole sign-off run in the README.
