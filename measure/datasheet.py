@@ -25,6 +25,7 @@ class DatasheetError(ValueError):
 CONFIG = Path("signoff/frame_null.toml")
 TABLE = "electrical"
 CHARACTERISATION = "characterisation"
+STEPS = "cm_steps"
 
 # Typical is tt at 1.8 V and 27 C, except for a row that the specification holds at one
 # temperature only, which is typical at that temperature.
@@ -515,6 +516,32 @@ def write_csv(path, offsets, settles):
             writer.writerow(row)
 
 
+# Offset after a source common-mode step across the whole range
+
+def step_offset(folder, expected=30, limit_mv=1.0):
+    """The offset record of one folder that holds a single common-mode step point, with its source common mode."""
+    records = offset_grid(folder, expected, limit_mv)
+    if len(records) != 1:
+        raise DatasheetError(f"{folder}: {len(records)} points, not one common-mode step")
+    levels = {deck_parameters(run).get("vcm_in") for run in sorted((Path(folder) / "spec" / "offset").glob("*"))}
+    if len(levels) != 1 or None in levels:
+        raise DatasheetError(f"{folder}: the runs do not share one vcm_in")
+    return dict(records[0], vcm_in_v=levels.pop())
+
+
+def steps_table(records, caption):
+    lines = [caption, "",
+             "| Source common mode (V) | Step (V) | Reset (us) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset |",
+             "|---|---|---|---|---|---|---|---|"]
+    for record in records:
+        samples = f"{record['samples']}" + (f" ({record['failed_runs']} failed)" if record["failed_runs"] else "")
+        lines.append(
+            f"| {record['vcm_in_v']:g} | {record['cm_step_mv'] / 1e3:+g} | {record['reset_us']:g} | {samples} "
+            f"| {fmt(record.get('mean_mv'), 3)} | {fmt(record.get('largest_mv'), 3)} "
+            f"| {fmt(record.get('three_sigma_mv'), 3)} | {record['result']} |")
+    return "\n".join(lines) + "\n"
+
+
 # Plots
 
 def histogram(values, width):
@@ -683,6 +710,29 @@ def characterise_command(arguments):
         raise DatasheetError(f"{len(broken)} points of the grid have failed runs and {len(missing)} have none")
 
 
+def steps_command(arguments):
+    records = [step_offset(folder, expected=arguments.samples) for folder in arguments.offset]
+    path = Path(arguments.csv)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = ["vcm_in_v", "cm_step_mv", "reset_us", "temp", "vdd", "samples", "failed_runs", "mean_mv", "sigma_mv",
+             "three_sigma_mv", "largest_mv", "beyond", "result"]
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=names, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(records)
+    doc = Path(arguments.doc)
+    if not doc.is_file():
+        raise DatasheetError(f"{doc}: no such document")
+    runs = ", ".join(f"{folder} (revision {run_revision(folder)})" for folder in arguments.offset)
+    doc.write_text(fill(doc.read_text(), STEPS, steps_table(records, f"{arguments.note} Runs in {runs}.")))
+    for record in records:
+        print(f"source {record['vcm_in_v']:g} V, step {record['cm_step_mv']:+g} mV: offset {record['result']}"
+              f" ({fmt(record.get('three_sigma_mv'), 3)} mV, {record['samples']} samples)")
+    broken = [record for record in records if record["result"] in ("failed", "incomplete")]
+    if broken:
+        raise DatasheetError(f"{len(broken)} common-mode step points have failed runs")
+
+
 def plots_command(arguments):
     plot_ac(arguments.ac, Path(arguments.out) / "datasheet_ac.png")
     at = plot_noise(arguments.noise, Path(arguments.out) / "datasheet_noise.png")
@@ -722,6 +772,12 @@ def main(argv=None):
     grid.add_argument("--resets", default="0.3,0.45,0.6", help="reset lengths of the grid, us")
     grid.add_argument("--steps", default="0,150,300", help="common-mode steps of the grid, mV")
     grid.add_argument("--doc", default="doc/datasheet.md")
+    steps = commands.add_parser("steps", help="offset after source common-mode steps, one point a folder")
+    steps.add_argument("--offset", action="append", required=True, help="signoff sim folder of one step point")
+    steps.add_argument("--csv", required=True)
+    steps.add_argument("--note", required=True)
+    steps.add_argument("--samples", type=int, default=30, help="mismatch samples a point")
+    steps.add_argument("--doc", default="doc/datasheet.md")
     plots = commands.add_parser("plots", help="gain and phase, noise density, offset histogram")
     plots.add_argument("--ac", required=True, help="signoff sim folder of datasheet_ac at its corners")
     plots.add_argument("--noise", required=True)
@@ -729,7 +785,8 @@ def main(argv=None):
     plots.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     try:
-        commands = {"table": table_command, "characterise": characterise_command, "plots": plots_command, "stamp": stamp_command}
+        commands = {"table": table_command, "characterise": characterise_command, "steps": steps_command,
+                    "plots": plots_command, "stamp": stamp_command}
         commands[arguments.command](arguments)
     except (DatasheetError, WaveformError) as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -5,8 +5,11 @@ RUN ?= build/signoff/frame_null
 TYPICAL ?= build/datasheet/typical build/datasheet/droop_tt build/datasheet/offset_tt
 NOTE ?=
 GRID = --corner ss --at temp=-40 --at vdd=1.71 --at reset_length=0.3e-6,0.45e-6,0.6e-6 --at cm_step=0,0.15,0.3
+# The largest source common-mode steps, each across the whole range before a nominal reset
+STEP_UP = --corner ss --at temp=-40 --at vdd=1.71 --at vcm_in=0.3 --at cm_step=1.2
+STEP_DOWN = --corner ss --at temp=-40 --at vdd=1.71 --at vcm_in=1.5 --at cm_step=-1.2
 
-.PHONY: datasheet datasheet-typical datasheet-table characterise
+.PHONY: datasheet datasheet-typical datasheet-table characterise characterise-steps
 
 # The datasheet's own benches run through a configuration that adds them to the channel's.
 define DATASHEET_TOML
@@ -52,7 +55,7 @@ datasheet-table: setup
 # Offset after auto-zero and settling against reset length and input common-mode step, at ss -40 C 1.71 V
 # signoff sim exits 1 when a grid point misses the offset row, which the grid may do. The last
 # step then decides: it fails unless every point of the grid has all its runs' figures.
-characterise: setup rtl layout
+characterise: characterise-steps
 	$(PYTHON) -m measure.datasheet stamp build/characterise/offset build/characterise/settle
 	$(SIGNOFF) sim signoff/frame_null.toml offset $(GRID) --samples 30 -j $(DATASHEET_JOBS) --out build/characterise/offset \
 	    || echo "signoff sim offset: a point missed its row or a run failed"
@@ -61,3 +64,15 @@ characterise: setup rtl layout
 	$(PYTHON) -m measure.datasheet characterise --offset build/characterise/offset --settle build/characterise/settle \
 	    --csv build/characterise/characterisation.csv \
 	    --note "From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics."
+
+# Offset after auto-zero after a source common-mode step across the whole range, 0.2 us before a
+# nominal reset, at ss -40 C 1.71 V. As above, the last step decides.
+characterise-steps: setup rtl layout
+	$(PYTHON) -m measure.datasheet stamp build/characterise/step_up build/characterise/step_down
+	$(SIGNOFF) sim signoff/frame_null.toml offset $(STEP_UP) --samples 30 -j $(DATASHEET_JOBS) --out build/characterise/step_up \
+	    || echo "signoff sim offset: the +1.2 V step missed its row or a run failed"
+	$(SIGNOFF) sim signoff/frame_null.toml offset $(STEP_DOWN) --samples 30 -j $(DATASHEET_JOBS) --out build/characterise/step_down \
+	    || echo "signoff sim offset: the -1.2 V step missed its row or a run failed"
+	$(PYTHON) -m measure.datasheet steps --offset build/characterise/step_up --offset build/characterise/step_down \
+	    --csv build/characterise/steps.csv \
+	    --note "From make characterise: signoff sim of the offset bench (30 mismatch samples a point, 0.6 us reset) at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics."

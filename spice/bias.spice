@@ -51,6 +51,21 @@ XB6 vgb bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 ad=2.9 as=2.9 pd
 XB7 bufmirror bufmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA diode
 XB8 vgb bufmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sinks from vgb
 
+* vgb buffer slew boost
+* Each side copies one branch current and sinks 1.2 times the other, and the excess feeds
+* the tail at 0.8 of itself, so a large error lifts the tail towards 20/(1 - 0.8) = 100 uA
+* and the output towards 500 uA. Near balance both sides are off, so the loop is the class-A one.
+XA1 boostup bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies XB4
+XA2 boostup bufmirror vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 1.2 x XB3 through XB7
+XA3 boostup boostup vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the excess only
+XA4 buftail boostup vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.8 of the excess
+XA5 boostdown bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies XB3
+XA6 boostmirror bufright vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.2 x XB4
+XA7 boostmirror boostmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XA8 boostdown boostmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XA9 boostdown boostdown vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the excess only
+XA10 buftail boostdown vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.8 of the excess
+
 * vgb decoupling
 XCG vgb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, the buffer's dominant pole in the hold
 
@@ -67,12 +82,14 @@ XMR2 repsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd
 
 * vref error amplifier
 * The replica source is forced to vdd/2 from the string, and vref is the gate that does it.
-XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail in saturation, long L for gain
-XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XME1
-XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long L for gain
-XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XME3
-XME5 eatail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3 $ 2.4 pF, dominant pole and charge for C_OUT
+* In the sample the OTA outputs pull on vref through C_OUT and R_B, so the amplifier runs
+* at 40 uA with short devices and 8 pF behind it.
+XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt keeps the tail in saturation
+XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XME1
+XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror pole far above the crossing
+XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XME3
+XME5 eatail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 40 uA
+XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10 $ 8 pF, dominant pole and charge for C_OUT
 
 * estimated wire load
 CW1 coresrc vss 5f
@@ -88,5 +105,8 @@ CW10 bufleft vss 3f
 CW11 bufright vss 3f
 CW12 bufmirror vss 3f
 CW13 buflow vss 3f
+CW14 boostup vss 3f
+CW15 boostdown vss 3f
+CW16 boostmirror vss 3f
 
 .ends bias

@@ -1,0 +1,128 @@
+"""Recovery from source common-mode steps before a reset (cm_step bench)."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, stability, transient, waveform
+from .post import hold_start, need, report, step_gain
+from .waveform import WaveformError
+
+# cases in the deck's order: name and step in V
+CASES = [("down12", -1.2), ("down06", -0.6), ("up06", 0.6), ("up12", 1.2)]
+
+# The check starts this long after the reset starts, as in the settling row.
+CHECK = 1.0e-6
+FINAL = 0.3e-6
+# The final window ends this far ahead of the gain step, so no sample of its edge falls in it.
+GUARD = 10e-9
+GAIN_SETTLE = 0.25e-6
+GAIN_SPAN = 0.1e-6
+# The gain figure that picks the worst case is the one furthest from the nominal gain.
+NOMINAL_DB = 18.0
+# vgb is back when it stays within this band of its level before the step.
+VGB_BAND = 10e-3
+VGB_BEFORE = 0.1e-6
+
+
+def case_figures(time, v_in, v_out, v_cm, t_reset, t_gain):
+    """(common-mode error, settling error, gain in dB) of one case."""
+    check = t_reset + CHECK
+    final_stop = t_gain - GUARD
+    if final_stop - FINAL <= check:
+        raise WaveformError(f"the gain step at {t_gain:g} s leaves no final window after the check at {check:g} s")
+    _, cm = waveform.window(time, v_cm, check, time[-1], least=4)
+    cm_err = float(cm[np.argmax(np.abs(cm))]) * 1e3
+    settle = transient.settling_error_mv(time, v_out, check, final_stop - FINAL, final_stop)
+    gain = step_gain(time, v_in, v_out, t_gain, GAIN_SETTLE, GAIN_SPAN)
+    if gain <= 0:
+        raise WaveformError(f"the gain step comes out with gain {gain:.3g}")
+    return cm_err, settle, 20 * float(np.log10(gain))
+
+
+def sample_start(folder, table):
+    """S_IN closing: phi1a rising after the reset pulse starts, from the recorded phase."""
+    time, (phi1a,) = waveform.read(Path(folder) / "phase1a.txt")
+    t_reset, = need(table, "t_reset")
+    level = table.get("vdd", 1.8) / 2
+    for k in np.nonzero(time > t_reset)[0]:
+        if phi1a[k - 1] < level <= phi1a[k]:
+            return float(time[k - 1] + (level - phi1a[k - 1]) / (phi1a[k] - phi1a[k - 1]) * (time[k] - time[k - 1]))
+    raise WaveformError(f"phi1a never rises after {t_reset:g} s")
+
+
+def vgb_return(time, vgb, t_dc, start, stop):
+    """Time after start at which vgb stays within VGB_BAND of its level before the step at t_dc."""
+    level = transient.mean(time, vgb, t_dc - VGB_BEFORE, t_dc)
+    return transient.time_into_band(time, vgb, start, stop, level, VGB_BAND)
+
+
+def figures(folder, table):
+    t_dc, t_reset, t_gain, t_stop = need(table, "t_dc", "t_reset", "t_gain", "t_stop")
+    held = hold_start(folder, table)
+    if held > t_reset + CHECK:
+        raise WaveformError(f"the hold starts at {held:g} s, after the check at {t_reset + CHECK:g} s")
+    sample = sample_start(folder, table)
+    errors, settles, gains, returns = [], [], [], []
+    for name, _ in CASES:
+        time, signals = waveform.read(Path(folder) / f"{name}.txt")
+        if len(signals) != 4:
+            raise WaveformError(f"{name}.txt holds {len(signals)} signals, not 4")
+        if time[-1] < t_stop - 1e-12:
+            raise WaveformError(f"{name}.txt ends at {time[-1]:.4g} s, before {t_stop:.4g} s")
+        v_in, v_out, v_cm, vgb = signals
+        cm_err, settle, gain = case_figures(time, v_in, v_out, v_cm, t_reset, t_gain)
+        yield f"cm_err_{name}_mv", cm_err
+        yield f"settle_{name}_mv", settle
+        yield f"gain_{name}_db", gain
+        returns.append(vgb_return(time, vgb, t_dc, sample, t_gain) * 1e6)
+        yield f"vgb_return_{name}_us", returns[-1]
+        errors.append(cm_err)
+        settles.append(settle)
+        gains.append(gain)
+    yield "vgb_return_us", max(returns)
+    yield "cm_err_mv", abs(loop.worst(errors, low_is_bad=False))
+    yield "settle_mv", abs(loop.worst(settles, low_is_bad=False))
+    yield "gain_low_db", min(gains)
+    yield "gain_high_db", max(gains)
+    yield "gain_db", max(gains, key=lambda gain: abs(gain - NOMINAL_DB))
+
+
+# The loops that the sample leans on, each broken at the gate of its feedback input: XB1 of the
+# vgb buffer (the only gate on vgb) and the replica follower XMR1 of the vref amplifier (the
+# only gate on vref).
+BIAS_LOOPS = {
+    "vgb": ("pm_vgb_deg", [(("gate", "vgb"), 1)]),
+    "vref": ("pm_vref_deg", [(("gate", "vref"), 1)]),
+}
+
+
+def loops():
+    """Phase margins of the vgb buffer and the vref amplifier in the sample and the hold state."""
+    stability.PROBES.update(BIAS_LOOPS)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = stability.with_channel_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    failed = False
+    for key, (figure, _) in BIAS_LOOPS.items():
+        try:
+            found = {state: stability.margin(folder, header, netlist, state, key) for state in stability.STATES}
+        except WaveformError as error:
+            print(f"Error: {error}")
+            failed = True
+            continue
+        for state, (value, _) in found.items():
+            print(f"{figure.replace('_deg', '')}_{state}_deg = {value:.4g}")
+        print(f"{figure} = {loop.worst(value for value, _ in found.values()):.4g}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["loops"]:
+        sys.exit(loops())
+    if sys.argv[1:]:
+        print("usage: python3 -m measure.cm_step [loops]", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(report("cm_step", figures))

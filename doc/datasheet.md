@@ -130,6 +130,13 @@ Every point meets 1.0 mV except the corner of the grid. A 0.3 us reset after a 3
 
 The settling error 1.0 us after the reset starts stays below 0.015 mV at every point, and the driver outputs are inside their band by 0.57 us. The settle bench carries no mismatch, so the spread of the short reset does not show there.
 
+### Steps across the whole source range
+
+The largest steps that the source common mode can make, 0.3 to 1.5 V and 1.5 to 0.3 V, are characterised the same way with the nominal 0.6 us reset (`make characterise-steps`, part of `make characterise`). The cm_step bench holds the output common mode, the settling and the gain after these steps at every corner. The table below adds the offset over 30 mismatch samples at ss -40 C 1.71 V.
+
+<!-- cm_steps begin -->
+<!-- cm_steps end -->
+
 ## Sequencer timing
 
 ![Sequencer phases through a chirp reset](sequencer_timing.png)
@@ -193,3 +200,4 @@ amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole colum
 | `make datasheet-typical` | every bench of the table at tt 1.8 V 27 C, and droop at tt 85 C | build/datasheet/typical, build/datasheet/droop_tt |
 | `make datasheet-table RUN=build/signoff/frame_null` | nothing, it reads a whole sign-off run and the typical runs | the electrical characteristics above |
 | `make characterise` | offset (30 samples a point) and settle over the reset-length and common-mode grid at ss -40 C 1.71 V | the reset-length table above, build/characterise/characterisation.csv |
+| `make characterise-steps` | offset (30 samples a point) after the +1.2 V and -1.2 V source common-mode steps at ss -40 C 1.71 V | the common-mode step table above, build/characterise/steps.csv |
