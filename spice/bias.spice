@@ -83,11 +83,12 @@ XMR2 repsrc nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd
 * vref error amplifier
 * The replica source is forced to vdd/2 from the string, and vref is the gate that does it.
 * In the sample the OTA outputs pull on vref through C_OUT and R_B, so the amplifier runs
-* at 40 uA with short devices and 8 pF behind it.
-XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt keeps the tail in saturation
-XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XME1
-XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror pole far above the crossing
-XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XME3
+* at 40 uA with 8 pF behind it. L = 2 is short enough for the mirror pole and long enough
+* that the drain mismatch of XME3 and XME4 costs only a few mV of output common mode.
+XME1 eamir vhalf eatail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt keeps the tail in saturation
+XME2 vref repsrc eatail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as XME1
+XME3 eamir eamir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror pole clear of the crossing
+XME4 vref eamir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XME3
 XME5 eatail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 40 uA
 XCR vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10 $ 8 pF, dominant pole and charge for C_OUT
 
