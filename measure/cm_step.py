@@ -22,8 +22,10 @@ GAIN_SETTLE = 0.25e-6
 GAIN_SPAN = 0.1e-6
 # The gain figure that picks the worst case is the one furthest from the nominal gain.
 NOMINAL_DB = 18.0
-# vgb is back when it stays within this band of its level before the step.
-VGB_BAND = 10e-3
+# vgb has slewed once it stays within the wide band of its level before the step, and is back
+# once it stays within the narrow one.
+VGB_SLEWED = 100e-3
+VGB_BACK = 10e-3
 VGB_BEFORE = 0.1e-6
 
 
@@ -53,10 +55,10 @@ def sample_start(folder, table):
     raise WaveformError(f"phi1a never rises after {t_reset:g} s")
 
 
-def vgb_return(time, vgb, t_dc, start, stop):
-    """Time after start at which vgb stays within VGB_BAND of its level before the step at t_dc."""
+def vgb_return(time, vgb, t_dc, start, stop, band):
+    """Time after start at which vgb stays within band of its level before the step at t_dc."""
     level = transient.mean(time, vgb, t_dc - VGB_BEFORE, t_dc)
-    return transient.time_into_band(time, vgb, start, stop, level, VGB_BAND)
+    return transient.time_into_band(time, vgb, start, stop, level, band)
 
 
 def figures(folder, table):
@@ -65,7 +67,7 @@ def figures(folder, table):
     if held > t_reset + CHECK:
         raise WaveformError(f"the hold starts at {held:g} s, after the check at {t_reset + CHECK:g} s")
     sample = sample_start(folder, table)
-    errors, settles, gains, returns = [], [], [], []
+    errors, settles, gains, slews, returns = [], [], [], [], []
     for name, _ in CASES:
         time, signals = waveform.read(Path(folder) / f"{name}.txt")
         if len(signals) != 4:
@@ -77,11 +79,14 @@ def figures(folder, table):
         yield f"cm_err_{name}_mv", cm_err
         yield f"settle_{name}_mv", settle
         yield f"gain_{name}_db", gain
-        returns.append(vgb_return(time, vgb, t_dc, sample, t_gain) * 1e6)
+        slews.append(vgb_return(time, vgb, t_dc, sample, t_gain, VGB_SLEWED) * 1e6)
+        returns.append(vgb_return(time, vgb, t_dc, sample, t_gain, VGB_BACK) * 1e6)
+        yield f"vgb_slew_{name}_us", slews[-1]
         yield f"vgb_return_{name}_us", returns[-1]
         errors.append(cm_err)
         settles.append(settle)
         gains.append(gain)
+    yield "vgb_slew_us", max(slews)
     yield "vgb_return_us", max(returns)
     yield "cm_err_mv", abs(loop.worst(errors, low_is_bad=False))
     yield "settle_mv", abs(loop.worst(settles, low_is_bad=False))

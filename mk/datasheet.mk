@@ -43,7 +43,7 @@ datasheet: setup rtl layout $(DATASHEET_CONFIG)
 # The typical column: every bench at tt, 1.8 V and 27 C, and droop at its own 85 C
 datasheet-typical: setup rtl layout
 	$(PYTHON) -m measure.datasheet stamp build/datasheet/typical build/datasheet/droop_tt
-	$(SIGNOFF) sim signoff/frame_null.toml ac settle noise power hd3 channel startup stability cm_kick --corner tt --at temp=27 --at vdd=1.8 -j $(DATASHEET_JOBS) --out build/datasheet/typical
+	$(SIGNOFF) sim signoff/frame_null.toml ac settle noise power hd3 channel startup stability cm_kick cm_step --corner tt --at temp=27 --at vdd=1.8 -j $(DATASHEET_JOBS) --out build/datasheet/typical
 	$(SIGNOFF) sim signoff/frame_null.toml droop --corner tt --at temp=85 --at vdd=1.8 --samples 10 -j $(DATASHEET_JOBS) --out build/datasheet/droop_tt
 
 # make datasheet-table RUN=build/signoff/frame_null fills doc/datasheet.md from a whole run.

@@ -33,7 +33,9 @@ def test_known_case_figures(tmp_path):
     assert found["settle_down06_mv"] == pytest.approx(-6.0, abs=0.1)
     assert found["gain_down06_db"] == pytest.approx(16.0, abs=0.01)
     assert found["gain_up12_db"] == pytest.approx(19.0, abs=0.01)
-    # vgb within 10 mV after tau ln(jump / 10 mV)
+    # vgb within 100 mV after tau ln(jump / 100 mV), within 10 mV after tau ln(jump / 10 mV)
+    assert found["vgb_slew_down12_us"] == pytest.approx(0.030 * math.log(9), abs=0.003)
+    assert found["vgb_slew_up12_us"] == pytest.approx(0.050 * math.log(5), abs=0.003)
     assert found["vgb_return_down12_us"] == pytest.approx(0.030 * math.log(90), abs=0.003)
     assert found["vgb_return_down06_us"] == pytest.approx(0.100 * math.log(90), abs=0.003)
     assert found["vgb_return_up12_us"] == pytest.approx(0.050 * math.log(50), abs=0.003)
@@ -51,6 +53,7 @@ def test_worst_in_both_orders(tmp_path):
         assert found["gain_low_db"] == pytest.approx(16.0, abs=0.01)
         assert found["gain_high_db"] == pytest.approx(19.0, abs=0.01)
         assert found["vgb_return_us"] == pytest.approx(0.100 * math.log(90), abs=0.003)
+        assert found["vgb_slew_us"] == pytest.approx(0.100 * math.log(9), abs=0.003)
 
 
 def test_gain_furthest_from_nominal_wins(tmp_path):

@@ -47,7 +47,7 @@ The analog channel (spice/channel.spice, subcircuit `channel`) and the sequencer
 | Clock | | 50 | | MHz |
 | Reset pulse (chirp_rst high) | 0.3 | 0.6 | | us |
 
-Process corners are tt, ss (with high resistors and capacitors) and ff (with low ones). The 0.3 us reset is the least for a full null, and the characterisation below shows what it costs. The benches drive the source at a common mode of 0.9 V, and the characterisation steps it to 1.2 V. The ends of the common-mode range (0.3 and 1.5 V) have not been simulated.
+Process corners are tt, ss (with high resistors and capacitors) and ff (with low ones). The 0.3 us reset is the least for a full null, and the characterisation below shows what it costs. The benches drive the source at a common mode of 0.9 V, the characterisation steps it to 1.2 V, and the cm_step bench steps it across the whole range (0.3 to 1.5 V and back) just before a reset.
 
 ## Electrical characteristics
 

@@ -1,0 +1,47 @@
+# Design notes: source common-mode steps
+
+A step of the source common mode reaches the transconductor gates through C_IN at about 0.92 of its size. In the next reset S_IN puts the 40 pF of gates back on vgb, and the whole channel must be back at its operating point before S_OUT opens, about 0.72 us after the reset starts. The cm_step bench runs four such steps side by side on one co-simulated sequencer (1.5 to 0.3 V, 0.9 to 0.3 V, 0.9 to 1.5 V and 0.3 to 1.5 V, each 0.2 us before a 0.6 us reset, with the settle bench's 10 mV of DC) and holds the output common mode, the settling and the gain of the next hold. Every figure below is from `signoff sim` on the extracted amp_core with the other blocks as schematics.
+
+**Output common mode 200 to 330 mV high after a nominal reset.** Before the changes below, the cm_step bench at ss -40 C 1.71 V read an output common mode 331.5 mV above vdd/2 after the 1.5 to 0.3 V step, 201.6 mV after 0.9 to 0.3 V and 200.5 mV after 0.3 to 1.5 V. The hold that followed the two 1.2 V steps had 16.39 and 19.80 dB of gain. The differential output still settled to a few uV, which is why the settle bench never saw the fault. Three things added up:
+
+| Node | What it did in the reset |
+|---|---|
+| vgb | thrown 0.9 V by the gates when S_IN closed, then back at about 1.65 V/us, so still 106 mV off 0.54 us later |
+| ctop, the transconductor CM loop | wound up 250 mV while the gates were off, then unwound at 1.25 V/us (5 uA into 4 pF), so sp and sn sat 0.85 V low until about 1.1 us |
+| vref | pulled 0.21 to 0.24 V by the OTA outputs through C_OUT and R_B, then overshot by up to 0.26 V while the OTA recovered |
+
+S_OUT opened while the OTA outputs or vref were still moving, and the driver gates kept the difference for the whole chirp.
+
+**vgb buffer limited by its tail.** The current-mirror buffer could move at most B = 5 times its 20 uA tail into 44 pF. We added adaptive biasing to its tail. Each side copies one branch current and subtracts 1.2 times the other, and the excess feeds the tail at 0.8 of itself, so a large error lifts the tail towards 100 uA and the output towards 500 uA. Near balance the extra branches carry nothing, so the small-signal loop is still the class-A one, and the 20 % dead band keeps mismatch from turning the boost on at rest. A gain of 0.9 in place of 0.8 took only 0.04 us off the return at ss -40 C, so we kept 0.8.
+
+**Downward steps limited by the tail's headroom.** When the gates pull vgb to about -0.05 V, XB2 alone carries the tail with its gate at 0.775 V, and the tail node falls to 0.14 V. The boost then gives less than its 500 uA, and vgb takes 0.20 us to come within 100 mV after the 1.5 to 0.3 V step (ss -40 C 1.71 V), against 0.12 us for the step up.
+
+**Upward steps limited by S_IN, not by the buffer.** After a step up the gates sit above vgb, so S_IN's NMOS sees vgb as its source and has little overdrive at ss -40 C. The gates lag vgb by up to 300 mV and push charge into it for about 0.4 us, so vgb takes 0.45 us to come within 10 mV although it has slewed to within 100 mV in 0.12 us. Only a stronger S_IN in amp_core would shorten this, and the channel recovers without it.
+
+**Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. The sense quad now runs at 20 uA with a 17 kohm res_high_po under each device, which brings its transconductance back near that of 5 uA. The crossing stays where it was and ctop slews four times faster. The planted fault that leaves out XCC needed new context lines, and it still fails stability_gm_cm (33.2 to 40.2 degrees at the four ss points).
+
+**vref amplifier too soft.** It ran at 10 uA with L = 4 devices into 2.4 pF. It runs at 40 uA into 8 pF now. L = 1 devices first gave a vref loop with 88 degrees, but the drain mismatch of the mirror cost about 6 mV of output common mode at ss -40 C 1.71 V, so the amplifier devices are L = 2 (output common mode error 16.5 mV there, against 19.3 mV with L = 1).
+
+**First reset after a fast supply ramp.** The startup bench's worst common-mode error rose from 47.8 mV to 66.6 mV (ss -40 C 1.71 V, fast ramp, driver output). The transconductor's common mode now settles before the first reset, but the OTA's common mode is still about 46 mV high when S_OUT opens and drifts back afterwards, and the driver gates keep that step. The slow part is inside amp_core (the OTA's bias filter). The row limit is 100 mV.
+
+## Results
+
+cm_step bench at ss -40 C 1.71 V:
+
+| Step | Output CM error before (mV) | After (mV) | Gain of the next hold before (dB) | After (dB) |
+|---|---|---|---|---|
+| 1.5 to 0.3 V | 331.5 | -13.5 | 16.39 | 18.18 |
+| 0.9 to 0.3 V | 201.6 | -14.5 | 18.19 | 18.19 |
+| 0.9 to 1.5 V | -11.1 | -15.1 | 18.23 | 18.20 |
+| 0.3 to 1.5 V | 200.5 | -16.5 | 19.80 | 18.22 |
+
+Over the twelve points of the rows the worst output common-mode error is 16.5 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.28 dB. The four steps differ by 5.1 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
+
+Phase margins of the bias loops, worst state, bias_loops design aid at all twelve points:
+
+| Loop | Before | After | Worst point |
+|---|---|---|---|
+| vgb buffer | 66.0 | 63.1 | ff -40 C 1.89 V, hold |
+| vref amplifier | 71.8 | 80.3 | ff -40 C 1.89 V, hold |
+
+The other rows that these blocks touch, at all twelve points: gain 17.81 to 18.27 dB, bandwidth 33.07 MHz at least, noise 8.59 nV/rtHz at most, settling 0.004 mV at most, phase margins of 92.3, 54.3 and 61.3 degrees (OTA, OTA CM, transconductor CM), common-mode kicks back within 1 mV by 0.19 us, start-up error 66.6 mV at most with the first hold at 17.81 to 18.25 dB. Power at tt is 4.45 mW against 4.30 mW before.
