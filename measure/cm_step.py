@@ -10,8 +10,8 @@ from . import loop, stability, transient, waveform
 from .post import hold_start, need, report, step_gain
 from .waveform import WaveformError
 
-# cases in the deck's order: name and step in V
-CASES = [("down12", -1.2), ("down06", -0.6), ("up06", 0.6), ("up12", 1.2)]
+# cases in the deck's order: 1.5 to 0.3 V, 0.9 to 0.3 V, 0.9 to 1.5 V and 0.3 to 1.5 V
+CASES = ["down12", "down06", "up06", "up12"]
 
 # The check starts this long after the reset starts, as in the settling row.
 CHECK = 1.0e-6
@@ -68,7 +68,7 @@ def figures(folder, table):
         raise WaveformError(f"the hold starts at {held:g} s, after the check at {t_reset + CHECK:g} s")
     sample = sample_start(folder, table)
     errors, settles, gains, slews, returns = [], [], [], [], []
-    for name, _ in CASES:
+    for name in CASES:
         time, signals = waveform.read(Path(folder) / f"{name}.txt")
         if len(signals) != 4:
             raise WaveformError(f"{name}.txt holds {len(signals)} signals, not 4")

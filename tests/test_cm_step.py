@@ -13,7 +13,7 @@ TABLE = {"t_dc": 0.2e-6, "t_reset": 0.4037e-6, "t_gain": 2.2e-6, "t_stop": 2.55e
 
 def step_folder(path, names):
     """A run folder with one case file for each of the bench's four cases, in the given order."""
-    for (case, _), name in zip(cm_step.CASES, names):
+    for case, name in zip(cm_step.CASES, names):
         (path / f"{case}.txt").write_text((CASES / name).read_text())
     (path / "phase.txt").write_text((CASES / "cm_step_phase.txt").read_text())
     (path / "phase1a.txt").write_text((CASES / "cm_step_phase1a.txt").read_text())
