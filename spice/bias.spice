@@ -34,7 +34,7 @@ XMS2 kick coregate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.2 ad=2.9 as=2.9 pd=2
 XMS3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off below 10 mV
 
 * vgb buffer
-* A unity-gain current-mirror OTA (B = 5) copies the core gate onto vgb, so the
+* A unity-gain current-mirror OTA (B = 8) copies the core gate onto vgb, so the
 * 40 pF of transconductor gates that S_IN puts on vgb never disturbs the core.
 * The load is its compensation, so it is stable with the gates on and off.
 * The tail runs at a quarter of the unit density, so it keeps 0.1 V of margin under
@@ -46,15 +46,15 @@ XB1 bufleft vgb buftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=
 XB2 bufright coregate buftail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as XB1
 XB3 bufleft bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short L keeps the mirror pole high
 XB4 bufright bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XB3
-XB5 bufmirror bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ B = 5
-XB6 vgb bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ B = 5, sources into vgb
-XB7 bufmirror bufmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA diode
-XB8 vgb bufmirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sinks from vgb
+XB5 bufmirror bufleft vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ B = 8
+XB6 vgb bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ B = 8, sources into vgb
+XB7 bufmirror bufmirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA diode
+XB8 vgb bufmirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks from vgb
 
 * vgb buffer slew boost
 * Each side copies one branch current and sinks 1.2 times the other, and the excess feeds
 * the tail at 0.8 of itself, so a large error lifts the tail towards 20/(1 - 0.8) = 100 uA
-* and the output towards 500 uA. Near balance both sides are off, so the loop is the class-A one.
+* and the output towards 800 uA. Near balance both sides are off, so the loop is the class-A one.
 XA1 boostup bufright vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies XB4
 XA2 boostup bufmirror vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 1.2 x XB3 through XB7
 XA3 boostup boostup vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the excess only
@@ -67,7 +67,7 @@ XA9 boostdown boostdown vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9
 XA10 buftail boostdown vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.8 of the excess
 
 * vgb decoupling
-XCG vgb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, the buffer's dominant pole in the hold
+XCG vgb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=10 $ 8 pF, the buffer's dominant pole in the hold
 
 * reference string for vcm1 and vdd/2
 XRT vdd vcm1 vss sky130_fd_pr__res_high_po w=0.35 l=83.3 $ 84 kohm

@@ -35,6 +35,17 @@ cm_step bench at ss -40 C 1.71 V:
 | 0.9 to 1.5 V | -11.1 | -15.1 | 18.23 | 18.20 |
 | 0.3 to 1.5 V | 200.5 | -16.5 | 19.80 | 18.22 |
 
+vgb in the same runs, timed from S_IN closing:
+
+| Step | Within 100 mV before (us) | After (us) | Within 10 mV before (us) | After (us) |
+|---|---|---|---|---|
+| 1.5 to 0.3 V | 0.54 | 0.20 | 0.59 | 0.31 |
+| 0.9 to 0.3 V | 0.26 | 0.10 | 0.41 | 0.21 |
+| 0.9 to 1.5 V | 0.11 | 0.02 | 0.47 | 0.35 |
+| 0.3 to 1.5 V | 0.40 | 0.12 | 0.59 | 0.45 |
+
+With mismatch, the offset after auto-zero at ss -40 C 1.71 V is 0.425 mV at 3 sigma of 30 after the 0.3 to 1.5 V step and 0.390 mV after 1.5 to 0.3 V (`make characterise-steps`).
+
 Over the twelve points of the rows the worst output common-mode error is 16.5 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.28 dB. The four steps differ by 5.1 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
 
 Phase margins of the bias loops, worst state, bias_loops design aid at all twelve points:
