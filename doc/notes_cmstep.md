@@ -12,47 +12,38 @@ A step of the source common mode reaches the transconductor gates through C_IN a
 
 S_OUT opened while the OTA outputs or vref were still moving, and the driver gates kept the difference for the whole chirp.
 
-**vgb buffer limited by its tail.** The current-mirror buffer could move at most B = 5 times its 20 uA tail into 44 pF. We added adaptive biasing to its tail. Each side copies one branch current and subtracts 1.2 times the other, and the excess feeds the tail at 0.8 of itself, so a large error lifts the tail towards 100 uA and the output towards 500 uA. Near balance the extra branches carry nothing, so the small-signal loop is still the class-A one, and the 20 % dead band keeps mismatch from turning the boost on at rest. A gain of 0.9 in place of 0.8 took only 0.04 us off the return at ss -40 C, so we kept 0.8.
+**vgb buffer limited by its tail.** The current-mirror buffer could move at most B = 5 times its 20 uA tail into 44 pF. We added adaptive biasing to its tail. Each side copies one branch current and subtracts 1.2 times the other, and the excess feeds the tail at 0.8 of itself, so a large error lifts the tail towards 100 uA. Near balance the extra branches carry nothing, so the small-signal loop is still the class-A one, and the 20 % dead band keeps mismatch from turning the boost on at rest. A gain of 0.9 in place of 0.8 took only 0.04 us off the return at ss -40 C, so we kept 0.8.
 
-**Downward steps limited by the tail's headroom.** When the gates pull vgb to about -0.05 V, XB2 alone carries the tail with its gate at 0.775 V, and the tail node falls to 0.14 V. The boost then gives less than its 500 uA, and vgb takes 0.20 us to come within 100 mV after the 1.5 to 0.3 V step (ss -40 C 1.71 V), against 0.12 us for the step up.
+**Downward steps still slow at B = 5.** When the gates pull vgb to about -0.05 V, XB2 alone carries the tail with its gate at 0.775 V, the tail node falls to 0.14 V, and the boost gives far less than its full current. vgb then took 0.20 us to come within 100 mV after the 1.5 to 0.3 V step (ss -40 C 1.71 V). Doubling the input pair to W = 80 gained 0.01 us and cost 5 degrees of hold margin. B = 8 gave 0.12 us but left 46.7 degrees in the hold at ff -40 C 1.89 V, because the hold's only load is the decoupling. With the decoupling raised from 4 to 8 pF the hold margin is back at 62.3 degrees and the step takes 0.13 us. The quiescent output branch is 80 uA.
 
-**Upward steps limited by S_IN, not by the buffer.** After a step up the gates sit above vgb, so S_IN's NMOS sees vgb as its source and has little overdrive at ss -40 C. The gates lag vgb by up to 300 mV and push charge into it for about 0.4 us, so vgb takes 0.45 us to come within 10 mV although it has slewed to within 100 mV in 0.12 us. Only a stronger S_IN in amp_core would shorten this, and the channel recovers without it.
+**Upward steps limited by S_IN, not by the buffer.** After a step up the gates sit above vgb, so S_IN's NMOS sees vgb as its source and has little overdrive at ss -40 C. The gates lag vgb by up to 300 mV and push charge into it for about 0.3 us, so vgb takes 0.33 us to come within 10 mV although it has slewed to within 100 mV in 0.07 us. Only a stronger S_IN in amp_core would shorten this, and the channel recovers without it.
 
 **Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. The sense quad now runs at 20 uA with a 17 kohm res_high_po under each device, which brings its transconductance back near that of 5 uA. The crossing stays where it was and ctop slews four times faster. The planted fault that leaves out XCC needed new context lines, and it still fails stability_gm_cm (33.2 to 40.2 degrees at the four ss points).
 
-**vref amplifier too soft.** It ran at 10 uA with L = 4 devices into 2.4 pF. It runs at 40 uA into 8 pF now. L = 1 devices first gave a vref loop with 88 degrees, but the drain mismatch of the mirror cost about 6 mV of output common mode at ss -40 C 1.71 V, so the amplifier devices are L = 2 (output common mode error 16.5 mV there, against 19.3 mV with L = 1).
+**vref amplifier too soft.** It ran at 10 uA with L = 4 devices into 2.4 pF. It runs at 40 uA into 8 pF now. L = 1 devices first gave a vref loop with 88 degrees, but the drain mismatch of the mirror cost about 6 mV of output common mode at ss -40 C 1.71 V, so the amplifier devices are L = 2 (output common mode error 16.5 mV there with B = 5 in the vgb buffer, against 19.3 mV with L = 1).
 
-**First reset after a fast supply ramp.** The startup bench's worst common-mode error rose from 47.8 mV to 66.6 mV (ss -40 C 1.71 V, fast ramp, driver output). The transconductor's common mode now settles before the first reset, but the OTA's common mode is still about 46 mV high when S_OUT opens and drifts back afterwards, and the driver gates keep that step. The slow part is inside amp_core (the OTA's bias filter). The row limit is 100 mV.
+**First reset after a fast supply ramp.** The startup bench's worst common-mode error rose from 47.8 mV to 64.9 mV (ss -40 C 1.71 V, fast ramp, driver output). The transconductor's common mode now settles before the first reset, but the OTA's common mode is still about 46 mV high when S_OUT opens and drifts back afterwards, and the driver gates keep that step. The slow part is inside amp_core (the OTA's bias filter). The row limit is 100 mV.
 
 ## Results
 
-cm_step bench at ss -40 C 1.71 V:
+cm_step bench at ss -40 C 1.71 V, before and after:
 
-| Step | Output CM error before (mV) | After (mV) | Gain of the next hold before (dB) | After (dB) |
-|---|---|---|---|---|
-| 1.5 to 0.3 V | 331.5 | -13.5 | 16.39 | 18.18 |
-| 0.9 to 0.3 V | 201.6 | -14.5 | 18.19 | 18.19 |
-| 0.9 to 1.5 V | -11.1 | -15.1 | 18.23 | 18.20 |
-| 0.3 to 1.5 V | 200.5 | -16.5 | 19.80 | 18.22 |
+| Step | Output CM error (mV) | | Gain of the next hold (dB) | | vgb within 100 mV (us) | | vgb within 10 mV (us) | |
+|---|---|---|---|---|---|---|---|---|
+| 1.5 to 0.3 V | 331.5 | -14.3 | 16.39 | 18.18 | 0.54 | 0.13 | 0.59 | 0.20 |
+| 0.9 to 0.3 V | 201.6 | -14.5 | 18.19 | 18.19 | 0.26 | 0.06 | 0.41 | 0.14 |
+| 0.9 to 1.5 V | -11.1 | -14.9 | 18.23 | 18.19 | 0.11 | 0.02 | 0.47 | 0.27 |
+| 0.3 to 1.5 V | 200.5 | -15.4 | 19.80 | 18.19 | 0.40 | 0.07 | 0.59 | 0.33 |
 
-vgb in the same runs, timed from S_IN closing:
+The vgb times run from S_IN closing. Over the twelve points of the rows the worst output common-mode error is 15.4 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.27 dB, and vgb is within 100 mV by 0.13 us and within 10 mV by 0.33 us. The four steps differ by 2.4 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
 
-| Step | Within 100 mV before (us) | After (us) | Within 10 mV before (us) | After (us) |
-|---|---|---|---|---|
-| 1.5 to 0.3 V | 0.54 | 0.20 | 0.59 | 0.31 |
-| 0.9 to 0.3 V | 0.26 | 0.10 | 0.41 | 0.21 |
-| 0.9 to 1.5 V | 0.11 | 0.02 | 0.47 | 0.35 |
-| 0.3 to 1.5 V | 0.40 | 0.12 | 0.59 | 0.45 |
-
-With mismatch, the offset after auto-zero at ss -40 C 1.71 V is 0.425 mV at 3 sigma of 30 after the 0.3 to 1.5 V step and 0.390 mV after 1.5 to 0.3 V (`make characterise-steps`).
-
-Over the twelve points of the rows the worst output common-mode error is 16.5 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.28 dB. The four steps differ by 5.1 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
+With mismatch, the offset after auto-zero at ss -40 C 1.71 V is 0.380 mV at 3 sigma of 30 after the 0.3 to 1.5 V step and 0.386 mV after 1.5 to 0.3 V (`make characterise-steps`).
 
 Phase margins of the bias loops, worst state, bias_loops design aid at all twelve points:
 
-| Loop | Before | After | Worst point |
+| Loop | Before (degrees) | After (degrees) | Worst point |
 |---|---|---|---|
-| vgb buffer | 66.0 | 63.1 | ff -40 C 1.89 V, hold |
+| vgb buffer | 66.0 | 62.3 | ff -40 C 1.89 V, hold |
 | vref amplifier | 71.8 | 80.3 | ff -40 C 1.89 V, hold |
 
-The other rows that these blocks touch, at all twelve points: gain 17.81 to 18.27 dB, bandwidth 33.07 MHz at least, noise 8.59 nV/rtHz at most, settling 0.004 mV at most, phase margins of 92.3, 54.3 and 61.3 degrees (OTA, OTA CM, transconductor CM), common-mode kicks back within 1 mV by 0.19 us, start-up error 66.6 mV at most with the first hold at 17.81 to 18.25 dB. Power at tt is 4.45 mW against 4.30 mW before.
+The other rows that these blocks touch, at all twelve points: gain 17.81 to 18.27 dB, bandwidth 33.07 MHz at least, noise 8.59 nV/rtHz at most, settling 0.004 mV at most, phase margins of 92.3, 54.3 and 61.3 degrees (OTA, OTA CM, transconductor CM), common-mode kicks back within 1 mV by 0.19 us, the channel's tone at 17.81 to 18.26 dB with a null of 0.0002 mV, start-up error 64.9 mV at most with the first hold at 17.81 to 18.25 dB. The offset row at ff 85 C gave 0.400 mV at 3 sigma of 30 with B = 5 in the vgb buffer (0.40 mV before). Power at tt is 4.55 mW against 4.30 mW before.
