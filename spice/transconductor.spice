@@ -48,10 +48,10 @@ CW2 srcn vss 10f
 CW3 top vss 20f
 CW4 cmmir vss 3f
 CW5 cmtail vss 3f
+CW6 ctop vss 5f
 CW7 cmsrc1 vss 2f
 CW8 cmsrc2 vss 2f
 CW9 cmsrc3 vss 2f
 CW10 cmsrc4 vss 2f
-CW6 ctop vss 5f
 
 .ends transconductor
