@@ -24,20 +24,22 @@ XMT top ctop vdd vdd sky130_fd_pr__pfet_01v8 w=520 l=0.5 nf=26 ad=75.4 as=81.2 p
 
 * CM sense amplifier
 * sp and sn sit on the mirror side, so a high summing node CM raises ctop and
-* throttles XMT. The quad runs at 20 uA, so ctop slews back fast after a common-mode
-* step at the source, and its source resistors bring gm back to that of 5 uA, which
-* sets the crossing.
+* throttles XMT. Each half of the quad is a pair with its own 5 uA sinks and a resistor
+* between its sources, which carries no DC. The pairs can move 10 uA into ctop, so it slews
+* back fast after a common-mode step at the source, while the resistors bring gm back to
+* that of the old 5 uA quad, which sets the crossing.
 XMC1 cmmir sp cmsrc1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gates only on the summing node
 XMC2 cmmir sn cmsrc2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gates only on the summing node
 XMC3 ctop vcm1 cmsrc3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
 XMC4 ctop vcm1 cmsrc4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
-XRC1 cmsrc1 cmtail vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 17 kohm
-XRC2 cmsrc2 cmtail vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 17 kohm
-XRC3 cmsrc3 cmtail vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 17 kohm
-XRC4 cmsrc4 cmtail vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 17 kohm
+XRC13 cmsrc1 cmsrc3 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
+XRC24 cmsrc2 cmsrc4 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
 XMC5 cmmir cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
 XMC6 ctop cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
-XMC7 cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 20 uA
+XMC7 cmsrc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
+XMC8 cmsrc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
+XMC9 cmsrc3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
+XMC10 cmsrc4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
 
 * CM loop compensation
 XCC ctop vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, the loop's dominant pole
@@ -47,7 +49,6 @@ CW1 srcp vss 10f
 CW2 srcn vss 10f
 CW3 top vss 20f
 CW4 cmmir vss 3f
-CW5 cmtail vss 3f
 CW6 ctop vss 5f
 CW7 cmsrc1 vss 2f
 CW8 cmsrc2 vss 2f
