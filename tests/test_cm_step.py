@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import cm_step, datasheet
+from measure import cm_step, datasheet, stability
 from measure.datasheet import DatasheetError
 from measure.waveform import WaveformError
 
@@ -171,3 +171,24 @@ def test_steps_command_without_runs_fails(tmp_path):
     code = datasheet.main(["steps", "--offset", str(tmp_path), "--csv", str(tmp_path / "steps.csv"),
                            "--note", "Test steps.", "--doc", str(doc)])
     assert code == 1
+
+
+# bias loops
+
+ROOT = Path(__file__).parents[1]
+
+
+@pytest.mark.parametrize("key, device", [("vgb", "XB1"), ("vref", "XMR1")])
+def test_bias_loop_breaks_at_the_feedback_gate(monkeypatch, key, device):
+    monkeypatch.setitem(stability.PROBES, key, cm_step.BIAS_LOOPS[key])
+    lines, _, found = stability.find_breaks((ROOT / "spice" / "bias.spice").read_text(), key)
+    (subcircuit, net, places), = found
+    assert (subcircuit, net) == ("bias", key)
+    assert [(lines[number].split()[0], index) for number, index in places] == [(device, 1)]
+
+
+def test_bias_loop_without_its_gate_raises(monkeypatch):
+    monkeypatch.setitem(stability.PROBES, "vgb", cm_step.BIAS_LOOPS["vgb"])
+    netlist = (ROOT / "spice" / "bias.spice").read_text().replace("XB1 bufleft vgb", "XB1 bufleft coregate")
+    with pytest.raises(WaveformError, match="no device terminal"):
+        stability.find_breaks(netlist, "vgb")

@@ -14,11 +14,11 @@ S_OUT opened while the OTA outputs or vref were still moving, and the driver gat
 
 **vgb buffer limited by its tail.** The current-mirror buffer could move at most B = 5 times its 20 uA tail into 44 pF. We added adaptive biasing to its tail. Each side copies one branch current and subtracts 1.2 times the other, and the excess feeds the tail at 0.8 of itself, so a large error lifts the tail towards 100 uA. Near balance the extra branches carry nothing, so the small-signal loop is still the class-A one, and the 20 % dead band keeps mismatch from turning the boost on at rest. A gain of 0.9 in place of 0.8 took only 0.04 us off the return at ss -40 C, so we kept 0.8.
 
-**Downward steps still slow at B = 5.** When the gates pull vgb to about -0.05 V, XB2 alone carries the tail with its gate at 0.775 V, the tail node falls to 0.14 V, and the boost gives far less than its full current. vgb then took 0.20 us to come within 100 mV after the 1.5 to 0.3 V step (ss -40 C 1.71 V). Doubling the input pair to W = 80 gained 0.01 us and cost 5 degrees of hold margin. B = 8 gave 0.12 us but left 46.7 degrees in the hold at ff -40 C 1.89 V, because the hold's only load is the decoupling. With the decoupling raised from 4 to 8 pF the hold margin is back at 62.3 degrees and the step takes 0.13 us. The quiescent output branch is 80 uA.
+**Downward steps still slow at B = 5.** When the gates pull vgb to about -0.05 V, XB2 alone carries the tail with its gate at 0.775 V, the tail node falls to 0.14 V, and the boost gives far less than its full current. vgb then took 0.20 us to come within 100 mV after the 1.5 to 0.3 V step (ss -40 C 1.71 V). Doubling the input pair to W = 80 gained 0.01 us and cost 5 degrees of hold margin. B = 8 gave 0.12 us but left 46.7 degrees in the hold at ff -40 C 1.89 V, because the hold's only load is the decoupling. With the decoupling raised from 4 to 8 pF the hold margin is back at 62.3 degrees and the step takes 0.13 us. The quiescent output branch is 80 uA. At rest XA8 sinks more than XA5 sources, so XA8 and XA9 sit at the edge of the dead band and make headroom lists them with 45 and 86 mV at ff 85 C 1.71 V, carrying almost nothing.
 
 **Upward steps limited by S_IN, not by the buffer.** After a step up the gates sit above vgb, so S_IN's NMOS sees vgb as its source and has little overdrive at ss -40 C. The gates lag vgb by up to 300 mV and push charge into it for about 0.3 us, so vgb takes 0.33 us to come within 10 mV although it has slewed to within 100 mV in 0.07 us. Only a stronger S_IN in amp_core would shorten this, and the channel recovers without it.
 
-**Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. The sense quad now runs at 20 uA with a 17 kohm res_high_po under each device, which brings its transconductance back near that of 5 uA. The crossing stays where it was and ctop slews four times faster. The planted fault that leaves out XCC needed new context lines, and it still fails stability_gm_cm (33.2 to 40.2 degrees at the four ss points).
+**Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. A first cure ran the sense quad from one 20 uA tail with a 17 kohm res_high_po under each device, which kept the transconductance and the crossing and slewed four times faster, but the resistors dropped 85 mV of DC and left the tail XMC7 41.7 mV of vds - vdsat at ss -40 C 1.71 V (make headroom), under the 0.1 V budget. The quad is now two pairs (XMC1 with XMC3, XMC2 with XMC4), each with its own two 5 uA sinks and 34 kohm between its sources. That resistor carries no DC, so the sinks keep 148.8 mV there, and the pairs move up to 10 uA into ctop, twice the old quad. The cm_step figures at ss -40 C 1.71 V moved by 0.1 mV between the two versions. The planted fault that leaves out XCC needed new context lines.
 
 **vref amplifier too soft.** It ran at 10 uA with L = 4 devices into 2.4 pF. It runs at 40 uA into 8 pF now. L = 1 devices first gave a vref loop with 88 degrees, but the drain mismatch of the mirror cost about 6 mV of output common mode at ss -40 C 1.71 V, so the amplifier devices are L = 2 (output common mode error 16.5 mV there with B = 5 in the vgb buffer, against 19.3 mV with L = 1).
 
