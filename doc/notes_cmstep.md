@@ -18,11 +18,11 @@ S_OUT opened while the OTA outputs or vref were still moving, and the driver gat
 
 **Upward steps limited by S_IN, not by the buffer.** After a step up the gates sit above vgb, so S_IN's NMOS sees vgb as its source and has little overdrive at ss -40 C. The gates lag vgb by up to 300 mV and push charge into it for about 0.3 us, so vgb takes 0.33 us to come within 10 mV although it has slewed to within 100 mV in 0.07 us. Only a stronger S_IN in amp_core would shorten this, and the channel recovers without it.
 
-**Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. A first cure ran the sense quad from one 20 uA tail with a 17 kohm res_high_po under each device, which kept the transconductance and the crossing and slewed four times faster, but the resistors dropped 85 mV of DC and left the tail XMC7 41.7 mV of vds - vdsat at ss -40 C 1.71 V (make headroom), under the 0.1 V budget. The quad is now two pairs (XMC1 with XMC3, XMC2 with XMC4), each with its own two 5 uA sinks and 34 kohm between its sources. That resistor carries no DC, so the sinks keep 148.8 mV there, and the pairs move up to 10 uA into ctop, twice the old quad. The cm_step figures at ss -40 C 1.71 V moved by 0.1 mV between the two versions. The planted fault that leaves out XCC needed new context lines.
+**Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. A first cure ran the sense quad from one 20 uA tail with a 17 kohm res_high_po under each device, which kept the transconductance and the crossing and slewed four times faster, but the resistors dropped 85 mV of DC and left the tail XMC7 41.7 mV of vds - vdsat at ss -40 C 1.71 V (make headroom), under the 0.1 V budget. The quad is now two pairs (XMC1 with XMC3, XMC2 with XMC4), each with its own two 5 uA sinks and 34 kohm between its sources. That resistor carries no DC, so the sinks keep 148.8 mV there, and the pairs move up to 10 uA into ctop, twice the old quad. The cm_step figures at ss -40 C 1.71 V moved by 0.1 mV between the two versions. The planted fault that leaves out XCC needed new context lines, and it still fails stability_gm_cm (33.7 to 40.5 degrees at the four ss points).
 
 **vref amplifier too soft.** It ran at 10 uA with L = 4 devices into 2.4 pF. It runs at 40 uA into 8 pF now. L = 1 devices first gave a vref loop with 88 degrees, but the drain mismatch of the mirror cost about 6 mV of output common mode at ss -40 C 1.71 V, so the amplifier devices are L = 2 (output common mode error 16.5 mV there with B = 5 in the vgb buffer, against 19.3 mV with L = 1).
 
-**First reset after a fast supply ramp.** The startup bench's worst common-mode error rose from 47.8 mV to 64.9 mV (ss -40 C 1.71 V, fast ramp, driver output). The transconductor's common mode now settles before the first reset, but the OTA's common mode is still about 46 mV high when S_OUT opens and drifts back afterwards, and the driver gates keep that step. The slow part is inside amp_core (the OTA's bias filter). The row limit is 100 mV.
+**First reset after a fast supply ramp.** The startup bench's worst common-mode error rose from 47.8 mV to 64.0 mV (ss -40 C 1.71 V, fast ramp, driver output). The transconductor's common mode now settles before the first reset, but the OTA's common mode is still about 46 mV high when S_OUT opens and drifts back afterwards, and the driver gates keep that step. The slow part is inside amp_core (the OTA's bias filter). The row limit is 100 mV.
 
 ## Results
 
@@ -30,14 +30,12 @@ cm_step bench at ss -40 C 1.71 V, before and after:
 
 | Step | Output CM error (mV) | | Gain of the next hold (dB) | | vgb within 100 mV (us) | | vgb within 10 mV (us) | |
 |---|---|---|---|---|---|---|---|---|
-| 1.5 to 0.3 V | 331.5 | -14.3 | 16.39 | 18.18 | 0.54 | 0.13 | 0.59 | 0.20 |
+| 1.5 to 0.3 V | 331.5 | -14.2 | 16.39 | 18.18 | 0.54 | 0.13 | 0.59 | 0.21 |
 | 0.9 to 0.3 V | 201.6 | -14.5 | 18.19 | 18.19 | 0.26 | 0.06 | 0.41 | 0.14 |
 | 0.9 to 1.5 V | -11.1 | -14.9 | 18.23 | 18.19 | 0.11 | 0.02 | 0.47 | 0.27 |
-| 0.3 to 1.5 V | 200.5 | -15.4 | 19.80 | 18.19 | 0.40 | 0.07 | 0.59 | 0.33 |
+| 0.3 to 1.5 V | 200.5 | -15.3 | 19.80 | 18.19 | 0.40 | 0.07 | 0.59 | 0.33 |
 
-The vgb times run from S_IN closing. Over the twelve points of the rows the worst output common-mode error is 15.4 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.27 dB, and vgb is within 100 mV by 0.13 us and within 10 mV by 0.33 us. The four steps differ by 2.4 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
-
-With mismatch, the offset after auto-zero at ss -40 C 1.71 V is 0.380 mV at 3 sigma of 30 after the 0.3 to 1.5 V step and 0.386 mV after 1.5 to 0.3 V (`make characterise-steps`).
+The vgb times run from S_IN closing. Over the twelve points of the rows the worst output common-mode error is 15.3 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.27 dB, and vgb is within 100 mV by 0.13 us and within 10 mV by 0.33 us. The four steps differ by 2.4 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
 
 Phase margins of the bias loops, worst state, bias_loops design aid at all twelve points:
 
@@ -46,4 +44,4 @@ Phase margins of the bias loops, worst state, bias_loops design aid at all twelv
 | vgb buffer | 66.0 | 62.3 | ff -40 C 1.89 V, hold |
 | vref amplifier | 71.8 | 80.3 | ff -40 C 1.89 V, hold |
 
-The other rows that these blocks touch, at all twelve points: gain 17.81 to 18.27 dB, bandwidth 33.07 MHz at least, noise 8.59 nV/rtHz at most, settling 0.004 mV at most, phase margins of 92.3, 54.3 and 61.3 degrees (OTA, OTA CM, transconductor CM), common-mode kicks back within 1 mV by 0.19 us, the channel's tone at 17.81 to 18.26 dB with a null of 0.0002 mV, start-up error 64.9 mV at most with the first hold at 17.81 to 18.25 dB. The offset row at ff 85 C gave 0.400 mV at 3 sigma of 30 with B = 5 in the vgb buffer (0.40 mV before). Power at tt is 4.55 mW against 4.30 mW before.
+The other rows that these blocks touch, at all twelve points: gain 17.81 to 18.27 dB, bandwidth 33.07 MHz at least, noise 8.59 nV/rtHz at most, settling 0.004 mV at most, phase margins of 92.3, 54.3 and 61.5 degrees (OTA, OTA CM, transconductor CM), common-mode kicks back within 1 mV by 0.19 us, the channel's tone at 17.81 to 18.26 dB with a null of 0.0002 mV, start-up error 64.0 mV at most with the first hold at 17.81 to 18.25 dB. Power at tt is 4.55 mW against 4.30 mW before. The offset row (30 samples at ss and ff, both temperature ends) gave 0.400 mV at worst (ff 85 C) with the B = 8 buffer and the single-tail quad, against 0.40 mV before.
