@@ -135,12 +135,12 @@ The settling error 1.0 us after the reset starts stays below 0.015 mV at every p
 The largest steps that the source common mode can make, 0.3 to 1.5 V and 1.5 to 0.3 V, are characterised the same way with the nominal 0.6 us reset (`make characterise-steps`, part of `make characterise`). The cm_step bench holds the output common mode, the settling and the gain after these steps at every corner. The table below adds the offset over 30 mismatch samples at ss -40 C 1.71 V.
 
 <!-- cm_steps begin -->
-From make characterise: signoff sim of the offset bench (30 mismatch samples a point, 0.6 us reset) at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/step_up (revision 5feb0fd with uncommitted changes), build/characterise/step_down (revision 5feb0fd with uncommitted changes).
+From make characterise: signoff sim of the offset bench (30 mismatch samples a point, 0.6 us reset) at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/step_up (revision 93cff25), build/characterise/step_down (revision 93cff25).
 
 | Source common mode (V) | Step (V) | Reset (us) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset |
 |---|---|---|---|---|---|---|---|
-| 0.3 | +1.2 | 0.6 | 30 | -0.00127 | -0.24 | 0.38 | met |
-| 1.5 | -1.2 | 0.6 | 30 | -0.00401 | -0.252 | 0.386 | met |
+| 0.3 | +1.2 | 0.6 | 30 | -0.0144 | -0.285 | 0.393 | met |
+| 1.5 | -1.2 | 0.6 | 30 | -0.0161 | -0.291 | 0.393 | met |
 <!-- cm_steps end -->
 
 ## Sequencer timing

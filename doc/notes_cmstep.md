@@ -37,6 +37,8 @@ cm_step bench at ss -40 C 1.71 V, before and after:
 
 The vgb times run from S_IN closing. Over the twelve points of the rows the worst output common-mode error is 15.3 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.27 dB, and vgb is within 100 mV by 0.13 us and within 10 mV by 0.33 us. The four steps differ by 2.4 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
 
+With mismatch, the offset after auto-zero at ss -40 C 1.71 V is 0.393 mV at 3 sigma of 30 after the 0.3 to 1.5 V step and 0.393 mV after 1.5 to 0.3 V (`make characterise-steps`). The design review had found 2.92 mV at 3 sigma of 10 after the step up on the old netlists.
+
 Phase margins of the bias loops, worst state, bias_loops design aid at all twelve points:
 
 | Loop | Before (degrees) | After (degrees) | Worst point |
