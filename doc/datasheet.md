@@ -47,7 +47,7 @@ The analog channel (spice/channel.spice, subcircuit `channel`) and the sequencer
 | Clock | | 50 | | MHz |
 | Reset pulse (chirp_rst high) | 0.3 | 0.6 | | us |
 
-Process corners are tt, ss (with high resistors and capacitors) and ff (with low ones). The 0.3 us reset is the least for a full null, and the characterisation below shows what it costs. The benches drive the source at a common mode of 0.9 V, and the characterisation steps it to 1.2 V. The ends of the common-mode range (0.3 and 1.5 V) have not been simulated.
+Process corners are tt, ss (with high resistors and capacitors) and ff (with low ones). The 0.3 us reset is the least for a full null, and the characterisation below shows what it costs. The benches drive the source at a common mode of 0.9 V, the characterisation steps it to 1.2 V, and the cm_step bench steps it across the whole range (0.3 to 1.5 V and back) just before a reset.
 
 ## Electrical characteristics
 
@@ -130,6 +130,19 @@ Every point meets 1.0 mV except the corner of the grid. A 0.3 us reset after a 3
 
 The settling error 1.0 us after the reset starts stays below 0.015 mV at every point, and the driver outputs are inside their band by 0.57 us. The settle bench carries no mismatch, so the spread of the short reset does not show there.
 
+### Steps across the whole source range
+
+The largest steps that the source common mode can make, 0.3 to 1.5 V and 1.5 to 0.3 V, are characterised the same way with the nominal 0.6 us reset (`make characterise-steps`, part of `make characterise`). The cm_step bench holds the output common mode, the settling and the gain after these steps at every corner. The table below adds the offset over 30 mismatch samples at ss -40 C 1.71 V.
+
+<!-- cm_steps begin -->
+From make characterise: signoff sim of the offset bench (30 mismatch samples a point, 0.6 us reset) at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/step_up (revision 93cff25), build/characterise/step_down (revision 93cff25).
+
+| Source common mode (V) | Step (V) | Reset (us) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset |
+|---|---|---|---|---|---|---|---|
+| 0.3 | +1.2 | 0.6 | 30 | -0.0144 | -0.285 | 0.393 | met |
+| 1.5 | -1.2 | 0.6 | 30 | -0.0161 | -0.291 | 0.393 | met |
+<!-- cm_steps end -->
+
 ## Supply and common-mode rejection
 
 <!-- rejection begin -->
@@ -198,3 +211,4 @@ amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole colum
 | `make datasheet-typical` | every bench of the table at tt 1.8 V 27 C, and droop at tt 85 C | build/datasheet/typical, build/datasheet/droop_tt |
 | `make datasheet-table RUN=build/signoff/frame_null` | nothing, it reads a whole sign-off run and the typical runs | the electrical characteristics above |
 | `make characterise` | offset (30 samples a point) and settle over the reset-length and common-mode grid at ss -40 C 1.71 V | the reset-length table above, build/characterise/characterisation.csv |
+| `make characterise-steps` | offset (30 samples a point) after the +1.2 V and -1.2 V source common-mode steps at ss -40 C 1.71 V | the common-mode step table above, build/characterise/steps.csv |
