@@ -42,7 +42,7 @@ def figures(folder, table=None):
 
 # Datasheet table over the mismatch samples of each corner
 
-NAMES = [("psrr", "supply_ripple", "PSRR, 30 mV on vdd"), ("cmrr", "common_ripple", "CMRR, 30 mV source common mode")]
+NAMES = [("psrr", "supply_ripple", "PSRR", "30 mV on vdd"), ("cmrr", "common_ripple", "CMRR", "30 mV of source common mode")]
 PRINTED = [f"{kind}_{name}_{unit}" for name in FREQUENCIES
            for kind, unit in (("supply_ripple", "uv"), ("psrr", "db"), ("common_ripple", "uv"), ("cmrr", "db"))]
 PRINTED += [f"output_cm_per_vdd_{name}" for name in FREQUENCIES]
@@ -72,13 +72,13 @@ def render(found, expected, caption):
     for label, records in found.items():
         if len(records) != expected:
             raise datasheet.DatasheetError(f"{label}: {len(records)} samples, not {expected}")
-        for ratio, ripple, words in NAMES:
+        for ratio, ripple, short, words in NAMES:
             worst = [min(record[f"{ratio}_{name}_db"] for record in records) for name in FREQUENCIES]
             typical = [float(np.median([record[f"{ratio}_{name}_db"] for record in records])) for name in FREQUENCIES]
             largest = [max(record[f"{ripple}_{name}_uv"] for record in records) for name in FREQUENCIES]
-            lines.append(f"| {words}, least of {expected} | {label} | " + " | ".join(f"{value:.1f}" for value in worst) + " | dB |")
-            lines.append(f"| {words}, median of {expected} | {label} | " + " | ".join(f"{value:.1f}" for value in typical) + " | dB |")
-            lines.append(f"| Input-referred ripple, {words}, largest of {expected} | {label} | "
+            lines.append(f"| {short}, least of {expected} | {label} | " + " | ".join(f"{value:.1f}" for value in worst) + " | dB |")
+            lines.append(f"| {short}, median of {expected} | {label} | " + " | ".join(f"{value:.1f}" for value in typical) + " | dB |")
+            lines.append(f"| Input-referred ripple for {words}, largest of {expected} | {label} | "
                          + " | ".join(f"{value:.1f}" for value in largest) + " | uV peak |")
         follow = [float(np.median([record[f"output_cm_per_vdd_{name}"] for record in records])) for name in FREQUENCIES]
         lines.append(f"| Output common mode per volt on vdd | {label} | " + " | ".join(f"{value:.3f}" for value in follow) + " | V/V |")

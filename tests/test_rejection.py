@@ -54,8 +54,8 @@ def test_table_takes_the_least_in_both_orders(tmp_path):
     records = found["tt 27 C 1.8 V"]
     for order in (records, records[::-1]):
         text = rejection.render({"tt 27 C 1.8 V": order}, 2, "caption")
-        assert "| PSRR, 30 mV on vdd, least of 2 | tt 27 C 1.8 V | 60.0 | 60.0 | 60.0 | dB |" in text
-        assert "| CMRR, 30 mV source common mode, least of 2 | tt 27 C 1.8 V | 40.0 | 40.0 | 40.0 | dB |" in text
+        assert "| PSRR, least of 2 | tt 27 C 1.8 V | 60.0 | 60.0 | 60.0 | dB |" in text
+        assert "| CMRR, least of 2 | tt 27 C 1.8 V | 40.0 | 40.0 | 40.0 | dB |" in text
 
 
 def test_table_with_a_sample_short_fails():

@@ -146,6 +146,24 @@ From make characterise: signoff sim of the offset bench (30 mismatch samples a p
 ## Supply and common-mode rejection
 
 <!-- rejection begin -->
+From make characterise-rejection: signoff sim of the rejection bench (.ac in the hold state with the held nodes tied, 10 mismatch samples a corner) on the extracted amp_core with the other blocks as schematics. Runs: build/characterise/rejection_tt at 35f529a, build/characterise/rejection_ff at 35f529a.
+
+| Figure | Corner | 100 kHz | 1 MHz | 10 MHz | Unit |
+|---|---|---|---|---|---|
+| PSRR, least of 10 | tt 27 C 1.8 V | 70.9 | 70.6 | 63.5 | dB |
+| PSRR, median of 10 | tt 27 C 1.8 V | 73.7 | 73.3 | 66.5 | dB |
+| Input-referred ripple for 30 mV on vdd, largest of 10 | tt 27 C 1.8 V | 8.5 | 8.9 | 20.0 | uV peak |
+| CMRR, least of 10 | tt 27 C 1.8 V | 41.4 | 41.5 | 41.8 | dB |
+| CMRR, median of 10 | tt 27 C 1.8 V | 47.3 | 47.2 | 45.5 | dB |
+| Input-referred ripple for 30 mV of source common mode, largest of 10 | tt 27 C 1.8 V | 254.0 | 253.8 | 244.4 | uV peak |
+| Output common mode per volt on vdd | tt 27 C 1.8 V | 0.538 | 0.509 | 0.142 | V/V |
+| PSRR, least of 10 | ff 85 C 1.89 V | 69.9 | 69.2 | 64.1 | dB |
+| PSRR, median of 10 | ff 85 C 1.89 V | 72.6 | 72.3 | 66.1 | dB |
+| Input-referred ripple for 30 mV on vdd, largest of 10 | ff 85 C 1.89 V | 9.6 | 10.4 | 18.7 | uV peak |
+| CMRR, least of 10 | ff 85 C 1.89 V | 41.5 | 41.5 | 42.0 | dB |
+| CMRR, median of 10 | ff 85 C 1.89 V | 47.3 | 47.3 | 45.8 | dB |
+| Input-referred ripple for 30 mV of source common mode, largest of 10 | ff 85 C 1.89 V | 253.9 | 253.7 | 239.6 | uV peak |
+| Output common mode per volt on vdd | ff 85 C 1.89 V | 0.542 | 0.524 | 0.120 | V/V |
 <!-- rejection end -->
 
 ## Sequencer timing
