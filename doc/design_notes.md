@@ -88,6 +88,10 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 
 **LVS opens at the switches.** The dp spine began above the row where the S_OUT drains join it, and the supply lines under the S_IN switches stopped short of their well rings. Both now run the full length.
 
+**gn bus over the vdd line.** The met4 gate buses above C_IN ran over the met3 supply lines between the arrays, gp over vss and gn over vdd, so the extraction gave gn 34 fF to vdd against 1.7 fF for gp. Ripple on vdd reached the gates 1.4 mV per volt apart, and the channel's differential output moved 13.8 mV per volt of supply at 1 MHz with no mismatch at all (rejection bench, tt, nominal). The vss line now lies under both gate buses and the vdd line sits in the gap between the two input buses, so each gate sees 1.4 fF to vdd. The same bench reads 1.56 mV per volt, about 19 dB better, and the mismatch of the devices now sets the figure.
+
+**GDS differed between builds.** KLayout wrote the build time into the GDS header, so the layout's hash changed with every build and a run made in one checkout could not be read in another. The script writes the GDS without time stamps now, and two builds give the same file.
+
 ## Driver
 
 **Follower gate above vdd at ss -40 C.** A W = 60 follower at 250 uA needed vref = 1.519 V at tt and peaked above vdd at ss -40 C 1.71 V, because the LVT device's vgs is 0.62 V at tt and 0.68 V at ss. The follower is W = 160, L = 0.5 at 200 uA, with 39 mV of gate margin at ss -40 C. The vref replica follows it at 1/10 (W = 16, two 8 um fingers, 20 uA).
@@ -145,6 +149,198 @@ amp_core is drawn by layout/amp_core.py, which places device cells written by th
 **Settle deck copied for the characterisation.** The settling grid was first run with a copy of the settle deck that added a common-mode step. The settle bench now takes cm_step itself (0 by default, so its row is unchanged) and the copy is gone. The settle bench reproduced two grid points of the recorded table to every printed digit (0.3 us reset, 0 and 300 mV, ss -40 C 1.71 V) and the CI figure at ss 85 C 1.71 V (0.0102 mV).
 
 **Run of another checkout.** The table generator checks every input hash in the run's report.json against the checkout, and the layout GDS is rebuilt with a new time stamp in each checkout, so the table of a clean-clone CI run is written in that clone.
+
+## Overload in the chirp
+
+In the hold the driver gate dp sits on C_OUT and follows the OTA output, dp = vref + (op - op_sampled). An input of several times full scale drives op to its rail, so dp rises 0.3 to 0.45 V above vdd, and S_OUT's PMOS (gate and well at vdd) drains the held charge. The held offset then stays wrong for the rest of the chirp while valid is high. Each side now has an output limiter that compares its held node with vdd and pulls its OTA output down once the node reaches the rail, and S_OUT's PMOS is a high-Vt device.
+
+### Overload bench
+
+The overload bench runs five channels on one co-simulated sequencer. Each is nulled on 10 mV of DC and overloaded for 3 us in the hold, by steps of +100, -100, +300 and -300 mV per side and by a 2 MHz burst of 200 mV per side. Each channel reads its held offset in quiet windows before the overload and 1.0 to 1.2 us after it, refers the shift to the input with a 2.5 mV per side step at the end of the run, and reads its output common mode against vdd/2 over 0.9 to 1.1 us after the overload. The measurement checks that valid stays high from the first window to the last.
+
+| Figure | Meaning |
+|---|---|
+| shift_mv | shift of the held offset, input-referred, the worst of the five cases (signed) |
+| cm_mv | output common mode 1 us after the overload, off vdd/2, the worst case |
+| held_margin_mv | vdd less the highest driver gate during and after the overloads (negative once a gate passes the rail) |
+
+The same figures per case carry the case's name (shift_step_3_mv, cm_burst_5_mv and so on).
+
+The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s is not reached.
+
+### Limiter
+
+Each limiter is a current comparator between the held node and vdd (autozero subcircuit, XMLR to XMLC). XMLS has its gate on dp and its source on the source of XMLR, a replica whose gate and drain are on vdd. At equal current density the two gate voltages are equal, so XMLS reaches its trip current when dp reaches vdd, at any corner and supply. Its current is mirrored one to one into 150 kohm, and once that node passes the threshold of XMLC (about 4 uA), XMLC sinks op to ground. Below the trip the mirrored current is a small fraction of a microampere, j sits near 0 V and XMLC is off, so the linear swing sees only a few femtofarads on dp and op.
+
+XMLC must sink the whole output current of the saturated OTA, because the OTA leaves its loop in an overload. With a step held, dp settles between 75 mV below vdd (ff 85 C 1.89 V) and 25 mV above it (ss -40 C 1.71 V), and at 85 C it stays 13 mV or more below vdd (overload bench, extracted core, every corner). As an overload starts, and at each half cycle of the burst, dp overshoots before XMLC takes over, by up to 0.31 V (ss -40 C 1.71 V), and it spends at most 8 ns more than 0.1 V above vdd. The high-Vt S_OUT PMOS leaks 5 pA at dp = vdd and 0.14 nA at vdd + 0.1 V at ff 85 C (DC sweep of the device alone), so neither moves the held offset by more than a few microvolts.
+
+### Failures met on the way
+
+**Held offset moved by -8 mV after an overload.** The fault was reproduced on the extracted core before any change: the +100 mV step moved the held offset by -8.00 mV and the -300 mV step by +8.67 mV at tt 27 C 1.8 V, and the -300 mV step by +23.2 mV at ff 85 C 1.89 V, where the burst left the output common mode 133 mV below vdd/2. The driver gate peaked at 2.15 to 2.17 V. The same bench gives -0.0024 mV and 7.0 mV at tt 27 C 1.8 V now, and at most 0.010 mV (ff -40 C 1.89 V) and 9.9 mV (ss -40 C 1.71 V) over the twelve corner points.
+
+**A diode across R2 can't clamp early and stay linear.** A diode from op to the summing node must carry the transconductor's overload current, up to 0.8 mA, a little above the linear peak, and carry under 0.1 uA at the peak itself. In a DC sweep of candidate devices at unit width (lvt nfet and pfet diodes, with the body at the rail or at op), the best gave 1.1 uA per um at 0.4 V at ss 85 C, so such a clamp would need hundreds of microns, and its subthreshold current at the linear peak would set HD3. The limiter therefore senses dp and turns a large device on only past the trip.
+
+**Exponential clamps cost HD3.** A first limiter mirrored the sense current, twenty times larger, into the first-stage output x2. Its current grows about one decade every 80 mV, so at the linear peak at tt (dp about 0.16 V under vdd) it still injected about 2 uA, and HD3 fell from -68.8 to -41.7 dBc (hd3 bench, tt, schematic). Into op it gave -40.5 dBc. A resistor load on the mirror output turns the limiter into a comparator, XMLC stays off below the trip, and HD3 reads -68.1 dBc on the schematic.
+
+**A resistor load on the limiter's reference softened it.** With XMLS's source on a resistor alone, its own current lifted the reference, and XMLC, its gate on 50 kohm, could not sink the saturated OTA's current. dp stayed at 2.17 V at ss -40 C 1.71 V. The replica XMLR holds the reference node, the comparator load is 150 kohm and XMLC is 40 um wide. A 20 um XMLC let dp settle 40 to 50 mV higher.
+
+**Leakage at the rail at ff 85 C.** With dp held within 20 mV of vdd, the shift was still -1.25 mV at ff 85 C 1.71 V (schematic). There the standard S_OUT PMOS of 0.15 um, with its source at dp and bp at vref, leaks 6.5 nA at dp = vdd through subthreshold and DIBL current, and 1 mV of shift in 3 us takes about 6 nA. A 0.5 um device leaked 0.3 pA, but its on-resistance at ss -40 C rose from 2.0 to 6.8 kohm and its channel charge by three. The high-Vt device of 0.15 um leaks 5 pA with 2.6 kohm.
+
+**Offset runs of different netlists draw different samples.** The offset row at ff 85 C (3 sigma of 30, extracted) read 0.40 mV before the change, 0.48 mV with the 0.5 um PMOS, 0.42 mV with the high-Vt one and 0.47 mV with the final limiter. The offset before auto-zero, which neither S_OUT nor the limiter touches, moved as much (3.78, 3.49, 4.00 and 4.42 mV), because every added device takes its own mismatch draws. The ratio of the two offsets is 0.107 before, 0.137 with the 0.5 um PMOS and 0.106 with the final circuit, so only the long PMOS looks worse than its samples.
+
+**The mirror sets both the level and the linear swing.** With the mirror into j at half the sense current, dp settled up to 120 mV above vdd at ss -40 C 1.71 V and 60 mV above it at 85 C (overload bench, extracted core). At twice the sense current it settled 16 mV under vdd at ss -40 C 1.71 V (schematic), but the comparator then started inside the linear swing, and HD3 at 0.8 Vppd fell to -52.9 dBc at ss -40 C 1.71 V and -58.9 dBc at ss 85 C 1.71 V. The one-to-one mirror gives -66.7 and -68.6 dBc there, against -66.9 and -68.9 dBc on the revision before the limiter (hd3 bench, schematic), and dp settles 25 mV above vdd at worst.
+
+**Limiter wiring divided the gain.** The first layout ran every limiter net along the whole limiter, so dp carried about 80 um of met3, and the gain fell by 0.067 dB at ff 85 C 1.71 V (ac bench, extracted). Each line now covers only its own drops, XMLS sits next to the dp column, and the loss is 0.035 dB.
+
+### Cost to the other rows
+
+Worst corner of each row that the change touches, on the extracted core. The figures before the change come from the same bench on the revision before it, except start-up and core_loop, which come from the last whole sign-off run in the README.
+
+| Row | Before | Now | Run |
+|---|---|---|---|
+| Gain, low end | 17.81 dB | 17.78 dB | ac, ff 85 C 1.71 V |
+| HD3 at 0.8 Vppd | -69.1 dBc | -67.9 dBc | hd3, tt |
+| Phase margin, OTA differential | 92.2 deg | 91.4 deg | stability, ff -40 C 1.89 V |
+| Phase margin, OTA CMFB | 53.2 deg | 52.6 deg | stability, ff -40 C 1.71 V |
+| core_loop, amp_core alone | 92.2 deg | 91.4 deg | `signoff run signoff/amp_core.toml` |
+| Offset after auto-zero, 3 sigma of 30 | 0.40 mV | 0.47 mV (other draws, see above) | offset, ff 85 C |
+| Start-up common-mode error | 47.8 mV | 48.3 mV | startup, ss -40 C 1.71 V |
+| Power | 4.30 mW | 4.37 mW | power, tt |
+
+The other rows were rerun at their worst corners only, and read: bandwidth 33.2 MHz (ss 85 C 1.71 V), noise 8.59 nV/rtHz (ss 85 C 1.71 V), settling 0.010 mV (ss 85 C 1.71 V), transconductor CM margin 58.4 deg (ss -40 C 1.89 V), channel tone 17.97 to 18.06 dB and null 0.0002 mV (tt, four points), droop 0.0003 mV (ff 85 C, four samples), model agreement -1.36 % (tt), common-mode kicks 0.19 us and 0.0013 mV (ss 85 C 1.89 V).
+
+The limiters draw about 20 uA each through XMLR and XMLB. XMLC's drain and the op wiring load the OTA output, which costs its loops under a degree.
+
+## Source common-mode steps
+
+A step of the source common mode reaches the transconductor gates through C_IN at about 0.92 of its size. In the next reset S_IN puts the 40 pF of gates back on vgb, and the whole channel must be back at its operating point before S_OUT opens, about 0.72 us after the reset starts. The cm_step bench runs four such steps side by side on one co-simulated sequencer (1.5 to 0.3 V, 0.9 to 0.3 V, 0.9 to 1.5 V and 0.3 to 1.5 V, each 0.2 us before a 0.6 us reset, with the settle bench's 10 mV of DC) and holds the output common mode, the settling and the gain of the next hold. Every figure below is from `signoff sim` on the extracted amp_core with the other blocks as schematics.
+
+**Output common mode 200 to 330 mV high after a nominal reset.** Before the changes below, the cm_step bench at ss -40 C 1.71 V read an output common mode 331.5 mV above vdd/2 after the 1.5 to 0.3 V step, 201.6 mV after 0.9 to 0.3 V and 200.5 mV after 0.3 to 1.5 V. The hold that followed the two 1.2 V steps had 16.39 and 19.80 dB of gain. The differential output still settled to a few uV, which is why the settle bench never saw the fault. Three things added up:
+
+| Node | What it did in the reset |
+|---|---|
+| vgb | thrown 0.9 V by the gates when S_IN closed, then back at about 1.65 V/us, so still 106 mV off 0.54 us later |
+| ctop, the transconductor CM loop | wound up 250 mV while the gates were off, then unwound at 1.25 V/us (5 uA into 4 pF), so sp and sn sat 0.85 V low until about 1.1 us |
+| vref | pulled 0.21 to 0.24 V by the OTA outputs through C_OUT and R_B, then overshot by up to 0.26 V while the OTA recovered |
+
+S_OUT opened while the OTA outputs or vref were still moving, and the driver gates kept the difference for the whole chirp.
+
+**vgb buffer limited by its tail.** The current-mirror buffer could move at most B = 5 times its 20 uA tail into 44 pF. We added adaptive biasing to its tail. Each side copies one branch current and subtracts 1.2 times the other, and the excess feeds the tail at 0.8 of itself, so a large error lifts the tail towards 100 uA. Near balance the extra branches carry nothing, so the small-signal loop is still the class-A one, and the 20 % dead band keeps mismatch from turning the boost on at rest. A gain of 0.9 in place of 0.8 took only 0.04 us off the return at ss -40 C, so we kept 0.8.
+
+**Downward steps still slow at B = 5.** When the gates pull vgb to about -0.05 V, XB2 alone carries the tail with its gate at 0.775 V, the tail node falls to 0.14 V, and the boost gives far less than its full current. vgb then took 0.20 us to come within 100 mV after the 1.5 to 0.3 V step (ss -40 C 1.71 V). Doubling the input pair to W = 80 gained 0.01 us and cost 5 degrees of hold margin. B = 8 gave 0.12 us but left 46.7 degrees in the hold at ff -40 C 1.89 V, because the hold's only load is the decoupling. With the decoupling raised from 4 to 8 pF the hold margin is back at 62.3 degrees and the step takes 0.13 us. The quiescent output branch is 80 uA. At rest XA8 sinks more than XA5 sources, so XA8 and XA9 sit at the edge of the dead band and make headroom lists them with 45 and 86 mV at ff 85 C 1.71 V, carrying almost nothing.
+
+**Upward steps limited by S_IN, not by the buffer.** After a step up the gates sit above vgb, so S_IN's NMOS sees vgb as its source and has little overdrive at ss -40 C. The gates lag vgb by up to 300 mV and push charge into it for about 0.3 us, so vgb takes 0.33 us to come within 10 mV although it has slewed to within 100 mV in 0.07 us. Only a stronger S_IN in amp_core would shorten this, and the channel recovers without it.
+
+**Transconductor CM loop wound up.** With the gates off, the CM loop throttled XMT as far as it could, and at 5 uA into 4 pF it took as long to come back as it had taken to get there. A first cure ran the sense quad from one 20 uA tail with a 17 kohm res_high_po under each device, which kept the transconductance and the crossing and slewed four times faster, but the resistors dropped 85 mV of DC and left the tail XMC7 41.7 mV of vds - vdsat at ss -40 C 1.71 V (make headroom), under the 0.1 V budget. The quad is now two pairs (XMC1 with XMC3, XMC2 with XMC4), each with its own two 5 uA sinks and 34 kohm between its sources. That resistor carries no DC, so the sinks keep 148.8 mV there, and the pairs move up to 10 uA into ctop, twice the old quad. The cm_step figures at ss -40 C 1.71 V moved by 0.1 mV between the two versions. The planted fault that leaves out XCC needed new context lines, and it still fails stability_gm_cm (33.7 to 40.5 degrees at the four ss points).
+
+**vref amplifier too soft.** It ran at 10 uA with L = 4 devices into 2.4 pF. It runs at 40 uA into 8 pF now. L = 1 devices first gave a vref loop with 88 degrees, but the drain mismatch of the mirror cost about 6 mV of output common mode at ss -40 C 1.71 V, so the amplifier devices are L = 2 (output common mode error 16.5 mV there with B = 5 in the vgb buffer, against 19.3 mV with L = 1).
+
+**First reset after a fast supply ramp.** The startup bench's worst common-mode error rose from 47.8 mV to 64.0 mV (ss -40 C 1.71 V, fast ramp, driver output). The transconductor's common mode now settles before the first reset, but the OTA's common mode is still about 46 mV high when S_OUT opens and drifts back afterwards, and the driver gates keep that step. The slow part is inside amp_core (the OTA's bias filter). The row limit is 100 mV.
+
+### Results
+
+cm_step bench at ss -40 C 1.71 V, before and after:
+
+| Step | Output CM error (mV) | | Gain of the next hold (dB) | | vgb within 100 mV (us) | | vgb within 10 mV (us) | |
+|---|---|---|---|---|---|---|---|---|
+| 1.5 to 0.3 V | 331.5 | -14.2 | 16.39 | 18.18 | 0.54 | 0.13 | 0.59 | 0.21 |
+| 0.9 to 0.3 V | 201.6 | -14.5 | 18.19 | 18.19 | 0.26 | 0.06 | 0.41 | 0.14 |
+| 0.9 to 1.5 V | -11.1 | -14.9 | 18.23 | 18.19 | 0.11 | 0.02 | 0.47 | 0.27 |
+| 0.3 to 1.5 V | 200.5 | -15.3 | 19.80 | 18.19 | 0.40 | 0.07 | 0.59 | 0.33 |
+
+The vgb times run from S_IN closing. Over the twelve points of the rows the worst output common-mode error is 15.3 mV, the worst settling error 0.0002 mV and the gain 17.82 to 18.27 dB, and vgb is within 100 mV by 0.13 us and within 10 mV by 0.33 us. The four steps differ by 2.4 mV at most at any point (ss 85 C 1.71 V), so most of the common-mode error is the static offset of vref's replica, not the step.
+
+With mismatch, the offset after auto-zero at ss -40 C 1.71 V is 0.393 mV at 3 sigma of 30 after the 0.3 to 1.5 V step and 0.393 mV after 1.5 to 0.3 V (`make characterise-steps`). The design review had found 2.92 mV at 3 sigma of 10 after the step up on the old netlists.
+
+Phase margins of the bias loops, worst state, bias_loops design aid at all twelve points:
+
+| Loop | Before (degrees) | After (degrees) | Worst point |
+|---|---|---|---|
+| vgb buffer | 66.0 | 62.3 | ff -40 C 1.89 V, hold |
+| vref amplifier | 71.8 | 80.3 | ff -40 C 1.89 V, hold |
+
+The other rows that these blocks touch, at all twelve points: gain 17.81 to 18.27 dB, bandwidth 33.07 MHz at least, noise 8.59 nV/rtHz at most, settling 0.004 mV at most, phase margins of 92.3, 54.3 and 61.5 degrees (OTA, OTA CM, transconductor CM), common-mode kicks back within 1 mV by 0.19 us, the channel's tone at 17.81 to 18.26 dB with a null of 0.0002 mV, start-up error 64.0 mV at most with the first hold at 17.81 to 18.25 dB. Power at tt is 4.55 mW against 4.30 mW before. The offset row (30 samples at ss and ff, both temperature ends) gave 0.400 mV at worst (ff 85 C) with the B = 8 buffer and the single-tail quad, against 0.40 mV before.
+
+## Supply and common-mode rejection
+
+The rejection bench drives the channel in the hold state (held nodes tied, as in the ac bench) with an .ac source on the supply, which also feeds the phase buffers, and then on the source common mode, and refers the differential output to the input by the differential gain at the same frequency. Without mismatch the extracted core gave 55 dB of supply rejection at 1 MHz, set by the gate bus over the vdd line (see Layout). After that fix the figure is set by mismatch, 70.6 dB at worst of 10 samples at tt and 69.2 dB at ff 85 C 1.89 V (make characterise-rejection). The common-mode rejection is 41 to 47 dB. It comes from the matching of the two transconductor sides, because the tail-less pair passes a common-mode input as current on both sides and only their difference in G_m reaches the output, and no cheap change moves it. The output common mode follows about 0.51 V per volt on vdd up to 1 MHz, as vdd/2 should, and less above the vref amplifier's bandwidth.
+
+## Bench time
+
+The benches with the co-simulated sequencer spent most of their time steps on the 50 MHz clock. The clock was a pulse source with 100 ps edges, and each of its corners is a permanent breakpoint, after which ngspice cuts the next step to a tenth of the gap to the following corner and then doubles it step by step. Every edge therefore cost about 15 time steps, whatever the circuit was doing. We now clock the sequencer from an event-driven oscillator (d_osc through a d_and gate) that the analog solver never sees, and we stop it once valid is up in the benches that then only wait. The quiet hold runs with a larger largest step, and the benches read their windows from a regular grid made by `linearize`.
+
+### Sequencer clock
+
+The clock rises at 5.08 ns and every 20 ns after, which is where the bridge used to pass the edges of the pulse source. In the offset, droop and settle benches the phases now switch within 3 ps of where they did. A second XSPICE source, the pacer, drives nothing. Its corners are temporary breakpoints, which unlike permanent ones do not shorten the steps that follow, and one of them falls 10 ps before each rising edge. chirp.spice holds both, with `clock_cycles` as before, and the clock reaches the sequencer as the digital node `clk_d`, so a bench that brings its own clock must drive that node (the startup bench does).
+
+**An event-driven clock alone made Icarus step back.** With the pacer left out, the droop bench with a 20 ns largest step printed "time reversal in Icarus Shim VPI" at the clock edges on which the phases change (105, 165 and 185 ns, tt -40 C 1.89 V, extracted amp_core), and signoff voids such a run. d_cosim advances Icarus to the end of a converged step. When Icarus answers with a phase change in the middle of that step, d_cosim cuts the step back to just after the change, and if the truncation error then rejects the shortened step, the simulator returns to a time before the edge that Icarus has already passed. A 10 ns step still failed once, and only 5 ns steps ran clean. The pulse source never met this, because the step that held an edge started within about 10 ps of it. The pacer restores that point before every rising edge. Every point of the offset, droop, settle, startup, channel, hd3 and power rows has since run without the message (signoff sim, offset and droop with 3 samples a point).
+
+**The pacer stopped in femtosecond steps.** In the startup bench the first pacer stopped its control 35 ps before one of its own corners. The square model then set breakpoints ever closer to the current time, about a dozen time points fell within 0.1 fs of each other, and the post rejected cm_fast.txt as not strictly increasing. clock_run now falls where the pacer is far from a corner (1 ns into a cycle in chirp.spice, in the middle of the high part in the startup bench).
+
+**The pacer's phase depends on how its control rises.** The square model adds frequency times the step to its phase, so during a 100 ps rise of its control it gained 15 ps on the ideal (a test deck with the pacer alone). The startup bench, whose clock starts at 100.3 us, raises the pacer's control in 1 ps.
+
+**The pulse clock reached the sequencer late in the startup bench.** With the pulse source, the phase edges after rst_n's release fell 0.70 ns later than one clock period from the first edge (100.541879 against 100.541180 us, tt -40 C 1.89 V). The bridge saw the pulse source's edge only at the first time step beyond its threshold, and during the release the steps were sparse. The event-driven clock has no such error. rst_n and chirp_rst change on a clock edge in that bench, so its clock comes 130 ps after each 20 ns to let the sequencer see them first, as it did with three identical pulse sources.
+
+**HD3 relied on the clock's short steps.** The hd3 bench read -69.09 dBc at tt with the pulse clock and -68.15 dBc without it, both with a 2 ns largest step. With a 1 ns step the event-driven clock gives -69.09 dBc again, and 0.5 ns gives -69.09 dBc too, so the bench now takes 1 ns. The run still costs less than before (7.9 against 11.0 s).
+
+### Larger steps in the quiet hold
+
+| Bench | Largest step | Grid of the windows |
+|---|---|---|
+| offset | 20 ns (was 5 ns) | 5 ns |
+| droop | 1 us (was 20 ns) | 20 ns |
+| startup | 1 us (was 50 ns) | none, the truncation error keeps the tone's steps near 20 ns |
+
+The windows keep their times. A mean over a regular grid is a time average, where a mean over raw time points weighs the dense parts more. In the nominal runs the two agree to 1e-6 mV, but at the characterisation point of a 0.3 us reset after a 300 mV common-mode step, where the OTA output still moves during the window of the offset before auto-zero, one sample read 1.146 mV with the pulse clock, 1.462 mV from raw 5 ns steps with the new clock and 1.081 mV from the 5 ns grid (offset bench, ss -40 C 1.71 V, sample 2). The offset after auto-zero at that point moved from -0.417 to -0.431 mV, because the reset does not finish there and the phases moved by a few ps.
+
+### The slow start rings near 1.2 V
+
+In the startup bench the slow channel's common-mode loops oscillate between 62 and 68 us of the 100 us ramp, with the supply near 1.2 V. The transconductor's output common mode swings 340 mV peak to peak and the OTA's 470 mV, at a frequency that rises from about 13 to 33 MHz with the supply (tt -40 C 1.89 V, extracted amp_core). The oscillation is the same with Gear integration, so it is not trapezoidal ringing. It dies out as the supply rises and leaves no mark on the rows, but it holds the time step near 0.5 ns and takes 2346 of the 4013 time steps of the run, which is what keeps the startup bench near 40 s.
+
+### Outputs against vdd/2
+
+The settle bench also prints out_cm_mv, the signed worst of outp - vdd/2 and outn - vdd/2 over the check window (from 1.0 us after the reset starts to the end of the record), and the startup bench prints the mean of each output against its own supply's half over the last 0.5 us of each start, with out_cm_mv the worst of the three starts.
+
+Over the rows' twelve points (signoff sim of both benches, extracted amp_core) the settle bench reads -4.4 mV at ff 85 C 1.89 V to -9.7 mV at ss -40 C 1.71 V, with both outputs within 3 uV of each other. The startup bench reads -49.7 mV at ss -40 C 1.71 V and +26.3 mV at ss 85 C 1.89 V, both from the fast start, and -4.2 to -20.9 mV from the slow and rail starts.
+
+### CPU time of one run
+
+Each deck was rerun alone from its run folder under /usr/bin/time, one ngspice thread, on the extracted amp_core. Other simulations shared the machine (load about 3.5 on 8 cores), so the runs at tt -40 C 1.89 V were made twice and the lower figure is given, and the others once.
+
+| Bench | CPU s before | CPU s after | Time points before | Time points after |
+|---|---|---|---|---|
+| offset (one mismatch sample) | 7.4 | 2.1 | 4207 | 752 |
+| offset, ss -40 C 1.71 V | 6.4 | 2.2 | 4206 | 777 |
+| offset, ff 85 C 1.89 V | 6.6 | 2.0 | 4195 | 750 |
+| droop (one mismatch sample) | 12.4 | 2.3 | 8668 | 803 |
+| settle | 6.0 | 2.7 | 3436 | 1316 |
+| startup | 57.0 | 39.1 | 7307 | 4013 |
+| startup, ss -40 C 1.71 V | 52.8 | 35.4 | 7202 | 3912 |
+| channel | 10.4 | 4.5 | 6716 | 2476 |
+| hd3 (1 ns step after) | 11.0 | 7.9 | 7144 | 5697 |
+| power | 6.0 | 2.9 | 3422 | 1298 |
+
+About 0.8 s of each run is fixed, for loading and expanding the netlist and for the operating point.
+
+### Figures before and after
+
+The same points and seeds, with the pulse clock and with the event-driven clock and the larger steps (signoff sim, extracted amp_core).
+
+| Figure | Point | Before | After | Limit |
+|---|---|---|---|---|
+| offset.offset_mv, 3 samples | ss -40 C 1.71 V | 0.0476, 0.0501, -0.0647 | 0.0475, 0.0501, -0.0648 | 1.0 mV |
+| offset.offset_mv, 3 samples | ff 85 C 1.89 V | 0.0487, 0.0522, -0.0671 | 0.0485, 0.0522, -0.0671 | 1.0 mV |
+| offset.offset_mv, 2 samples | tt -40 C 1.89 V | 0.04817, 0.05074 | 0.04801, 0.05077 | 1.0 mV |
+| offset.offset_pre_mv, 3 samples | ss -40 C 1.71 V | -0.2829, -1.0339, -0.0492 | -0.2829, -1.0339, -0.0492 | reported |
+| droop.droop_mv, 3 samples | ff 85 C 1.89 V | -0.000234, 0.0000481, 0.0000349 | -0.000234, 0.0000487, 0.0000349 | 1.0 mV |
+| settle.settle_mv | ss 85 C 1.71 V | 0.0102 | 0.0111 | 5 mV |
+| startup.cm_err_mv | ss -40 C 1.71 V | 47.85 | 48.21 | 100 mV |
+| startup.cm_err_mv | ff -40 C 1.71 V | 8.13 | 8.24 | 100 mV |
+| startup.first_hold_db | ss -40 C 1.71 V | 18.168 | 18.168 | 16.5 to 19.5 dB |
+| channel.tone_db | ss -40 C 1.89 V | 18.237 | 18.232 | 16.5 to 19.5 dB |
+| channel.null_mv | ss -40 C 1.89 V | -0.00027 | -0.00028 | 1.0 mV |
+| hd3.hd3_dbc | tt | -69.09 | -69.09 | -45 dBc |
+| power.power_mw | tt | 4.300 | 4.300 | 6 mW |
 
 ## Crossed corners
 
