@@ -133,3 +133,88 @@ A third review read the landed netlists, benches and waveforms and ran short ben
      - minor
      - Neither is a case of the specification. The datasheet characterises offset and settling against reset length and common-mode step (make characterise) and advises a reset of 0.45 us or more where the mixer's common mode can step by more than 150 mV.
      - Rerun after D3 with the offset bench (reset_length = 0.3 us and cm_step = 0.3 V, the step taken with the 10 mV DC step 0.2 us before the reset), ss -40 C, 30 samples, on the landed schematic with mult added: 1.16 mV at 3 sigma about a mean of -0.20 mV, one sample beyond 1 mV. make characterise on the extracted core at ss -40 C 1.71 V, 30 samples a point: 1.42 mV at 3 sigma for 0.3 us after 300 mV (a miss, recorded), 0.375 to 0.388 mV at the other eight points of 0.3, 0.45 and 0.6 us by 0, 150 and 300 mV.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A review of the plan for the 30 dB mode, the drawn blocks and the I/Q pair, made before any of them was built, worked cases by hand with the kit's model files. Its findings are fixes to the plan, and none is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - In the 30 dB mode the split Miller capacitor also sets the OTA's common-mode loop, which senses op and on directly. Cutting Cc to about a third raises that loop's gain above its dominant pole and leaves it near 20 degrees at ff -40 C 1.71 V.
+     - serious
+     - The CMFB pair's transconductance falls by the same ratio in the 30 dB mode (a series section of RDEG, shorted in the 18 dB mode). Both CM loops are probed together in both modes.
+     - Not built yet. Locked rows stability_ota_cm_30 and stability_gm_cm_30 (pending).
+   * - E2
+     - The kit's res_high_po has a head term beside its body term, so one R2 unit has 0.51 % sigma and the I/Q gain mismatch nears its 0.2 dB row.
+     - serious
+     - Each R2 section is four units, two series pairs in parallel.
+     - Not built yet. The I/Q pair's gain mismatch row (pending, iq_pair).
+   * - E3
+     - The three steps after the specification would need about 258 CPU-minutes against 161, past CI's time on a 2-core machine.
+     - serious
+     - The 30 dB figures share the 18 dB runs, and each step first cuts the existing costs and lands with a measured table.
+     - The overload and common-mode step work cut the existing benches first (design notes, Bench time). The whole run took 43 CPU-minutes with the two new benches in it (see the design notes' table).
+   * - E4
+     - A transmission-gate mode switch has no PMOS overdrive near vcm1 at ss -40 C 1.71 V.
+     - minor
+     - One LVT NMOS at the summing-node end, its capacitance counted in the summing-node match.
+     - Not built yet (pending, mode_30db).
+   * - E5
+     - The switched Miller part, disconnected at one plate only, still loads op or z1 by about 0.42 pF.
+     - minor
+     - Disconnect it at both plates, and check the zero resistor in both modes.
+     - Not built yet. Locked row stability_ota_30 (pending).
+   * - E6
+     - gain_sel and chirp_rst pass separate synchronisers, so a change within a clock of the reset lands at this reset or the next.
+     - minor
+     - gain_sel must be stable three clocks before chirp_rst rises, tested on both sides in the sequencer bench.
+     - Not built yet (pending, mode_30db).
+   * - E7
+     - The transconductor's own row named a virtual-ground load, an ideal amplifier in place of the OTA.
+     - minor
+     - The row loads the block with the channel's other blocks, amp_core among them, in both modes.
+     - Not built yet. Locked row gm_cm_stability of the transconductor (pending, transconductor_layout).
+
+Review of the built channel
+---------------------------
+
+A review of the built channel ran short cases that no row covered, on the netlists that the sign-off simulates. Figures in the last column are from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision RUN_REVISION, on the extracted amp_core with the other blocks as schematics, unless a run is named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F1
+     - After a normal sample, a differential step of 100 mV per side held for 3 us lifted the driver gate above vdd through C_OUT, S_OUT's PMOS drained the held charge, and the held offset moved by -8.0 mV input-referred at tt (-23 mV with 300 mV at ff 85 C 1.89 V) for the rest of the chirp.
+     - serious
+     - Each side has an output limiter in the autozero cell (XMLR to XMLC), a current comparator between the held node and a replica tied to vdd. Once the held node reaches the rail it pulls its OTA output down, and below the trip it is off, so the linear swing sees a few femtofarads. S_OUT's PMOS is a high-Vt device of 0.15 um, which leaks 5 pA at dp = vdd at ff 85 C against 6.5 nA for the standard one. Both are drawn.
+     - overload bench, five overloads side by side (steps of 100 and 300 mV per side of both signs and a 2 MHz burst of 200 mV per side, 3 us each), own rows overload_shift and overload_cm at every corner and end: shift at most OVERLOAD_SHIFT mV, output common mode at most OVERLOAD_CM mV off vdd/2. The bench read -8.00 mV at tt and +23.2 mV at ff 85 C 1.89 V on the circuit before the fix. While an overload starts the held node still overshoots the rail for a few nanoseconds (up to 0.31 V at ss -40 C 1.71 V), with S_OUT off throughout.
+   * - F2
+     - A source common-mode step within 0.3 to 1.5 V, 0.2 us before a nominal reset, left the output common mode 201 to 359 mV above vdd/2 for the chirp at ss -40 C 1.71 V, with 17.05 dB of gain after -1.2 V and 2.92 mV of offset at 3 sigma of 10 after +1.2 V.
+     - serious
+     - The vgb buffer's tail boosts itself on a large error (adaptive bias with a 20 % dead band), its mirror is B = 8 and its decoupling 8 pF, so vgb is within 100 mV of its value 0.13 us after S_IN closes. The vref amplifier runs at 40 uA into 8 pF. The transconductor's CM sense quad is two degenerated pairs with their own sinks, so ctop slews twice as fast without losing headroom.
+     - cm_step bench, four steps side by side (-1.2, -0.6, +0.6 and +1.2 V), own rows cm_step_cm, cm_step_settle and cm_step_gain at every corner and end: output common mode at most CMSTEP_CM mV off vdd/2, settling at most CMSTEP_SETTLE mV, gain CMSTEP_GAIN dB. `make characterise-steps`: 0.393 mV at 3 sigma of 30 after both 1.2 V steps at ss -40 C 1.71 V. The bench read 331.5 mV and 16.39 dB on the circuit before the fix.
+   * - F3
+     - Supply and source common-mode rejection were unknown. One draw at tt gave about 55 dB for the supply and 45 to 50 dB for the source common mode.
+     - moderate
+     - Characterised over 10 mismatch samples at tt and ff 85 C 1.89 V (`make characterise-rejection`) and stated in the datasheet. Without mismatch the extracted core's supply rejection was 55 dB, because the gn bus above C_IN ran over the vdd line (34 fF against 1.7 fF on gp). The vss line now lies under both gate buses and vdd between the input buses. The common-mode rejection is set by the matching of the tail-less pair's two sides, and no cheap change moves it.
+     - rejection bench (.ac in the hold state, 10 samples): PSRR at least 70.6 dB at 1 MHz and 63.5 dB at 10 MHz, CMRR at least 41.4 dB. The output common mode follows 0.51 V per volt on vdd at 1 MHz.
+   * - F4
+     - The settle bench compared each output with its own final value, so it could not see a held common-mode error.
+     - moderate
+     - The settle and startup benches also print each output against vdd/2 (out_cm_mv).
+     - settle bench: SETTLE_CM over the twelve points. startup bench: STARTUP_CM. The cm_step rows hold the output common mode after a step.

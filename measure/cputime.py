@@ -14,22 +14,32 @@ class RunFolderError(ValueError):
     """A run tree with no run folders in it."""
 
 
+MARKERS = ("run.sp", "run.log", "command.log")
+
+
+def group_of(parts):
+    """spec/BENCH/POINT is BENCH, faults/NAME/run/spec/BENCH/POINT is the fault's run of BENCH."""
+    if len(parts) >= 3 and parts[0] == "spec":
+        return parts[1]
+    if len(parts) >= 6 and parts[0] == "faults" and parts[3] == "spec":
+        return f"fault {parts[1]}: {parts[4]}"
+    return "/".join(parts[:-1]) or parts[0]
+
+
 def runs(root):
-    """[(group, seconds)] for every folder under root that holds a run.sp or a run.log."""
+    """[(group, seconds)] for every run folder under root: one that holds a deck's or a command's
+    log and no other run folder below it (a fault's folder holds a whole run of its own)."""
     root = Path(root)
+    folders = {marker.parent for name in MARKERS for marker in root.rglob(name)}
+    leaves = [folder for folder in folders if not any(other != folder and folder in other.parents for other in folders)]
+    if not leaves:
+        raise RunFolderError(f"{root}: no run folders")
     found = []
-    for marker in sorted(set(root.rglob("run.sp")) | set(root.rglob("run.log"))):
-        folder = marker.parent
-        if any(entry[0] == folder for entry in found):
-            continue
+    for folder in sorted(leaves):
         # links into the checkout (the co-simulated sequencer) carry their target's time
         times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
-        parts = folder.relative_to(root).parts
-        group = "/".join(parts[:-1]) if len(parts) > 1 else parts[0]
-        found.append((folder, group, max(times) - min(times)))
-    if not found:
-        raise RunFolderError(f"{root}: no run folders")
-    return [(group, seconds) for _, group, seconds in found]
+        found.append((group_of(folder.relative_to(root).parts), max(times) - min(times)))
+    return found
 
 
 def table(entries):
