@@ -187,7 +187,7 @@ A review of the plan for the 30 dB mode, the drawn blocks and the I/Q pair, made
 Review of the built channel
 ---------------------------
 
-A review of the built channel ran short cases that no row covered, on the netlists that the sign-off simulates. Figures in the last column are from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision RUN_REVISION, on the extracted amp_core with the other blocks as schematics, unless a run is named beside them.
+A review of the built channel ran short cases that no row covered, on the netlists that the sign-off simulates. Figures in the last column are from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision b5edd2c, on the extracted amp_core with the other blocks as schematics, unless a run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -202,12 +202,12 @@ A review of the built channel ran short cases that no row covered, on the netlis
      - After a normal sample, a differential step of 100 mV per side held for 3 us lifted the driver gate above vdd through C_OUT, S_OUT's PMOS drained the held charge, and the held offset moved by -8.0 mV input-referred at tt (-23 mV with 300 mV at ff 85 C 1.89 V) for the rest of the chirp.
      - serious
      - Each side has an output limiter in the autozero cell (XMLR to XMLC), a current comparator between the held node and a replica tied to vdd. Once the held node reaches the rail it pulls its OTA output down, and below the trip it is off, so the linear swing sees a few femtofarads. S_OUT's PMOS is a high-Vt device of 0.15 um, which leaks 5 pA at dp = vdd at ff 85 C against 6.5 nA for the standard one. Both are drawn.
-     - overload bench, five overloads side by side (steps of 100 and 300 mV per side of both signs and a 2 MHz burst of 200 mV per side, 3 us each), own rows overload_shift and overload_cm at every corner and end: shift at most OVERLOAD_SHIFT mV, output common mode at most OVERLOAD_CM mV off vdd/2. The bench read -8.00 mV at tt and +23.2 mV at ff 85 C 1.89 V on the circuit before the fix. While an overload starts the held node still overshoots the rail for a few nanoseconds (up to 0.31 V at ss -40 C 1.71 V), with S_OUT off throughout.
+     - overload bench, five overloads side by side (steps of 100 and 300 mV per side of both signs and a 2 MHz burst of 200 mV per side, 3 us each), own rows overload_shift and overload_cm at every corner and end: shift at most 0.009 mV, output common mode at most 14.8 mV off vdd/2. The bench read -8.00 mV at tt and +23.2 mV at ff 85 C 1.89 V on the circuit before the fix. While an overload starts the held node still overshoots the rail for a few nanoseconds (up to 0.31 V at ss -40 C 1.71 V), with S_OUT off throughout.
    * - F2
      - A source common-mode step within 0.3 to 1.5 V, 0.2 us before a nominal reset, left the output common mode 201 to 359 mV above vdd/2 for the chirp at ss -40 C 1.71 V, with 17.05 dB of gain after -1.2 V and 2.92 mV of offset at 3 sigma of 10 after +1.2 V.
      - serious
      - The vgb buffer's tail boosts itself on a large error (adaptive bias with a 20 % dead band), its mirror is B = 8 and its decoupling 8 pF, so vgb is within 100 mV of its value 0.13 us after S_IN closes. The vref amplifier runs at 40 uA into 8 pF. The transconductor's CM sense quad is two degenerated pairs with their own sinks, so ctop slews twice as fast without losing headroom.
-     - cm_step bench, four steps side by side (-1.2, -0.6, +0.6 and +1.2 V), own rows cm_step_cm, cm_step_settle and cm_step_gain at every corner and end: output common mode at most CMSTEP_CM mV off vdd/2, settling at most CMSTEP_SETTLE mV, gain CMSTEP_GAIN dB. `make characterise-steps`: 0.393 mV at 3 sigma of 30 after both 1.2 V steps at ss -40 C 1.71 V. The bench read 331.5 mV and 16.39 dB on the circuit before the fix.
+     - cm_step bench, four steps side by side (-1.2, -0.6, +0.6 and +1.2 V), own rows cm_step_cm, cm_step_settle and cm_step_gain at every corner and end: output common mode at most 15.5 mV off vdd/2, settling at most 0.004 mV, gain 17.77 to 18.24 dB. `make characterise-steps`: 0.393 mV at 3 sigma of 30 after both 1.2 V steps at ss -40 C 1.71 V. The bench read 331.5 mV and 16.39 dB on the circuit before the fix.
    * - F3
      - Supply and source common-mode rejection were unknown. One draw at tt gave about 55 dB for the supply and 45 to 50 dB for the source common mode.
      - moderate
@@ -217,4 +217,4 @@ A review of the built channel ran short cases that no row covered, on the netlis
      - The settle bench compared each output with its own final value, so it could not see a held common-mode error.
      - moderate
      - The settle and startup benches also print each output against vdd/2 (out_cm_mv).
-     - settle bench: SETTLE_CM over the twelve points. startup bench: STARTUP_CM. The cm_step rows hold the output common mode after a step.
+     - settle bench: outputs 7.5 to 14.8 mV below vdd/2 1.0 us after the reset starts, over the twelve points. startup bench: outputs 9.5 to 64.7 mV below vdd/2 at the end of each start, the most after the fast ramp at ss -40 C 1.71 V, which the startup row (64.2 mV against 100) also sees. The cm_step rows hold the output common mode after a step.

@@ -14,31 +14,38 @@ FRAME-NULL is an auto-zeroed baseband amplifier for one I or Q channel of a D-ba
 
 The gain is a ratio of like parts, A = G_m R2 times the two capacitive dividers times the follower gain, with G_m = (x/(1+x))/R_S. A constant-gm core holds x = gm R_S near 1.37 over process and temperature, and R_S is made of the same res_high_po unit as R2. In the reset, S_IN ties the transconductor gates to vgb and S_OUT ties the driver gates to vref through R_B. The sequencer opens S_IN first and S_OUT three clocks later, so the output sample takes in the charge that S_IN left on C_IN.
 
+The channel is built to survive what a radar does to it. An overload in the chirp drives the OTA towards its rail and would lift the held driver gates above vdd, where S_OUT would drain them, so each side has an output limiter that pulls its OTA output down once its held node reaches vdd, and S_OUT's PMOS is a high-Vt device. A step of the mixer's common mode before a reset is pulled back within the nominal 0.6 us reset, because the vgb buffer boosts its own tail on a large error, vref has a stiffer amplifier and the transconductor's common-mode sense can drive twice the current into its loop.
+
 ## Results
 
-Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision cf266ce (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
+Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision b5edd2c (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Gain at 1 MHz, 500 ohm source, 1 pF load | 16.5 to 19.5 dB | 17.81 to 18.27 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | ac |
+| Gain at 1 MHz, 500 ohm source, 1 pF load | 16.5 to 19.5 dB | 17.77 to 18.23 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | ac |
 | -3 dB bandwidth | 20 MHz or more (stretch 30) | 33.1 MHz | ss 85 C 1.71 V | ac |
-| Input-referred offset after auto-zero, 3 sigma of 30, both temperatures | 1.0 mV | 0.40 mV | ff 85 C | offset |
-| Offset before auto-zero, 3 sigma of 30 (reported) | none | 3.78 mV | ff | offset |
-| Output settling 1.0 us after a 0.6 us reset starts | 5 mV | 0.010 mV | ss 85 C 1.71 V | settle |
+| Input-referred offset after auto-zero, 3 sigma of 30, both temperatures | 1.0 mV | 0.34 mV | ff 85 C | offset |
+| Offset before auto-zero, 3 sigma of 30, same runs (reported) | none | 4.70 mV | tt -40 C | offset |
+| Output settling 1.0 us after a 0.6 us reset starts | 5 mV | 0.005 mV | ss -40 C 1.89 V | settle |
 | Droop of the held offset over 100 us at 85 C, 10 samples | 1 mV | 0.0003 mV | ff 85 C | droop |
-| Input-referred noise at 1 MHz, .noise estimate | 10 nV/rtHz | 8.59 nV/rtHz | ss 85 C 1.71 V | noise |
-| Power, tt only | 6 mW | 4.30 mW | tt | power |
-| HD3 at 0.8 Vppd and 2 MHz (stretch), tt only | -45 dBc | -69.1 dBc | tt | hd3 |
-| Beat tone through the whole channel with its sequencer, tt only | 16.5 to 19.5 dB | 18.08 dB | tt | channel |
-| Tone after auto-zero, every corner | 16.5 to 19.5 dB | 17.81 to 18.26 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | channel |
-| Residual of a nulled 10 mV DC step, input-referred | 1 mV | 0.0003 mV | ss -40 C 1.89 V | channel |
-| Phase margin, OTA differential loop (worse state) | 60 deg | 92.2 deg | ff -40 C 1.89 V | stability |
-| Phase margin, OTA CMFB | 45 deg | 53.2 deg | ff -40 C 1.71 V | stability |
-| Phase margin, transconductor CM loop | 45 deg | 58.4 deg | ss -40 C 1.89 V | stability |
-| Worst common-mode error after start-up | 100 mV | 47.8 mV | ss -40 C 1.71 V | startup |
-| Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.81 to 18.25 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | startup |
-| Common-mode kicks of 20 uA to 1 mA, settling to 1 mV (own row) | 1 us | 0.29 us | ss 85 C 1.89 V | cm_kick |
-| Common-mode kicks, peak to peak of the last 100 ns (own row) | 0.05 mV | 0.009 mV | ff 85 C 1.71 V | cm_kick |
+| Input-referred noise at 1 MHz, .noise estimate | 10 nV/rtHz | 8.60 nV/rtHz | ss 85 C 1.71 V | noise |
+| Power, tt only | 6 mW | 4.62 mW | tt | power |
+| HD3 at 0.8 Vppd and 2 MHz (stretch), tt only | -45 dBc | -67.9 dBc | tt | hd3 |
+| Beat tone through the whole channel with its sequencer, tt only | 16.5 to 19.5 dB | 18.04 dB | tt | channel |
+| Tone after auto-zero, every corner | 16.5 to 19.5 dB | 17.76 to 18.22 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | channel |
+| Residual of a nulled 10 mV DC step, input-referred | 1 mV | 0.0004 mV | ff -40 C 1.71 V | channel |
+| Phase margin, OTA differential loop (worse state) | 60 deg | 91.5 deg | ff -40 C 1.89 V | stability |
+| Phase margin, OTA CMFB | 45 deg | 53.7 deg | ff -40 C 1.71 V | stability |
+| Phase margin, transconductor CM loop | 45 deg | 61.5 deg | ss -40 C 1.71 V | stability |
+| Worst common-mode error after start-up | 100 mV | 64.2 mV | ss -40 C 1.71 V | startup |
+| Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.76 to 18.22 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | startup |
+| Common-mode kicks of 20 uA to 1 mA, settling to 1 mV (own row) | 1 us | 0.18 us | ss 85 C 1.89 V | cm_kick |
+| Common-mode kicks, peak to peak of the last 100 ns (own row) | 0.05 mV | 0.002 mV | ff 85 C 1.89 V | cm_kick |
+| Held offset shift across a 3 us overload of up to 300 mV per side, input-referred (own row) | 1 mV | 0.009 mV | tt -40 C 1.71 V | overload |
+| Output common mode 1 us after the overload, against vdd/2 (own row) | 100 mV | 14.8 mV | ss -40 C 1.71 V | overload |
+| Output common mode after a source common-mode step of up to 1.2 V before a 0.6 us reset, against vdd/2 (own row) | 100 mV | 15.5 mV | ss -40 C 1.71 V | cm_step |
+| Differential settling 1.0 us after that reset starts (own row) | 5 mV | 0.004 mV | ss -40 C 1.89 V | cm_step |
+| Gain in the hold after the step (own row) | 16.5 to 19.5 dB | 17.77 to 18.24 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | cm_step |
 | Real-number model against the transistors, bandwidth error | 10 % | -1.9 to -1.1 % | ff to ss | model |
 | Sequencer's self-checking bench around the model, failed checks | 0 | 0 | | sequencer |
 | Reset test in Icarus, unknown outputs after reset | 0 | 0 | | sequencer |
@@ -46,7 +53,9 @@ Every figure below comes from the whole sign-off run of the frame_null configura
 | Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 13.37 ns | slow | flow |
 | Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.117 ns | fast | flow |
 
-The drawn core has a configuration of its own, signoff/amp_core.toml, which checks its layout (zero DRC errors in KLayout's deck and in Magic's full rules, and an LVS match) and holds one row on the extracted core: the OTA's differential phase margin through R2, at least 60 degrees, is 92.2 degrees at ff -40 C 1.89 V (core_loop bench, the channel's other blocks as schematic loads). The cell is 384 by 447 um.
+The eleven rows of the 30 dB mode are locked but not built yet. They stand in signoff/pending, and the run prints them as not measured.
+
+The drawn core has a configuration of its own, signoff/amp_core.toml, which checks its layout (zero DRC errors in KLayout's deck and in Magic's full rules, and an LVS match) and holds one row on the extracted core: the OTA's differential phase margin through R2, at least 60 degrees, is 91.5 degrees at ff -40 C 1.89 V (core_loop bench, the channel's other blocks as schematic loads, whole run of b5edd2c). The cell is 384 by 447 um.
 
 The residual and settling figures are small because the extracted core is nearly symmetric outside the mismatch runs. The settle bench also prints when each output enters its 5 mV band for good: the driver outputs by 0.31 us after the reset starts and the OTA outputs by 0.11 us (ss -40 C), against the 1.0 us of the row. The noise figure is an estimate from .noise in the hold state, with the held nodes tied through noiseless 100 Mohm resistors, because ngspice has no periodic noise analysis.
 
@@ -64,7 +73,7 @@ The layout picture is made by `make layout-png`. The C_IN array (25 + 25 units o
 
 ## Running it
 
-Two commands do all the set-up that a fresh machine needs and run the work. The first draws amp_core and runs the channel at the typical corner on its extracted layout, with the sequencer co-simulated, and writes a picture of its output through a reset and a 2 MHz tone to build/channel_tt.png. The second runs the tests: the pytest cases of the measurements, then `signoff run` on every configuration in signoff/ (frame_null, then amp_core).
+Two commands do all the set-up that a fresh machine needs and run the work. The first draws amp_core and runs the channel at the typical corner on its extracted layout, with the sequencer co-simulated, and writes a picture of its output through a reset and a 2 MHz tone to build/channel_tt.png. The second runs the tests: the pytest cases of the measurements, then `signoff run` on every configuration in signoff/ (frame_null and amp_core side by side, each into its own log in build/, printed once both have ended).
 
 ```
 make channel
@@ -73,7 +82,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone of revision cf266ce took 21.4 minutes of wall time and 142 CPU-minutes. The frame_null run took about 20 minutes (17.4 for its rows, of which the 210 offset runs are the largest share, and 2.3 for its three planted faults), and amp_core's about 1.5. Both ended with SIGNOFF PASS. A later clean-clone run of revision e8c5774, whose settle bench takes a common-mode step parameter that is 0 by default, gave the same values.csv to every digit and took 24.7 minutes and 161 CPU-minutes, both configurations again SIGNOFF PASS.
+On this machine's 8 cores `.ci/run` on a clean clone of revision b5edd2c, with an empty HOME, took 6.8 minutes of wall time and 44.4 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 45 s) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. A 2-core machine needs roughly four times the wall time.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 
@@ -92,7 +101,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | tests/ | pytest cases of the measurements, on waveforms of known answer in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the channel and of the drawn core, their locked limits and the pending list |
 | doc/ | the datasheet, design notes, the design review table and plots |
-| mk/ | make targets of the model, the sequencer and its flow, the datasheet and the crossed corners |
+| mk/ | make targets of the model, the sequencer and its flow, the datasheet, the rejection characterisation and the crossed corners |
 | corners/ | the configuration of the crossed corners, run outside CI |
 
 Runs too long for CI, and the design aids, are make targets whose results are recorded in the datasheet or the design notes:
@@ -105,7 +114,10 @@ Runs too long for CI, and the design aids, are make targets whose results are re
 | `make gate-sim` | the flow, then the sequencer's testbench and reset test on the routed netlist |
 | `make sequencer-timing` | the timing diagram of the sequencer through a reset |
 | `make datasheet`, `make datasheet-typical`, `make datasheet-table RUN=...` | the datasheet's plots, its typical runs and its table of electrical characteristics from a whole sign-off run |
-| `make characterise` | offset and settling against reset length and input common-mode step at ss -40 C 1.71 V |
+| `make characterise` | offset and settling against reset length and input common-mode step at ss -40 C 1.71 V, and the two targets below |
+| `make characterise-steps` | offset over 30 mismatch samples after source common-mode steps of +1.2 and -1.2 V before a nominal reset, ss -40 C 1.71 V |
+| `make characterise-rejection` | supply and source common-mode rejection at 100 kHz, 1 MHz and 10 MHz over 10 mismatch samples at tt and ff 85 C 1.89 V (rejection bench) |
+| `python3 -m measure.cputime build/signoff/frame_null` | runs and CPU seconds per bench of a whole run, from its run folders |
 | `make crossed` | the short benches at crossed corners (corners/crossed.toml): ss transistors with low passives, ff with high passives, sf and fs, each at both supply and temperature ends |
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each caught by a row:

@@ -135,18 +135,18 @@ The settling error 1.0 us after the reset starts stays below 0.015 mV at every p
 The largest steps that the source common mode can make, 0.3 to 1.5 V and 1.5 to 0.3 V, are characterised the same way with the nominal 0.6 us reset (`make characterise-steps`, part of `make characterise`). The cm_step bench holds the output common mode, the settling and the gain after these steps at every corner. The table below adds the offset over 30 mismatch samples at ss -40 C 1.71 V.
 
 <!-- cm_steps begin -->
-From make characterise: signoff sim of the offset bench (30 mismatch samples a point, 0.6 us reset) at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/step_up (revision 93cff25), build/characterise/step_down (revision 93cff25).
+From make characterise: signoff sim of the offset bench (30 mismatch samples a point, 0.6 us reset) at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/step_up (revision 6bd8e91), build/characterise/step_down (revision 6bd8e91).
 
 | Source common mode (V) | Step (V) | Reset (us) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset |
 |---|---|---|---|---|---|---|---|
-| 0.3 | +1.2 | 0.6 | 30 | -0.0144 | -0.285 | 0.393 | met |
-| 1.5 | -1.2 | 0.6 | 30 | -0.0161 | -0.291 | 0.393 | met |
+| 0.3 | +1.2 | 0.6 | 30 | -0.00364 | -0.225 | 0.339 | met |
+| 1.5 | -1.2 | 0.6 | 30 | -0.00136 | 0.235 | 0.329 | met |
 <!-- cm_steps end -->
 
 ## Supply and common-mode rejection
 
 <!-- rejection begin -->
-From make characterise-rejection: signoff sim of the rejection bench (.ac in the hold state with the held nodes tied, 10 mismatch samples a corner) on the extracted amp_core with the other blocks as schematics. Runs: build/characterise/rejection_tt at 35f529a, build/characterise/rejection_ff at 35f529a.
+From make characterise-rejection: signoff sim of the rejection bench (.ac in the hold state with the held nodes tied, 10 mismatch samples a corner) on the extracted amp_core with the other blocks as schematics. Runs: build/characterise/rejection_tt at 6bd8e91 with uncommitted changes, build/characterise/rejection_ff at 6bd8e91 with uncommitted changes.
 
 | Figure | Corner | 100 kHz | 1 MHz | 10 MHz | Unit |
 |---|---|---|---|---|---|

@@ -166,7 +166,7 @@ The overload bench runs five channels on one co-simulated sequencer. Each is nul
 
 The same figures per case carry the case's name (shift_step_3_mv, cm_burst_5_mv and so on).
 
-The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s is not reached.
+The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s was not reached. With the event-driven clock of chirp.spice a run took a median of 45 s in the whole CI run of b5edd2c.
 
 ### Limiter
 
@@ -295,7 +295,7 @@ The windows keep their times. A mean over a regular grid is a time average, wher
 
 ### The slow start rings near 1.2 V
 
-In the startup bench the slow channel's common-mode loops oscillate between 62 and 68 us of the 100 us ramp, with the supply near 1.2 V. The transconductor's output common mode swings 340 mV peak to peak and the OTA's 470 mV, at a frequency that rises from about 13 to 33 MHz with the supply (tt -40 C 1.89 V, extracted amp_core). The oscillation is the same with Gear integration, so it is not trapezoidal ringing. It dies out as the supply rises and leaves no mark on the rows, but it holds the time step near 0.5 ns and takes 2346 of the 4013 time steps of the run, which is what keeps the startup bench near 40 s.
+In the startup bench the slow channel's common-mode loops oscillated between 62 and 68 us of the 100 us ramp, with the supply near 1.2 V. The transconductor's output common mode swings 340 mV peak to peak and the OTA's 470 mV, at a frequency that rises from about 13 to 33 MHz with the supply (tt -40 C 1.89 V, extracted amp_core). The oscillation is the same with Gear integration, so it is not trapezoidal ringing. It dies out as the supply rises and leaves no mark on the rows, but it held the time step near 0.5 ns and took 2346 of the 4013 time steps of the run. With the split sense quad of the transconductor (Source common-mode steps, above) it still rings there, with 0.79 V peak to peak at the transconductor's output common mode between 60 and 70 us, but the run holds 1880 time points, 279 of them in that stretch, and takes 19.6 s (whole run of b5edd2c, tt -40 C 1.89 V).
 
 ### Outputs against vdd/2
 
@@ -303,7 +303,7 @@ The settle bench also prints out_cm_mv, the signed worst of outp - vdd/2 and out
 
 Over the rows' twelve points (signoff sim of both benches, extracted amp_core) the settle bench reads -4.4 mV at ff 85 C 1.89 V to -9.7 mV at ss -40 C 1.71 V, with both outputs within 3 uV of each other. The startup bench reads -49.7 mV at ss -40 C 1.71 V and +26.3 mV at ss 85 C 1.89 V, both from the fast start, and -4.2 to -20.9 mV from the slow and rail starts.
 
-### CPU time of one run
+### CPU time of one run, before and after the clock change
 
 Each deck was rerun alone from its run folder under /usr/bin/time, one ngspice thread, on the extracted amp_core. Other simulations shared the machine (load about 3.5 on 8 cores), so the runs at tt -40 C 1.89 V were made twice and the lower figure is given, and the others once.
 
@@ -348,31 +348,39 @@ The short benches (ac, noise, stability, settle, cm_kick and startup) ran outsid
 
 ## Open points
 
-A reset that starts with the gates far from vgb (a common-mode step of several hundred mV at the mixer between chirps) saturates the OTA and is not finished in 0.6 us. During such a sample vref, which has 2.4 pF and a slow error amplifier, is dragged by the OTA outputs through C_OUT and R_B. The offset bench takes a common-mode step and a shorter reset as parameters (cm_step, reset_length). A 0.3 us reset after a 300 mV step gave 1.16 mV at 3 sigma of 30 at ss -40 C on the schematic, beyond the 1.0 mV of the nominal case, and neither is a case of the specification. On the extracted core `make characterise` gives 1.42 mV for that case (sigma 0.43 mV against 0.12 mV nominal, the largest sample -0.98 mV) and 0.375 to 0.388 mV at the other eight points of 0.3, 0.45 and 0.6 us by 0, 150 and 300 mV, so a 0.45 us reset recovers in full. The datasheet records the miss and advises 0.45 us or more where the mixer's common mode can step by more than 150 mV.
+While an overload starts, and at each half cycle of the burst, a held node still passes vdd for a few nanoseconds before its limiter takes over, by 112 to 308 mV over the twelve points (held_margin_mv of the overload bench in the whole run of b5edd2c, the most at ss -40 C 1.71 V). S_OUT stays off through it and the held offset moves by 0.009 mV at most, so no row sees it. A faster comparator was not tried.
+
+A reset of 0.3 us after a common-mode step of 300 mV was the one point of the reset-length grid that missed 1.0 mV before the common-mode work (1.42 mV at 3 sigma of 30, ss -40 C 1.71 V). `make characterise` repeats the grid on the present netlists, and the datasheet gives its table.
 
 The OTA's CMFB phase still rises by 4.2 degrees near 250 kHz before it falls (ff -40 C 1.89 V, schematic), which is the bias ripple that passes the 100 kohm tail filter.
 
-On the extracted core the fast start's driver output common mode is 47.8 mV low 3 us after the reset at ss -40 C 1.71 V and still recovering, against 14 mV on the schematic. The row's limit is 100 mV.
+The start-up common-mode error grew from 47.8 to 64.2 mV with the stiffer bias (ss -40 C 1.71 V, fast ramp, driver output, against 100 mV). The transconductor's common mode now settles before the first reset, but the OTA's is still about 46 mV off when S_OUT opens, because its tail filter (XRF, XCF) is still charging 1.5 us after the 1 us ramp.
 
-## CPU time of one typical run
+In the slow start the common-mode loops ring between about 1.1 and 1.2 V of the rising supply and die out as it rises (Bench time, above). No row sees it, and it costs the startup bench about half its time steps.
 
-Measured at tt -40 C 1.89 V on the extracted amp_core, one ngspice thread a run, from the run folders of a whole run (nine runs at once on eight cores, so the figures are somewhat high). The stability figure is a `signoff sim` of that bench less the 11 s that signoff takes around a run.
+## CPU time of a whole run
 
-| Bench | CPU s |
-|---|---|
-| ac (pinned .ac and a sampled transient) | 16 |
-| noise | 3 |
-| settle | 11 |
-| offset (one mismatch sample) | 13 |
-| droop (100 us of hold) | 21 |
-| power | 10 |
-| hd3 | 22 |
-| channel | 22 |
-| stability (three loops, two states) | 16 |
-| cm_kick (sixteen kicks, two states) | 15 |
-| startup (three starts in one run) | 108 |
-| model (block runs, Icarus, the channel's .ac), one corner | 22 to 33 |
-| sequencer (both testbenches in Icarus) | 6 |
-| flow (the stock OpenROAD flow and OpenSTA at two corners) | 143 to 155 |
+Runs and seconds per run of every bench, from the run folders of the clean-clone CI run of b5edd2c on this machine's 8 cores (`python3 -m measure.cputime build/signoff/frame_null build/signoff/amp_core`, which takes each run's span from its first file to its last). Each ngspice run has one thread, so a run's span is its CPU time, a little high where runs shared a core. The figures before are the runs of the lock as it stands, with offset_before still at its own points (90 runs more), times the CPU seconds of one run that this table gave before the overload and common-mode work (tt -40 C 1.89 V, from a whole run).
 
-The extracted core roughly doubles each run against the schematic, because it holds 304 devices (the split fingers and the dummies among them) and 400 wiring capacitors. The startup bench is now far past the plan's 40 s budget, and the offset row's 210 runs take the largest share of a whole run.
+| Bench | Runs | CPU s a run before | CPU min before | CPU s a run now | CPU min now |
+|---|---|---|---|---|---|
+| offset | 270 before, 180 now | 13 | 58.5 | 2.8 | 8.5 |
+| startup | 12 | 108 | 21.6 | 19.6 | 4.0 |
+| droop | 30 | 21 | 10.5 | 2.4 | 1.2 |
+| channel | 13 | 22 | 4.8 | 4.8 | 1.0 |
+| ac | 12 | 16 | 3.2 | 17.3 | 3.1 |
+| stability | 12 | 16 | 3.2 | 8.6 | 1.7 |
+| cm_kick | 12 | 15 | 3.0 | 10.6 | 2.2 |
+| settle | 12 | 11 | 2.2 | 3.1 | 0.6 |
+| noise | 12 | 3 | 0.6 | 1.3 | 0.3 |
+| power, hd3 | 1 each | 10, 22 | 0.5 | 3.0, 8.2 | 0.2 |
+| model | 3 | 22 to 33 | 1.4 | 9.9 | 0.5 |
+| sequencer | 1 | 6 | 0.1 | 2.2 | 0.0 |
+| flow | 1 | 150 | 2.5 | 77 | 1.3 |
+| overload (new) | 12 | | | 45.2 | 8.8 |
+| cm_step (new) | 12 | | | 28.5 | 5.6 |
+| faults: ac of rs_unit_count, stability of gm_cm_compensation, sequencer of sequencer_phi1_delay | 12, 12, 1 | 16, 16, 6 | 6.5 | 9.7, 9.4, 1.9 | 3.9 |
+| amp_core: core_loop and its layout fault | 12 and 1 | 16 | 3.2 | 7.8 | 1.9 |
+| whole CI | | | 161 (measured) | | 44.4 (measured) |
+
+The whole `.ci/run` of b5edd2c took 6.8 minutes of wall time and 44.4 CPU-minutes (42.5 user and 1.4 system, pytest and the layout build included), against 24.7 minutes and 161 CPU-minutes for e8c5774. The overload bench is now the largest item. It runs five extracted channels in one transient, and most of its time goes into evaluating their devices.
