@@ -42,6 +42,8 @@ PARAMETERS = {
     "offset_before": "Input-referred offset before auto-zero, 3 sigma",
     "channel_null": "Residual of a nulled 10 mV DC step, input-referred",
     "settling": "Output settling error 1.0 us after a 0.6 us reset starts",
+    "overload_shift": "Shift of the held offset across a 3 us overload of up to 300 mV per side, input-referred",
+    "overload_cm": "Output common-mode error 1 us after an overload",
     "cm_step_cm": "Output common-mode error after a source common-mode step of up to 1.2 V before a reset",
     "cm_step_settle": "Output settling error after a source common-mode step before a reset",
     "cm_step_gain": "Gain in the hold after a source common-mode step",

@@ -51,34 +51,39 @@ Process corners are tt, ss (with high resistors and capacitors) and ff (with low
 
 ## Electrical characteristics
 
-Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from. The whole run below is the one that `.ci/run` made on a clean clone of revision cf266ce. The generator reads the run's report.json and refuses a run whose inputs differ from the checkout, and the layout GDS, which is rebuilt with a new time stamp in each checkout, is one of them, so the table is written in the checkout that made the run.
+Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from. The whole run below is the one that `.ci/run` made on a clean clone of revision b5edd2c. The generator reads the run's report.json and refuses a run whose inputs differ from its checkout. The layout GDS is written without time stamps, so every build of a revision gives the same file.
 
 <!-- electrical begin -->
-Min and max from the whole sign-off run in build/signoff/frame_null (verdict PASS, revision cf266ce), typical (tt, 1.8 V, 27 C) from build/datasheet/typical at cb18d1c with uncommitted changes, build/datasheet/droop_tt at cb18d1c with uncommitted changes, build/datasheet/offset_tt at cb18d1c with uncommitted changes.
+Min and max from the whole sign-off run in build/signoff/frame_null of a clean clone's `.ci/run` (verdict OPEN, revision b5edd2c), typical (tt, 1.8 V, 27 C) from build/datasheet/typical at 84a7357, build/datasheet/droop_tt at 84a7357, build/datasheet/offset_tt at 84a7357 with uncommitted changes (to the datasheet's text only). The rows of the 30 dB mode are locked but not built yet, so they read not run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench, netlist |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 MHz | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.1 | 18.27 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | ac, extracted amp_core, other blocks schematic |
-| -3 dB bandwidth | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 20 | ac, extracted amp_core, other blocks schematic |
-| -3 dB bandwidth, stretch | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 33.09 (ss 85 C 1.71 V) | 41.96 | 53.79 (ff -40 C 1.89 V) | MHz | at least 30 (stretch) | ac, extracted amp_core, other blocks schematic |
-| Gain of a 2 MHz tone after auto-zero, whole channel | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.26 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
-| Beat tone gain, whole channel, typical corner | tt; 27 C; 1.8 V | 18.08 (tt 27 C 1.8 V) | 18.08 | 18.08 (tt 27 C 1.8 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
-| Input-referred offset after auto-zero, 3 sigma | tt, ss and ff; -40 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -0.3733 (ff 85 C 1.89 V, 3 sigma of 30) | -0.3621 to 0.3921 | 0.4042 (ff 85 C 1.89 V, 3 sigma of 30) | mV | -1 to 1 | offset, extracted amp_core, other blocks schematic |
-| Input-referred offset before auto-zero, 3 sigma | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -3.78 (ff 85 C 1.89 V, 3 sigma of 30) | -3.583 to 3.504 | 3.688 (ff 85 C 1.89 V, 3 sigma of 30) | mV | reported | offset, extracted amp_core, other blocks schematic |
-| Residual of a nulled 10 mV DC step, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | -0.0002709 (ss -40 C 1.89 V) | -0.0001554 | 2.614e-5 (ff 85 C 1.89 V) | mV | -1 to 1 | channel, extracted amp_core, other blocks schematic |
-| Output settling error 1.0 us after a 0.6 us reset starts | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.0001465 (ff -40 C 1.71 V) | 0.001444 | 0.01021 (ss 85 C 1.71 V) | mV | at most 5 | settle, extracted amp_core, other blocks schematic |
-| Droop of the held offset over 100 us, input-referred | tt, ss and ff; 85 C; 1.71, 1.8 and 1.89 V; 10 samples each | -0.0002662 (ff 85 C 1.89 V, sample 4) | -0.0002345 to 5.873e-5 | 6.075e-5 (ss 85 C 1.71 V, sample 10) | mV | -1 to 1 | droop, extracted amp_core, other blocks schematic |
-| Input-referred noise at 1 MHz (estimate from .noise) | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 6.504 (ff -40 C 1.89 V) | 7.556 | 8.591 (ss 85 C 1.71 V) | nV/rtHz | at most 10 | noise, extracted amp_core, other blocks schematic |
-| Supply power | tt; 27 C; 1.8 V | 4.3 (tt 27 C 1.8 V) | 4.3 | 4.3 (tt 27 C 1.8 V) | mW | at most 6 | power, extracted amp_core, other blocks schematic |
-| HD3 at 0.8 Vppd and 2 MHz | tt; 27 C; 1.8 V | -69.09 (tt 27 C 1.8 V) | -69.09 | -69.09 (tt 27 C 1.8 V) | dBc | at most -45 (stretch) | hd3, extracted amp_core, other blocks schematic |
-| Common-mode error after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.053 (ff -40 C 1.89 V) | 9.776 | 47.85 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
-| Tone gain in the first hold after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.81 (ff 85 C 1.71 V) | 18.08 | 18.25 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
-| Phase margin, OTA differential loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 92.21 (ff -40 C 1.89 V) | 95.03 | 98.07 (ss 85 C 1.71 V) | deg | at least 60 | stability, extracted amp_core, other blocks schematic |
-| Phase margin, OTA common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 53.22 (ff -40 C 1.71 V) | 59.46 | 69.06 (ss -40 C 1.89 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
-| Phase margin, transconductor common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 58.43 (ss -40 C 1.89 V) | 65.41 | 74.83 (ff 85 C 1.71 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
-| Recovery from common-mode kicks, to 1 mV | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.2187 (ff -40 C 1.89 V) | 0.2655 | 0.2933 (ss 85 C 1.89 V) | us | at most 1 | cm_kick, extracted amp_core, other blocks schematic |
-| Common-mode ringing after kicks, peak to peak | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.006141 (ss -40 C 1.89 V) | 0.007516 | 0.008999 (ff 85 C 1.71 V) | mV | at most 0.05 | cm_kick, extracted amp_core, other blocks schematic |
-| Model against transistors, bandwidth error | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | -1.879 (ff 85 C 1.89 V) | -1.331 | -1.066 (ss -40 C 1.71 V) | % | -10 to 10 | model, model against the extracted core |
+| Gain at 1 MHz | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.77 (ff 85 C 1.71 V) | 18.06 | 18.23 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | ac, extracted amp_core, other blocks schematic |
+| -3 dB bandwidth | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 33.14 (ss 85 C 1.71 V) | 41.98 | 53.76 (ff -40 C 1.89 V) | MHz | at least 20 | ac, extracted amp_core, other blocks schematic |
+| -3 dB bandwidth, stretch | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 33.14 (ss 85 C 1.71 V) | 41.98 | 53.76 (ff -40 C 1.89 V) | MHz | at least 30 (stretch) | ac, extracted amp_core, other blocks schematic |
+| Gain of a 2 MHz tone after auto-zero, whole channel | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.76 (ff 85 C 1.71 V) | 18.04 | 18.22 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
+| Beat tone gain, whole channel, typical corner | tt; 27 C; 1.8 V | 18.04 (tt 27 C 1.8 V) | 18.04 | 18.04 (tt 27 C 1.8 V) | dB | 16.5 to 19.5 | channel, extracted amp_core, other blocks schematic |
+| Input-referred offset after auto-zero, 3 sigma | tt, ss and ff; -40 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -0.343 (ff 85 C 1.89 V, 3 sigma of 30) | -0.3329 to 0.3312 | 0.3409 (ff 85 C 1.89 V, 3 sigma of 30) | mV | -1 to 1 | offset, extracted amp_core, other blocks schematic |
+| Input-referred offset before auto-zero, 3 sigma | tt, ss and ff; -40 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -4.705 (ss 85 C 1.71 V, 3 sigma of 30) | -4.588 to 3.944 | 4.048 (ss 85 C 1.71 V, 3 sigma of 30) | mV | reported | offset, extracted amp_core, other blocks schematic |
+| Residual of a nulled 10 mV DC step, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 2.071e-5 (ss 85 C 1.71 V) | 0.0003492 | 0.0004039 (ff -40 C 1.71 V) | mV | -1 to 1 | channel, extracted amp_core, other blocks schematic |
+| Output settling error 1.0 us after a 0.6 us reset starts | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.0002215 (ff 85 C 1.89 V) | 0.0009374 | 0.004737 (ss -40 C 1.89 V) | mV | at most 5 | settle, extracted amp_core, other blocks schematic |
+| Shift of the held offset across a 3 us overload of up to 300 mV per side, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | -0.007591 (tt -40 C 1.89 V) | -0.0006466 | 0.008976 (tt -40 C 1.71 V) | mV | -1 to 1 | overload, extracted amp_core, other blocks schematic |
+| Output common-mode error 1 us after an overload | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.469 (ff 85 C 1.89 V) | 10.76 | 14.76 (ss -40 C 1.71 V) | mV | at most 100 | overload, extracted amp_core, other blocks schematic |
+| Output common-mode error after a source common-mode step of up to 1.2 V before a reset | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.641 (ff 85 C 1.89 V) | 10.94 | 15.48 (ss -40 C 1.71 V) | mV | at most 100 | cm_step, extracted amp_core, other blocks schematic |
+| Output settling error after a source common-mode step before a reset | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 6.976e-5 (ss -40 C 1.71 V) | 0.0001206 | 0.004115 (ss -40 C 1.89 V) | mV | at most 5 | cm_step, extracted amp_core, other blocks schematic |
+| Gain in the hold after a source common-mode step | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.77 (ff -40 C 1.71 V) | 18.05 | 18.24 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | cm_step, extracted amp_core, other blocks schematic |
+| Droop of the held offset over 100 us, input-referred | tt, ss and ff; 85 C; 1.71, 1.8 and 1.89 V; 10 samples each | -0.0002601 (ff 85 C 1.89 V, sample 7) | -0.0002297 to 0.0002135 | 0.0002343 (ff 85 C 1.89 V, sample 9) | mV | -1 to 1 | droop, extracted amp_core, other blocks schematic |
+| Input-referred noise at 1 MHz (estimate from .noise) | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 6.512 (ff -40 C 1.89 V) | 7.563 | 8.599 (ss 85 C 1.71 V) | nV/rtHz | at most 10 | noise, extracted amp_core, other blocks schematic |
+| Supply power | tt; 27 C; 1.8 V | 4.617 (tt 27 C 1.8 V) | 4.617 | 4.617 (tt 27 C 1.8 V) | mW | at most 6 | power, extracted amp_core, other blocks schematic |
+| HD3 at 0.8 Vppd and 2 MHz | tt; 27 C; 1.8 V | -67.89 (tt 27 C 1.8 V) | -67.89 | -67.89 (tt 27 C 1.8 V) | dBc | at most -45 (stretch) | hd3, extracted amp_core, other blocks schematic |
+| Common-mode error after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 10.36 (tt 85 C 1.71 V) | 10.84 | 64.18 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
+| Tone gain in the first hold after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.76 (ff 85 C 1.71 V) | 18.04 | 18.22 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
+| Phase margin, OTA differential loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 91.5 (ff -40 C 1.89 V) | 94.27 | 97.24 (ss 85 C 1.71 V) | deg | at least 60 | stability, extracted amp_core, other blocks schematic |
+| Phase margin, OTA common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 53.69 (ff -40 C 1.71 V) | 60.83 | 70.95 (ss -40 C 1.89 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
+| Phase margin, transconductor common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 61.51 (ss -40 C 1.71 V) | 67.27 | 76.4 (ff 85 C 1.71 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
+| Recovery from common-mode kicks, to 1 mV | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.1242 (tt -40 C 1.71 V) | 0.1553 | 0.178 (ss 85 C 1.89 V) | us | at most 1 | cm_kick, extracted amp_core, other blocks schematic |
+| Common-mode ringing after kicks, peak to peak | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.000768 (ss 85 C 1.89 V) | 0.0009034 | 0.002011 (ff 85 C 1.89 V) | mV | at most 0.05 | cm_kick, extracted amp_core, other blocks schematic |
+| Model against transistors, bandwidth error | tt, ss and ff; -40, 27 and 85 C; 1.71, 1.8 and 1.89 V | -1.935 (ff 85 C 1.89 V) | -1.36 | -1.119 (ss -40 C 1.71 V) | % | -10 to 10 | model, model against the extracted core |
 | Self-checking bench of the sequencer around the model: failed checks | tt; 27 C; 1.8 V | 0 (tt 27 C 1.8 V) | 0 | 0 (tt 27 C 1.8 V) |  | at most 0 | sequencer, RTL in Icarus |
 | Reset test in Icarus: outputs unknown after reset | tt; 27 C; 1.8 V | 0 (tt 27 C 1.8 V) | 0 | 0 (tt 27 C 1.8 V) |  | at most 0 | sequencer, RTL in Icarus |
 | Sequencer through the stock OpenROAD flow: routing violations | tt; 27 C; 1.8 V | 0 (tt 27 C 1.8 V) | 0 | 0 (tt 27 C 1.8 V) |  | at most 0 | flow, RTL through the OpenROAD flow |
@@ -86,21 +91,32 @@ Min and max from the whole sign-off run in build/signoff/frame_null (verdict PAS
 | Sequencer: worst hold slack at the slow corner, 5% derate | tt; 27 C; 1.8 V | 0.8868 (tt 27 C 1.8 V) | 0.8868 | 0.8868 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
 | Sequencer: worst setup slack at the fast corner, 5% derate | tt; 27 C; 1.8 V | 14.96 (tt 27 C 1.8 V) | 14.96 | 14.96 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
 | Sequencer: worst hold slack at the fast corner, 5% derate | tt; 27 C; 1.8 V | 0.1167 (tt 27 C 1.8 V) | 0.1167 | 0.1167 (tt 27 C 1.8 V) | ns | at least 0 | flow, RTL through the OpenROAD flow |
+| 30 dB mode: differential gain at 1 MHz, 500 ohm source and 1 pF load per side (extracted core) | not in this run |  | not run |  | dB | 28.5 to 31.5 | ac |
+| 30 dB mode: -3 dB bandwidth, 500 ohm source and 1 pF load per side (extracted core) | not in this run |  | not run |  | MHz | at least 20 | ac |
+| 30 dB mode: input-referred offset after auto-zero, 10 mV differential DC at the input, 1 us into the hold (mismatch run) | not in this run |  | not run |  | mV | -1 to 1 | offset |
+| 30 dB mode: output distance from its final value 1.0 us after a 0.6 us reset pulse starts, 10 mV DC applied (extracted core) | not in this run |  | not run |  | mV | at most 5 | settle |
+| 30 dB mode: input-referred noise at 1 MHz without the source resistance's own noise (estimate from .noise in the hold state) | not in this run |  | not run |  | nV/rtHz | at most 10 | noise |
+| Stretch, 30 dB mode: HD3 at 0.8 Vppd output and 2 MHz | not in this run |  | not run |  | dBc | at most -45 (stretch) | hd3 |
+| Whole channel with its sequencer, 30 dB mode selected through gain_sel: gain of a 2 MHz tone after auto-zero | not in this run |  | not run |  | dB | 28.5 to 31.5 | channel |
+| Whole channel with its sequencer, 30 dB mode: input-referred residual after nulling a 10 mV DC step | not in this run |  | not run |  | mV | -1 to 1 | channel |
+| 30 dB mode: phase margin of the OTA's differential loop, in its feedback and with its real load, the worse of the sample and hold states | not in this run |  | not run |  | deg | at least 60 | stability |
+| 30 dB mode: phase margin of the OTA's common-mode loop, the worse of the sample and hold states | not in this run |  | not run |  | deg | at least 45 | stability |
+| 30 dB mode: phase margin of the transconductor's common-mode loop, the worse of the sample and hold states | not in this run |  | not run |  | deg | at least 45 | stability |
 <!-- electrical end -->
 
 ## Frequency response, noise and offset
 
 ![Gain and phase at three corners](datasheet_ac.png)
 
-Gain and phase of the channel in the hold state, from `make datasheet` (datasheet_ac bench through `signoff sim` at tt 27 C 1.8 V, ss -40 C 1.71 V and ff 85 C 1.89 V), on the extracted amp_core with the other blocks as schematics. The gain at 1 MHz is 18.10, 18.19 and 17.88 dB and the -3 dB bandwidth 42.0, 36.0 and 49.8 MHz. The small phase lead below 100 kHz comes from the 100 Mohm ties that hold-state benches put on the held nodes (with C_OUT they make a corner near 0.8 kHz). The channel itself has no high-pass corner in the hold.
+Gain and phase of the channel in the hold state, from `make datasheet` (datasheet_ac bench through `signoff sim` at tt 27 C 1.8 V, ss -40 C 1.71 V and ff 85 C 1.89 V), on the extracted amp_core with the other blocks as schematics. The gain at 1 MHz is 18.06, 18.15 and 17.83 dB and the -3 dB bandwidth 42.0, 36.0 and 49.8 MHz (runs at 84a7357, whose uncommitted changes were to the datasheet's text only). The small phase lead below 100 kHz comes from the 100 Mohm ties that hold-state benches put on the held nodes (with C_OUT they make a corner near 0.8 kHz). The channel itself has no high-pass corner in the hold.
 
 ![Input-referred noise density](datasheet_noise.png)
 
-Input-referred noise density in the hold state, an estimate from .noise (datasheet_noise bench, `make datasheet`, tt 27 C 1.8 V, extracted amp_core), without the source resistors' own noise. It is 7.56 nV/rtHz at 1 MHz. Below about 100 kHz the flicker noise of the input devices dominates. The noise that each sample freezes into the held offset is not in this figure, because ngspice's devices are silent in a transient.
+Input-referred noise density in the hold state, an estimate from .noise (datasheet_noise bench, `make datasheet`, tt 27 C 1.8 V, extracted amp_core), without the source resistors' own noise. It is 7.56 nV/rtHz at 1 MHz (run at 84a7357, as above). Below about 100 kHz the flicker noise of the input devices dominates. The noise that each sample freezes into the held offset is not in this figure, because ngspice's devices are silent in a transient.
 
 ![Offset after auto-zero](datasheet_offset.png)
 
-Input-referred offset 1 us into the hold, with 10 mV of differential DC at the input through the reset, for 30 mismatch samples (offset bench, `make datasheet`, tt 27 C 1.8 V, extracted amp_core, mismatch on every block). The mean is 0.015 mV and sigma 0.126 mV, so mean plus and minus 3 sigma (dashed) lie at -0.36 and 0.39 mV, against the specification's 1.0 mV.
+Input-referred offset 1 us into the hold, with 10 mV of differential DC at the input through the reset, for 30 mismatch samples (offset bench, `make datasheet`, tt 27 C 1.8 V, extracted amp_core, mismatch on every block). The mean is -0.001 mV and sigma 0.111 mV, so mean plus and minus 3 sigma (dashed) lie at -0.33 and 0.33 mV, against the specification's 1.0 mV (run at 84a7357, whose uncommitted changes were to the datasheet's text only).
 
 ![Channel at tt through a reset and a 2 MHz tone](channel_tt.png)
 
@@ -111,24 +127,24 @@ The whole channel with its sequencer co-simulated, at tt on the extracted amp_co
 The offset and settling rows hold for the nominal 0.6 us reset with the input common mode unchanged. `make characterise` repeats both benches with shorter resets and with a step of the input common mode, taken together with the 10 mV DC step 0.2 us before the reset starts. It runs at ss -40 C 1.71 V, where the sample is slowest. The offset column is 3 sigma of 30 mismatch samples about their mean, the worse of mean minus and mean plus 3 sigma, and the settling columns give the error 1.0 us after the reset starts and the time from the reset's start at which both driver outputs enter their 5 mV band for good.
 
 <!-- characterisation begin -->
-From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/offset (revision 3249342 with uncommitted changes) and build/characterise/settle (revision 3249342 with uncommitted changes).
+From make characterise: signoff sim of the offset bench (30 mismatch samples a point) and the settle bench at ss, -40 C, 1.71 V, on the extracted amp_core with the other blocks as schematics. Runs in build/characterise/offset (revision 6bd8e91 with uncommitted changes) and build/characterise/settle (revision 6bd8e91 with uncommitted changes). The uncommitted changes were to documents only (the README, the design notes and the design review).
 
 | Reset (us) | CM step (mV) | Samples | Mean (mV) | Largest sample (mV) | 3 sigma about the mean (mV) | Offset | Settling error (mV) | Output in 5 mV band (us) | Settling |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.3 | 0 | 30 | 0.0116 | 0.275 | 0.385 | met | 0.0008508 | 0.19 | met |
-| 0.3 | 150 | 30 | -0.00795 | 0.226 | 0.375 | met | 0.003873 | 0.301 | met |
-| 0.3 | 300 | 30 | -0.135 | -0.983 | 1.42 | miss | 0.01426 | 0.44 | met |
-| 0.45 | 0 | 30 | 0.0149 | 0.279 | 0.388 | met | 0.0006859 | 0.199 | met |
-| 0.45 | 150 | 30 | 0.0144 | 0.275 | 0.386 | met | 0.003727 | 0.348 | met |
-| 0.45 | 300 | 30 | 0.0118 | 0.255 | 0.386 | met | 0.01481 | 0.516 | met |
-| 0.6 | 0 | 30 | 0.015 | 0.279 | 0.388 | met | 0.003178 | 0.202 | met |
-| 0.6 | 150 | 30 | 0.015 | 0.278 | 0.388 | met | 0.002594 | 0.367 | met |
-| 0.6 | 300 | 30 | 0.0149 | 0.276 | 0.387 | met | 0.01248 | 0.567 | met |
+| 0.3 | 0 | 30 | -0.00622 | 0.23 | 0.335 | met | 0.0006859 | 0.158 | met |
+| 0.3 | 150 | 30 | -0.024 | -0.243 | 0.367 | met | 0.0005451 | 0.252 | met |
+| 0.3 | 300 | 30 | -0.111 | 0.583 | 0.786 | met | 0.0112 | 0.376 | met |
+| 0.45 | 0 | 30 | -0.00126 | 0.235 | 0.33 | met | 0.000567 | 0.159 | met |
+| 0.45 | 150 | 30 | -0.00204 | 0.231 | 0.331 | met | 0.0004569 | 0.258 | met |
+| 0.45 | 300 | 30 | -0.00546 | -0.226 | 0.338 | met | 0.0115 | 0.434 | met |
+| 0.6 | 0 | 30 | -0.00112 | 0.235 | 0.329 | met | 0.001066 | 0.159 | met |
+| 0.6 | 150 | 30 | -0.00117 | 0.234 | 0.329 | met | 0.001179 | 0.259 | met |
+| 0.6 | 300 | 30 | -0.00142 | 0.233 | 0.33 | met | 0.009997 | 0.443 | met |
 <!-- characterisation end -->
 
-Every point meets 1.0 mV except the corner of the grid. A 0.3 us reset after a 300 mV common-mode step gives 1.42 mV at 3 sigma about a mean of -0.13 mV, against 0.39 mV at every other point. No sample went beyond 1 mV (the largest is -0.98 mV), but sigma is 3.5 times the nominal one. A schematic run of the same case gave 1.16 mV (FRAME-NULL design review, D7). The cause is likely the one the design notes give under Open points: the step leaves the transconductor gates far from vgb when the reset starts, the OTA saturates, and a 0.3 us sample does not quite recover. A 0.45 us reset recovers in full (0.386 mV). Where the mixer's common mode can step by more than 150 mV between chirps, the reset should therefore be 0.45 us or longer.
+Every point of the grid meets 1.0 mV. The corner of the grid, a 0.3 us reset after a 300 mV common-mode step, is still the worst, with 0.79 mV at 3 sigma about a mean of -0.11 mV against 0.33 to 0.37 mV at every other point, because a 0.3 us sample ends while the chain is still recovering from the step. Before the vgb buffer, vref and the transconductor's common-mode loop were stiffened for the common-mode steps below, that point read 1.42 mV and missed. A reset of 0.45 us or more recovers a 300 mV step in full (0.34 mV).
 
-The settling error 1.0 us after the reset starts stays below 0.015 mV at every point, and the driver outputs are inside their band by 0.57 us. The settle bench carries no mismatch, so the spread of the short reset does not show there.
+The settling error 1.0 us after the reset starts stays below 0.012 mV at every point, and the driver outputs are inside their band by 0.44 us. The settle bench carries no mismatch, so the spread of the short reset does not show there.
 
 ### Steps across the whole source range
 
@@ -144,6 +160,8 @@ From make characterise: signoff sim of the offset bench (30 mismatch samples a p
 <!-- cm_steps end -->
 
 ## Supply and common-mode rejection
+
+The rejection bench applies a ripple to the supply (the channel and its phase buffers alike) and then to the source common mode, in the hold with the held nodes tied as in the ac bench, and refers the differential output to the input by the differential gain at the same frequency. The figures are .ac results over 10 mismatch samples a corner, quoted for 30 mV of ripple.
 
 <!-- rejection begin -->
 From make characterise-rejection: signoff sim of the rejection bench (.ac in the hold state with the held nodes tied, 10 mismatch samples a corner) on the extracted amp_core with the other blocks as schematics. Runs: build/characterise/rejection_tt at 6bd8e91 with uncommitted changes, build/characterise/rejection_ff at 6bd8e91 with uncommitted changes.
@@ -165,6 +183,10 @@ From make characterise-rejection: signoff sim of the rejection bench (.ac in the
 | Input-referred ripple for 30 mV of source common mode, largest of 10 | ff 85 C 1.89 V | 253.9 | 253.7 | 239.6 | uV peak |
 | Output common mode per volt on vdd | ff 85 C 1.89 V | 0.542 | 0.524 | 0.120 | V/V |
 <!-- rejection end -->
+
+The supply rejection is 69 dB or more up to 1 MHz and 63 dB or more at 10 MHz, so 30 mV of supply ripple appears as at most 10 uV (1 MHz) and 20 uV (10 MHz) at the input. It is set by the mismatch of the two paths. The common-mode rejection is 41 to 47 dB, which puts up to 0.25 mV at the input for 30 mV of source common mode. The transconductor has no tail, so a common-mode input moves the current of both sides, and only the difference of their G_m (the matching of the input devices and of R_S) reaches the output. The mixer's common mode should therefore be kept quiet within the beat band, because a common-mode tone there shows up as a differential spur about 41 dB down.
+
+The output common mode follows vdd at about 0.51 V per volt up to 1 MHz, because it is set to vdd/2 from a divider of the supply. Above the vref amplifier's bandwidth it follows less (0.12 to 0.14 V per volt at 10 MHz). An ADC that takes its common mode from vdd/2 sees the two move together.
 
 ## Sequencer timing
 
@@ -205,9 +227,19 @@ The chirp and any tone must therefore be off from the start of chirp_rst until a
 
 valid is high when the last reset was complete and the hold has lasted 16 clocks, so the output has settled to within 5 mV of its held value (the settling row). At every point of the characterisation grid the driver outputs were inside that band before valid rose. It falls within three clocks of the next chirp_rst. valid says nothing about the input: a tone present at the sample, or a mixer whose DC changed during the chirp, is not flagged.
 
+### Overload in the chirp
+
+An input larger than full scale (0.8 Vppd at the output is reached at about 25 mV per side) drives the OTA out of its loop. Each side has an output limiter that pulls its OTA output down as soon as that side's held node, the driver gate on C_OUT, reaches vdd. The held node then stays near the rail, S_OUT stays off and the charge on C_OUT is kept, so the correction stored in the reset survives the overload. The driver output on the rising side stays about one follower vgs below vdd for the rest of the overload, and the other side goes low. C_IN is unharmed because the gates only follow the input through C_IN.
+
+Once the overload ends the channel returns to its held state. For steps of 100 and 300 mV per side of both signs and a 2 MHz burst of 200 mV per side, each held for 3 us, the held offset moves by 0.009 mV at most, input-referred, and the output common mode is within 15 mV of vdd/2 1 us after the end (own rows overload_shift and overload_cm, every corner and end). valid stays high through the overload, because the sequencer cannot see it. The samples taken during the overload are clipped and must be discarded by the system. As an overload starts, a held node passes vdd for a few nanoseconds before its limiter takes over, by up to 0.31 V at ss -40 C 1.71 V. S_OUT stays off through it.
+
+### Common-mode steps of the mixer
+
+A step of the source common mode anywhere within 0.3 to 1.5 V, taken before a reset, is recovered by one nominal 0.6 us reset. The vgb buffer pulls the 40 pF of transconductor gates back within 0.13 us at ss -40 C 1.71 V, and the output common mode after steps of -1.2, -0.6, +0.6 and +1.2 V taken 0.2 us before the reset is within 16 mV of vdd/2, with the gain of the next hold at 17.77 to 18.24 dB (own rows cm_step_cm, cm_step_settle and cm_step_gain, every corner and end). The offset after the two 1.2 V steps is in the table above.
+
 ### First reset after power-up and after the mixer powers up
 
-C_IN takes the mixer's DC and common mode only while S_IN is closed, that is, in a reset or while rst_n is low. After power-up valid stays low until the first complete chirp reset. When the mixer powers up, or its DC or common mode moves for another reason, while the channel is in the hold, the step reaches the transconductor gates through C_IN and can push the channel out of its range until the next reset. The first chirp after either event must therefore follow a full reset that starts after the mixer has settled, before its data is used. That reset should be 0.45 us or longer when the common mode has moved by more than 150 mV (see the characterisation above, where a 300 mV step was fully recovered by 0.45 us at ss -40 C). valid does not know about the mixer, so the system must discard that chirp itself.
+C_IN takes the mixer's DC and common mode only while S_IN is closed, that is, in a reset or while rst_n is low. After power-up valid stays low until the first complete chirp reset. When the mixer powers up, or its DC or common mode moves for another reason, while the channel is in the hold, the step reaches the transconductor gates through C_IN and can push the channel out of its range until the next reset. The first chirp after either event must therefore follow a full reset that starts after the mixer has settled, before its data is used. The nominal 0.6 us reset recovers any common-mode step within 0.3 to 1.5 V (see Common-mode steps of the mixer, above), and the shortest reset of 0.3 us recovers steps of up to 300 mV within the offset limit. valid does not know about the mixer, so the system must discard that chirp itself.
 
 ## Frame record from the model
 
@@ -219,7 +251,7 @@ C_IN takes the mixer's DC and common mode only while S_IN is closed, that is, in
 
 ![Layout of amp_core](amp_core_layout.png)
 
-amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole columns inside a ring of dummies) fills the lower half, with the S_IN switches below it. C_OUT (3 + 3 units of 18 um) sits above it with S_OUT and R_B on each side, and the OTA, with its common-centroid input pair, is on top. The picture is made by `make layout-png`.
+amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole columns inside a ring of dummies) fills the lower half, with the S_IN switches below it. C_OUT (3 + 3 units of 18 um) sits above it with S_OUT and R_B on each side, and the OTA, with its common-centroid input pair, is on top, with an output limiter on each side of it. The picture is made by `make layout-png`.
 
 ## Making this datasheet
 
@@ -230,3 +262,4 @@ amp_core is 384 by 447 um. The C_IN array (25 + 25 units of 20 um in whole colum
 | `make datasheet-table RUN=build/signoff/frame_null` | nothing, it reads a whole sign-off run and the typical runs | the electrical characteristics above |
 | `make characterise` | offset (30 samples a point) and settle over the reset-length and common-mode grid at ss -40 C 1.71 V | the reset-length table above, build/characterise/characterisation.csv |
 | `make characterise-steps` | offset (30 samples a point) after the +1.2 V and -1.2 V source common-mode steps at ss -40 C 1.71 V | the common-mode step table above, build/characterise/steps.csv |
+| `make characterise-rejection` | the rejection bench (.ac, 10 samples a corner) at tt 27 C 1.8 V and ff 85 C 1.89 V | the rejection table above |

@@ -350,7 +350,7 @@ The short benches (ac, noise, stability, settle, cm_kick and startup) ran outsid
 
 While an overload starts, and at each half cycle of the burst, a held node still passes vdd for a few nanoseconds before its limiter takes over, by 112 to 308 mV over the twelve points (held_margin_mv of the overload bench in the whole run of b5edd2c, the most at ss -40 C 1.71 V). S_OUT stays off through it and the held offset moves by 0.009 mV at most, so no row sees it. A faster comparator was not tried.
 
-A reset of 0.3 us after a common-mode step of 300 mV was the one point of the reset-length grid that missed 1.0 mV before the common-mode work (1.42 mV at 3 sigma of 30, ss -40 C 1.71 V). `make characterise` repeats the grid on the present netlists, and the datasheet gives its table.
+A reset of 0.3 us after a common-mode step of 300 mV was the one point of the reset-length grid that missed 1.0 mV before the common-mode work (1.42 mV at 3 sigma of 30, ss -40 C 1.71 V). `make characterise` on the present netlists gives 0.79 mV there and 0.33 to 0.37 mV at the other eight points, so the whole grid now meets the limit, with the short reset after the largest step still the weakest point.
 
 The OTA's CMFB phase still rises by 4.2 degrees near 250 kHz before it falls (ff -40 C 1.89 V, schematic), which is the bias ripple that passes the 100 kohm tail filter.
 
