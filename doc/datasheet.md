@@ -164,7 +164,7 @@ From make characterise: signoff sim of the offset bench (30 mismatch samples a p
 The rejection bench applies a ripple to the supply (the channel and its phase buffers alike) and then to the source common mode, in the hold with the held nodes tied as in the ac bench, and refers the differential output to the input by the differential gain at the same frequency. The figures are .ac results over 10 mismatch samples a corner, quoted for 30 mV of ripple.
 
 <!-- rejection begin -->
-From make characterise-rejection: signoff sim of the rejection bench (.ac in the hold state with the held nodes tied, 10 mismatch samples a corner) on the extracted amp_core with the other blocks as schematics. Runs: build/characterise/rejection_tt at 6bd8e91 with uncommitted changes, build/characterise/rejection_ff at 6bd8e91 with uncommitted changes.
+From make characterise-rejection: signoff sim of the rejection bench (.ac in the hold state with the held nodes tied, 10 mismatch samples a corner) on the extracted amp_core with the other blocks as schematics. Runs: build/characterise/rejection_tt at 6bd8e91 with uncommitted changes, build/characterise/rejection_ff at 6bd8e91 with uncommitted changes. The uncommitted changes were to documents only.
 
 | Figure | Corner | 100 kHz | 1 MHz | 10 MHz | Unit |
 |---|---|---|---|---|---|
