@@ -1,6 +1,5 @@
 """Recovery from source common-mode steps before a reset (cm_step bench)."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -107,21 +106,7 @@ BIAS_LOOPS = {
 def loops():
     """Phase margins of the vgb buffer and the vref amplifier in the sample and the hold state."""
     stability.PROBES.update(BIAS_LOOPS)
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = stability.with_channel_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    failed = False
-    for key, (figure, _) in BIAS_LOOPS.items():
-        try:
-            found = {state: stability.margin(folder, header, netlist, state, key) for state in stability.STATES}
-        except WaveformError as error:
-            print(f"Error: {error}")
-            failed = True
-            continue
-        for state, (value, _) in found.items():
-            print(f"{figure.replace('_deg', '')}_{state}_deg = {value:.4g}")
-        print(f"{figure} = {loop.worst(value for value, _ in found.values()):.4g}")
-    return 1 if failed else 0
+    return stability.main(["stability", *BIAS_LOOPS])
 
 
 if __name__ == "__main__":

@@ -24,6 +24,11 @@ deck = "benches/datasheet_ac.sp"
 [[bench]]
 name = "datasheet_noise"
 deck = "benches/datasheet_noise.sp"
+
+[[bench]]
+name = "rejection"
+deck = "benches/rejection.sp"
+post = "python3 -m measure.rejection"
 endef
 export DATASHEET_TOML
 
