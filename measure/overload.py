@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, transient, waveform
-from .post import need, report
+from .post import need, report, step_gain
 from .waveform import WaveformError
 
 # cases in the deck's order, each file with the differential input and output, the output
@@ -23,14 +23,6 @@ GAIN_SETTLE = 0.25e-6
 GAIN_SPAN = 0.2e-6
 
 
-def step_gain(time, v_in, v_out, at):
-    before_in, before_out = (transient.mean(time, v, at - GAIN_SPAN, at) for v in (v_in, v_out))
-    after_in, after_out = (transient.mean(time, v, at + GAIN_SETTLE, at + GAIN_SETTLE + GAIN_SPAN) for v in (v_in, v_out))
-    if abs(after_in - before_in) < 1e-6:
-        raise WaveformError("the gain step is missing")
-    return (after_out - before_out) / (after_in - before_in)
-
-
 def valid_through(folder, start, stop, vdd):
     """Raise unless valid is high from start to stop, so every window lies in one chirp's hold."""
     time, (_, valid) = waveform.read(Path(folder) / "phase.txt")
@@ -45,7 +37,7 @@ def case_figures(time, signals, t_over, t_length, t_gain, vdd):
     t_end = t_over + t_length
     if t_end + AFTER[1] > t_gain:
         raise WaveformError("the gain step falls inside the window after the overload")
-    gain = step_gain(time, v_in, v_out, t_gain)
+    gain = step_gain(time, v_in, v_out, t_gain, GAIN_SETTLE, GAIN_SPAN)
     if not np.isfinite(gain) or gain <= 1:
         raise WaveformError(f"gain {gain:.4g} is no gain of the channel")
     before = transient.mean(time, v_out, t_over + BEFORE[0], t_over + BEFORE[1])
