@@ -464,7 +464,7 @@ def draw_sout(canvas, devices, lines):
 # output limiter
 
 LIMITER_LINES = ["dp", "op", "j", "l", "lref", "vdd", "vss"]
-LIMITER_DP = (50.0, 53.0)
+LIMITER_DP = SPINE["dp"]
 LIMITER_OP = (56.0, 59.0)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import loop, stability, transient, waveform
-from .post import hold_start, need, report, step_gain
+from .post import first_fall, hold_start, need, report, step_gain
 from .waveform import WaveformError
 
 # cases in the deck's order: 1.5 to 0.3 V, 0.9 to 0.3 V, 0.9 to 1.5 V and 0.3 to 1.5 V
@@ -47,11 +47,8 @@ def sample_start(folder, table):
     """S_IN closing: phi1a rising after the reset pulse starts, from the recorded phase."""
     time, (phi1a,) = waveform.read(Path(folder) / "phase1a.txt")
     t_reset, = need(table, "t_reset")
-    level = table.get("vdd", 1.8) / 2
-    for k in np.nonzero(time > t_reset)[0]:
-        if phi1a[k - 1] < level <= phi1a[k]:
-            return float(time[k - 1] + (level - phi1a[k - 1]) / (phi1a[k] - phi1a[k - 1]) * (time[k] - time[k - 1]))
-    raise WaveformError(f"phi1a never rises after {t_reset:g} s")
+    # a rising edge of phi1a is a falling edge of its negative
+    return first_fall(time, -phi1a, t_reset, -table.get("vdd", 1.8) / 2)
 
 
 def vgb_return(time, vgb, t_dc, start, stop, band):
