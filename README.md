@@ -82,7 +82,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone of revision b5edd2c, with an empty HOME, took 6.8 minutes of wall time and 44.4 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 45 s) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. A 2-core machine needs roughly four times the wall time. A later clean-clone run of revision 1e935a9, which changed only documents and the code layout of two measurements, gave the same table of results and took 5.9 minutes and 37.9 CPU-minutes, with the same verdicts.
+On this machine's 8 cores `.ci/run` on a clean clone of revision b5edd2c, with an empty HOME, took 6.8 minutes of wall time and 44.4 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 45 s) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. A 2-core machine needs roughly four times the wall time. A later clean-clone run of revision 1e935a9, which changed only documents and the code layout of two measurements, gave the same table of results and took 5.9 minutes and 37.9 CPU-minutes, with the same verdicts. So did a run of f5de2a1, which names the limiter's dp column by its spine and reuses an edge finder in the cm_step measurement (7.8 minutes and 43.3 CPU-minutes).
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 
