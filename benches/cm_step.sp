@@ -8,6 +8,10 @@ FRAME-NULL cm_step: source common-mode steps just before a nominal reset
 * the settle bench. A 5 mV differential step at t_gain reads the gain of the hold.
 .param t_dc=0.2e-6 t_reset=0.4037e-6 t_gain=2.2e-6 t_stop=2.55e-6
 .csparam t_stop={t_stop}
+
+* largest step and tolerance, cut by make convergence
+.param step_cut=1 rel_tol=1e-3
+.csparam max_step={5n/step_cut} rel_tol={rel_tol}
 .csparam vdd_level={vdd}
 xdown12 down12_outp down12_outn down12_srcp down12_srcn phase1a_logic phase1_logic vdd vdd_logic step_fixture vcm_from=1.5 step=-1.2
 xdown06 down06_outp down06_outn down06_srcp down06_srcn phase1a_logic phase1_logic vdd vdd_logic step_fixture vcm_from=0.9 step=-0.6
@@ -47,7 +51,8 @@ save v(xdown12.phi1a) v(xdown12.phi1)
 + v(down06_outp) v(down06_outn) v(down06_srcp) v(down06_srcn) v(xdown06.xdut.vgb)
 + v(up06_outp) v(up06_outn) v(up06_srcp) v(up06_srcn) v(xup06.xdut.vgb)
 + v(up12_outp) v(up12_outn) v(up12_srcp) v(up12_srcn) v(xup12.xdut.vgb)
-tran 5n $&t_stop 0 5n
+option reltol=$&rel_tol
+tran 5n $&t_stop 0 $&max_step
 wrdata phase.txt v(xdown12.phi1)
 wrdata phase1a.txt v(xdown12.phi1a)
 let step_in = v(down12_srcp) - v(down12_srcn)

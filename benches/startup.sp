@@ -3,13 +3,23 @@ FRAME-NULL startup: supply ramps from 0 V with rst_n low, its release, one reset
 
 * Three channels start side by side on one sequencer: a slow ramp over 100 us and a fast
 * ramp of 1 us that ends with it, every node at 0 V, and a fast ramp at the start with the
-* common-mode nodes of the transconductor and the OTA at the top rail. They share one run
-* because the co-simulated sequencer survives neither a reset nor a second instance.
+* common-mode nodes of the transconductor and the OTA held at the top rail until 0.1 us after
+* it. They share one run because the co-simulated sequencer survives neither a reset nor a
+* second instance.
 .param t_ramp_fast=1e-6 t_ramp_slow=100e-6 tone_start=2.2e-6 tone_stop=3.7e-6 f_tone=2e6 vcm_in=0.9
 xfast fast_vdd fast_outp fast_outn fast_srcp fast_srcn phase1a_logic phase1_logic start_fixture ramp_start={t_ramp_slow - t_ramp_fast} ramp={t_ramp_fast}
 xslow slow_vdd slow_outp slow_outn slow_srcp slow_srcn phase1a_logic phase1_logic start_fixture ramp_start=0 ramp={t_ramp_slow}
 xrail rail_vdd rail_outp rail_outn rail_srcp rail_srcn phase1a_logic phase1_logic start_fixture ramp_start=0 ramp={t_ramp_fast}
-.ic v(xrail.xdut.sp)={vdd} v(xrail.xdut.sn)={vdd} v(xrail.xdut.xcore.op)={vdd} v(xrail.xdut.xcore.on)={vdd}
+
+* rail start
+* Switches hold the nodes at the ramping supply. An initial condition at vdd would put them
+* 1.7 V above n-wells at 0 V, a state that ngspice cannot leave at a reltol under 1e-3.
+vrail_hold rail_hold 0 pwl(0 1 {t_ramp_fast + 0.1u} 1 {t_ramp_fast + 0.1u + 1n} 0)
+srail_sp xrail.xdut.sp rail_vdd rail_hold 0 rail_switch
+srail_sn xrail.xdut.sn rail_vdd rail_hold 0 rail_switch
+srail_op xrail.xdut.xcore.op rail_vdd rail_hold 0 rail_switch
+srail_on xrail.xdut.xcore.on rail_vdd rail_hold 0 rail_switch
+.model rail_switch sw(vt=0.5 vh=0 ron=10 roff=1e12)
 
 * sequencer: rst_n released 0.5 us after the ramps, one reset 0.5 us later
 .include sequencer.spice
@@ -50,14 +60,19 @@ vsource_p srcp 0 sin({vcm_in} 10m {f_tone} {t_ramp_slow + tone_start})
 vsource_n srcn 0 sin({vcm_in} -10m {f_tone} {t_ramp_slow + tone_start})
 .ends start_fixture
 
+* largest step and tolerance, cut by make convergence
+.param step_cut=1 rel_tol=1e-3
+.csparam max_step={1u/step_cut} rel_tol={rel_tol}
+
 .control
 save v(fast_vdd) v(slow_vdd) v(rail_vdd) v(fast_outp) v(fast_outn) v(slow_outp) v(slow_outn) v(rail_outp) v(rail_outn)
 + v(fast_srcp) v(fast_srcn) v(slow_srcp) v(slow_srcn) v(rail_srcp) v(rail_srcn)
 + v(xfast.xdut.sp) v(xfast.xdut.sn) v(xfast.xdut.vcm1) v(xfast.xdut.xcore.op) v(xfast.xdut.xcore.on)
 + v(xslow.xdut.sp) v(xslow.xdut.sn) v(xslow.xdut.vcm1) v(xslow.xdut.xcore.op) v(xslow.xdut.xcore.on)
 + v(xrail.xdut.sp) v(xrail.xdut.sn) v(xrail.xdut.vcm1) v(xrail.xdut.xcore.op) v(xrail.xdut.xcore.on)
+option reltol=$&rel_tol
 * Steps of up to 1 us through the quiet parts of the ramps, and the truncation error sets them elsewhere.
-tran 20n 104u 0 1u uic
+tran 20n 104u 0 $&max_step uic
 let cm_gm = (v(xfast.xdut.sp) + v(xfast.xdut.sn))/2 - v(xfast.xdut.vcm1)
 let cm_ota = (v(xfast.xdut.xcore.op) + v(xfast.xdut.xcore.on))/2 - v(xfast.xdut.vcm1)
 let cm_driver = (v(fast_outp) + v(fast_outn))/2 - v(fast_vdd)/2

@@ -9,9 +9,9 @@ from . import loop, transient, waveform
 from .post import need, report, step_gain
 from .waveform import WaveformError
 
-# cases in the deck's order, each file with the differential input and output, the output
-# common mode and the higher of the two held driver gates
-CASES = ("step_1", "step_2", "step_3", "step_4", "burst_5")
+# overloads in the deck's order, t_period apart from t_first; overload.txt holds the
+# differential input and output, the output common mode and the higher of the two held gates
+CASES = ("step_1", "step_2", "step_3", "step_4", "burst_5", "burst_6")
 SIGNALS = ("in", "out", "cm", "held")
 
 # quiet windows in s, from the start of the overload (BEFORE) and from its end (AFTER, CM)
@@ -21,6 +21,8 @@ CM = (0.9e-6, 1.1e-6)
 # gain step, means over the span before it and after it once settled
 GAIN_SETTLE = 0.25e-6
 GAIN_SPAN = 0.2e-6
+# a held gate this far above vdd opens S_OUT's PMOS noticeably
+ABOVE_RAIL = 0.1
 
 
 def valid_through(folder, start, stop, vdd):
@@ -31,37 +33,58 @@ def valid_through(folder, start, stop, vdd):
         raise WaveformError(f"valid is low between {start:.4g} and {stop:.4g} s")
 
 
-def case_figures(time, signals, t_over, t_length, t_gain, vdd):
-    """Offset shift (mV, input-referred), output common mode (mV off vdd/2) and held peak (V)."""
-    v_in, v_out, v_cm, v_held = signals
+def time_above(time, signal, level, start, stop):
+    """Time in s that signal spends above level between start and stop, by linear interpolation."""
+    times, values = waveform.window(time, signal, start, stop, least=2)
+    span = np.diff(times)
+    high = values - level
+    both = (high[:-1] > 0) & (high[1:] > 0)
+    total = float(np.sum(span[both]))
+    for k in np.nonzero((high[:-1] > 0) != (high[1:] > 0))[0]:
+        fraction = max(high[k], high[k + 1]) / abs(high[k + 1] - high[k])
+        total += float(span[k] * fraction)
+    return total
+
+
+def case_figures(time, signals, t_over, t_length, gain, vdd):
+    """Offset shift (mV, input-referred), output common mode (mV off vdd/2), held peak (V) and
+    time of the held node above vdd + ABOVE_RAIL (s) of the overload that starts at t_over."""
+    _, v_out, v_cm, v_held = signals
     t_end = t_over + t_length
-    if t_end + AFTER[1] > t_gain:
-        raise WaveformError("the gain step falls inside the window after the overload")
-    gain = step_gain(time, v_in, v_out, t_gain, GAIN_SETTLE, GAIN_SPAN)
-    if not np.isfinite(gain) or gain <= 1:
-        raise WaveformError(f"gain {gain:.4g} is no gain of the channel")
     before = transient.mean(time, v_out, t_over + BEFORE[0], t_over + BEFORE[1])
     after = transient.mean(time, v_out, t_end + AFTER[0], t_end + AFTER[1])
     cm = transient.mean(time, v_cm, t_end + CM[0], t_end + CM[1]) - vdd / 2
     peak = float(np.max(waveform.window(time, v_held, t_over, t_end + AFTER[1])[1]))
-    return (after - before) / gain * 1e3, cm * 1e3, peak, gain
+    above = time_above(time, v_held, vdd + ABOVE_RAIL, t_over, t_end + AFTER[1])
+    return (after - before) / gain * 1e3, cm * 1e3, peak, above
 
 
 def figures(folder, table):
-    t_over, t_length, t_gain, t_stop, vdd = need(table, "t_over", "t_length", "t_gain", "t_stop", "vdd")
-    valid_through(folder, t_over + BEFORE[0], t_gain + GAIN_SETTLE + GAIN_SPAN, vdd)
+    t_first, t_period, t_length, t_gain, t_stop, vdd = need(table, "t_first", "t_period", "t_length", "t_gain",
+                                                             "t_stop", "vdd")
+    starts = [t_first + k * t_period for k in range(len(CASES))]
+    # each case's windows must end before the next overload and before the gain step
+    if t_length + AFTER[1] > t_period + BEFORE[0] + 1e-12 or starts[-1] + t_length + AFTER[1] > t_gain:
+        raise WaveformError("the windows of one overload run into the next overload or the gain step")
+    valid_through(folder, starts[0] + BEFORE[0], t_gain + GAIN_SETTLE + GAIN_SPAN, vdd)
+
+    time, signals = waveform.read(Path(folder) / "overload.txt")
+    if len(signals) != len(SIGNALS):
+        raise WaveformError(f"overload.txt holds {len(signals)} signals, not {len(SIGNALS)}")
+    if time[-1] < t_stop * (1 - 1e-6):
+        raise WaveformError(f"overload.txt ends at {time[-1]:.4g} s, before {t_stop:.4g} s")
+    gain = step_gain(time, signals[0], signals[1], t_gain, GAIN_SETTLE, GAIN_SPAN)
+    if not np.isfinite(gain) or gain <= 1:
+        raise WaveformError(f"gain {gain:.4g} is no gain of the channel")
+    yield "gain", gain
+
     shifts, errors, peaks = [], [], []
-    for name in CASES:
-        time, signals = waveform.read(Path(folder) / f"case{name[-1]}.txt")
-        if len(signals) != len(SIGNALS):
-            raise WaveformError(f"case{name[-1]}.txt holds {len(signals)} signals, not {len(SIGNALS)}")
-        if time[-1] < t_stop * (1 - 1e-6):
-            raise WaveformError(f"case{name[-1]}.txt ends at {time[-1]:.4g} s, before {t_stop:.4g} s")
-        shift, cm, peak, gain = case_figures(time, signals, t_over, t_length, t_gain, vdd)
+    for name, start in zip(CASES, starts):
+        shift, cm, peak, above = case_figures(time, signals, start, t_length, gain, vdd)
         yield f"shift_{name}_mv", shift
         yield f"cm_{name}_mv", cm
         yield f"held_peak_{name}_v", peak
-        yield f"gain_{name}", gain
+        yield f"held_above_{name}_ns", above * 1e9
         shifts.append(shift)
         errors.append(cm)
         peaks.append(peak)

@@ -8,6 +8,7 @@ from measure.post import parameters
 from measure.waveform import WaveformError
 
 RUN = Path(__file__).parent / "cases" / "overload_run"
+REVERSED = Path(__file__).parent / "cases" / "overload_reversed"
 
 
 def figures(folder):
@@ -23,60 +24,59 @@ def run(tmp_path):
 
 def test_known_shifts_and_common_modes():
     found = figures(RUN)
+    assert found["gain"] == pytest.approx(8.0, rel=1e-3)
     for name, shift, cm in (("step_1", 0.5, -20), ("step_2", -2.0, 30), ("step_3", 0.25, -60),
-                            ("step_4", 1.5, 10), ("burst_5", -0.1, 5)):
+                            ("step_4", 1.5, 10), ("burst_5", -0.1, 5), ("burst_6", 0.3, -8)):
         assert found[f"shift_{name}_mv"] == pytest.approx(shift, abs=0.01)
         assert found[f"cm_{name}_mv"] == pytest.approx(cm, abs=0.1)
-        assert found[f"gain_{name}"] == pytest.approx(8.0, rel=1e-3)
     assert found["shift_mv"] == pytest.approx(-2.0, abs=0.01)
     assert found["cm_mv"] == pytest.approx(60, abs=0.1)
-    assert found["held_margin_mv"] == pytest.approx(20, abs=0.1)
+    assert found["held_margin_mv"] == pytest.approx(-200, abs=0.1)
+    assert found["held_above_burst_6_ns"] == pytest.approx(100, abs=0.01)
+    for name in ("step_1", "step_2", "step_3", "step_4", "burst_5"):
+        assert found[f"held_above_{name}_ns"] == 0
 
 
-def test_worst_in_both_orders(run):
-    one = figures(run)
-    for first, second in (("case1.txt", "case2.txt"), ("case3.txt", "case4.txt")):
-        a, b = (run / first).read_text(), (run / second).read_text()
-        (run / first).write_text(b)
-        (run / second).write_text(a)
-    other = figures(run)
-    assert other["shift_step_1_mv"] == pytest.approx(-2.0, abs=0.01)
-    assert other["cm_step_4_mv"] == pytest.approx(-60, abs=0.1)
+def test_worst_in_both_orders():
+    one, other = figures(RUN), figures(REVERSED)
+    assert other["shift_step_1_mv"] == pytest.approx(0.3, abs=0.01)
+    assert other["held_above_step_1_ns"] == pytest.approx(100, abs=0.01)
+    assert other["cm_burst_6_mv"] == pytest.approx(-20, abs=0.1)
     for name in ("shift_mv", "cm_mv", "held_margin_mv"):
         assert other[name] == pytest.approx(one[name])
 
 
 def test_shift_takes_the_channel_gain(run):
     # the same output over a 4 mV input step in place of 5 mV is a gain of 10, so the shift reads 8/10 of itself
-    path = run / "case2.txt"
+    path = run / "overload.txt"
     rows = []
     for line in path.read_text().splitlines():
         if line.startswith("#"):
             rows.append(line)
             continue
         values = [float(word) for word in line.split()]
-        if values[0] > 6.5e-6:
+        if values[0] > 29.0e-6:
             values[1] -= 1e-3
         rows.append(" ".join(f"{value:.8e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
     assert figures(run)["shift_step_2_mv"] == pytest.approx(-1.6, abs=0.01)
 
 
-def test_missing_case_raises(run):
-    (run / "case5.txt").unlink()
+def test_missing_waveform_raises(run):
+    (run / "overload.txt").unlink()
     with pytest.raises(WaveformError):
         figures(run)
 
 
-def test_garbled_case_raises(run):
-    path = run / "case3.txt"
+def test_garbled_waveform_raises(run):
+    path = run / "overload.txt"
     path.write_text(path.read_text().replace("e-06", "e-0x", 1))
     with pytest.raises(WaveformError):
         figures(run)
 
 
-def test_case_with_a_signal_short_raises(run):
-    path = run / "case1.txt"
+def test_waveform_with_a_signal_short_raises(run):
+    path = run / "overload.txt"
     lines = [line if line.startswith("#") else " ".join(line.split()[:6]) for line in path.read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(WaveformError):
@@ -89,7 +89,7 @@ def test_valid_low_in_a_window_raises(run):
     for line in path.read_text().splitlines():
         if not line.startswith("#"):
             values = [float(word) for word in line.split()]
-            if 5.0e-6 < values[0] < 5.5e-6:
+            if 15.0e-6 < values[0] < 15.5e-6:
                 values[3] = 0.0
             line = " ".join(f"{value:.8e}" for value in values)
         rows.append(line)
@@ -99,13 +99,20 @@ def test_valid_low_in_a_window_raises(run):
 
 
 def test_deck_without_its_parameters_raises(run):
-    (run / "run.sp").write_text(".param vdd=1.8 t_over=2.2e-6\n")
+    (run / "run.sp").write_text(".param vdd=1.8 t_first=2.2e-6\n")
     with pytest.raises(WaveformError):
         figures(run)
 
 
 def test_gain_step_inside_the_window_after_raises(run):
     table = parameters(run)
-    table["t_gain"] = table["t_over"] + table["t_length"] + 1.1e-6
+    table["t_gain"] = table["t_first"] + 5 * table["t_period"] + table["t_length"] + 1.1e-6
     with pytest.raises(WaveformError):
+        dict(overload.figures(run, table))
+
+
+def test_overloads_too_close_raise(run):
+    table = parameters(run)
+    table["t_period"] = table["t_length"] + 1.2e-6
+    with pytest.raises(WaveformError, match="next overload"):
         dict(overload.figures(run, table))

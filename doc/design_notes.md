@@ -342,6 +342,42 @@ The same points and seeds, with the pulse clock and with the event-driven clock 
 | hd3.hd3_dbc | tt | -69.09 | -69.09 | -45 dBc |
 | power.power_mw | tt | 4.300 | 4.300 | 6 mW |
 
+## Time step and tolerance
+
+A floating node keeps its charge in ngspice only as well as the time step and the tolerances resolve the signals around it, so a held-offset figure can move with the step when nothing in the circuit does. The overload bench showed it first. A 0.3 V per side burst at 15 MHz, run on the bench's own settings (largest step 20 ns, reltol 1e-3), moved the held offset by 0.22 mV at ss -40 C 1.71 V, and a copy with that case alone moved C_IN's held difference by 0.36 mV. With a 2 ns step and reltol 1e-5 the same copy moved it by 0.0001 mV.
+
+Every transient bench whose figure rests on C_IN or C_OUT now takes two parameters, step_cut (its largest step is divided by it) and rel_tol, and `make convergence` runs each one at its worst corner twice: with its own settings and with step_cut = 4 and rel_tol = 1e-5. A figure has converged when it moves by less than a tenth of its distance to its limit (the nearer of the two runs), and a held offset (offset, droop, null and the overload shifts) also by less than 0.05 mV input-referred. The table below is rewritten by each run of the target, failures included.
+
+<!-- convergence begin -->
+Written by `make convergence` (python3 -m measure.convergence) on c554066 with uncommitted changes, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders.
+
+| Bench | Point | Figure | Own settings | Step / 4, reltol 1e-5 | Move | Allowed | Converged | CPU s own | CPU s tight |
+|---|---|---|---|---|---|---|---|---|---|
+| offset | ff_temp_85.0_sample_1 | offset_mv | -0.0708848 | -0.070827 | +5.78e-05 | 0.05 | yes | 12.1 | 28.0 |
+| offset | ff_temp_85.0_sample_2 | offset_mv | 0.0101286 | 0.00992178 | -0.000207 | 0.05 | yes |  |  |
+| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000178162 | -0.000178665 | -5.03e-07 | 0.05 | yes | 14.0 | 27.0 |
+| droop | ff_temp_85.0_sample_2 | droop_mv | 7.39844e-05 | 7.41429e-05 | +1.59e-07 | 0.05 | yes |  |  |
+| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473695 | 0.00480311 | +6.62e-05 | 0.5 | yes | 4.6 | 8.2 |
+| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.763 | 17.764 | +0.001 | 0.126 | yes | 6.5 | 17.0 |
+| channel | ff_temp_-40.0_vdd_1.71 | null_mv | 0.000403865 | 0.000403021 | -8.44e-07 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes | 55.6 | 108.3 |
+| overload | ss_temp_-40.0_vdd_1.71 | cm_mv | 14.755 | 14.7626 | +0.0076 | 8.52 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_mv | -0.000750688 | -0.000367702 | +0.000383 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_mv | 0.000750386 | 0.00038188 | -0.000369 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_3_mv | 0.000493788 | -0.00109916 | -0.00159 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_mv | -7.25906e-05 | 0.000692949 | +0.000766 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_mv | 0.00057303 | -2.76873e-05 | -0.000601 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes |  |  |
+| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 15.4806 | 15.4588 | -0.0218 | 8.45 | yes | 55.0 | 122.7 |
+| cm_step | ss_temp_-40.0_vdd_1.71 | settle_mv | 6.97621e-05 | 6.98785e-05 | +1.16e-07 | 0.5 | yes |  |  |
+| cm_step | ss_temp_-40.0_vdd_1.71 | gain_db | 18.1464 | 18.1464 | +0 | 0.135 | yes |  |  |
+| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 64.2948 | 64.2041 | -0.0907 | 3.57 | yes | 34.9 | 104.4 |
+| startup | ss_temp_-40.0_vdd_1.71 | first_hold_db | 18.1295 | 18.1317 | +0.0022 | 0.137 | yes |  |  |
+| hd3 | tt | hd3_dbc | -67.8919 | -67.8799 | +0.012 | 2.29 | yes | 12.1 | 38.7 |
+
+Result: 21 of 21 figures converged.
+<!-- convergence end -->
+
 ## Crossed corners
 
 The short benches (ac, noise, stability, settle, cm_kick and startup) ran outside CI at four crossings that the locked corners leave out: slow transistors with low resistors and capacitors (ss_low_rc, 1.71 V, -40 C), fast transistors with high ones (ff_high_rc, 1.89 V, 85 C), and the skewed processes sf and fs (1.8 V, 27 C), each at both supply and temperature ends (`make crossed`, 64 runs, 25 min of wall time on two cores). Every row held. The least margins were a start-up common-mode error of 80.9 mV at ff_high_rc -40 C 1.71 V (limit 100 mV), a bandwidth of 32.9 MHz and a noise of 8.67 nV/rtHz at ff_high_rc 85 C 1.71 V, a CMFB margin of 55.0 degrees at ss_low_rc -40 C 1.71 V, and a transconductor CM margin of 57.7 degrees at ff_high_rc -40 C 1.89 V. The headroom bench at 1.71 V and both temperature ends (schematic) found every device that must saturate in saturation, but below the plan's 100 mV budget in a few places: the transconductor CM loop's XMC3 and XMC4 with 52 mV and XMC1 and XMC2 with 99 mV at sf -40 C, XMT with 56 mV at ss_low_rc 85 C, the bias block's XME1 with 84 mV at sf -40 C, and its XME5 with 92 to 96 mV at fs and at ss_low_rc 85 C. No row depends on that budget, so nothing was changed.
