@@ -218,3 +218,23 @@ A review of the built channel ran short cases that no row covered, on the netlis
      - moderate
      - The settle and startup benches also print each output against vdd/2 (out_cm_mv).
      - settle bench: outputs 7.5 to 14.8 mV below vdd/2 1.0 us after the reset starts, over the twelve points. startup bench: outputs 9.5 to 64.7 mV below vdd/2 at the end of each start, the most after the fast ramp at ss -40 C 1.71 V, which the startup row (64.2 mV against 100) also sees. The cm_step rows hold the output common mode after a step.
+
+Review of the overload and common-mode repairs
+----------------------------------------------
+
+A review of the overload and common-mode repairs ran cases outside the benches on the landed netlists (extracted amp_core, the other blocks as schematics): source common-mode steps of -0.9, -0.3, +0.3 and +0.9 V 10 ns before a nominal reset, and overloads of up to 0.5 V per side for 20 us and bursts of 0.3 V per side at 2 and 15 MHz. All held but one figure, and that one was the bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - H1
+     - The overload deck with a burst of 0.3 V per side at 15 MHz for 3 us, ss -40 C 1.71 V, read a held-offset shift of 0.22 mV on its own settings (largest step 20 ns, reltol 1e-3). A copy with that case alone moved C_IN's held difference by 0.36 mV, and by 0.0001 mV with a 2 ns step and reltol 1e-5. The integrator's charge error on the floating nodes, not the circuit.
+     - moderate
+     - Every transient bench whose figure rests on C_IN or C_OUT (offset, droop, settle, channel, overload, cm_step, startup, hd3) takes step_cut and rel_tol, and `make convergence` reruns each at its worst corner with a quarter of the largest step and reltol 1e-5. The overload bench gains a 20 MHz burst of 0.3 V per side. Its error came from the tolerance, not the step, so the bench runs its six overloads one after another in one channel at reltol 1e-4. The startup bench's rail start, which could not run at a tighter tolerance, holds its nodes at the ramping supply through switches.
+     - `make convergence` (design notes, Time step and tolerance): every figure of the eight benches converged, the 20 MHz shift by 0.0033 mV (-0.0052 against -0.0019 mV at ss -40 C 1.71 V). Own rows overload_shift and overload_cm at every corner and end with the 20 MHz case (whole run below). The held node spends 842 ns of the 20 MHz burst above vdd + 0.1 V at ss -40 C 1.71 V, with S_OUT off.

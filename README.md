@@ -118,6 +118,7 @@ Runs too long for CI, and the design aids, are make targets whose results are re
 | `make characterise-steps` | offset over 30 mismatch samples after source common-mode steps of +1.2 and -1.2 V before a nominal reset, ss -40 C 1.71 V |
 | `make characterise-rejection` | supply and source common-mode rejection at 100 kHz, 1 MHz and 10 MHz over 10 mismatch samples at tt and ff 85 C 1.89 V (rejection bench) |
 | `python3 -m measure.cputime build/signoff/frame_null` | runs and CPU seconds per bench of a whole run, from its run folders |
+| `make convergence` | each transient bench whose figure rests on C_IN or C_OUT at its worst corner, with its own settings and with a quarter of its largest step and reltol 1e-5, into a table in the design notes |
 | `make crossed` | the short benches at crossed corners (corners/crossed.toml): ss transistors with low passives, ff with high passives, sf and fs, each at both supply and temperature ends |
 
 The planted faults are patches in tests/faults/ that `signoff run` applies to a copy, each caught by a row:

@@ -156,17 +156,17 @@ In the hold the driver gate dp sits on C_OUT and follows the OTA output, dp = vr
 
 ### Overload bench
 
-The overload bench runs five channels on one co-simulated sequencer. Each is nulled on 10 mV of DC and overloaded for 3 us in the hold, by steps of +100, -100, +300 and -300 mV per side and by a 2 MHz burst of 200 mV per side. Each channel reads its held offset in quiet windows before the overload and 1.0 to 1.2 us after it, refers the shift to the input with a 2.5 mV per side step at the end of the run, and reads its output common mode against vdd/2 over 0.9 to 1.1 us after the overload. The measurement checks that valid stays high from the first window to the last.
+The overload bench nulls one channel on 10 mV of DC and then overloads it six times in the hold of one chirp, 3 us each and 4.5 us apart: steps of +100, -100, +300 and -300 mV per side, a 2 MHz burst of 200 mV per side and a 20 MHz burst of 300 mV per side. It reads the held offset in quiet windows before each overload and 1.0 to 1.2 us after it, refers each shift to the input with a 2.5 mV per side step after the last overload, and reads the output common mode against vdd/2 over 0.9 to 1.1 us after each overload. The measurement checks that valid stays high from the first window to the last, and that no window runs into the next overload. Until the 20 MHz burst came, the bench ran five channels side by side in one transient, one overload each (Time step and tolerance, below, says why it changed).
 
 | Figure | Meaning |
 |---|---|
-| shift_mv | shift of the held offset, input-referred, the worst of the five cases (signed) |
+| shift_mv | shift of the held offset, input-referred, the worst of the six cases (signed) |
 | cm_mv | output common mode 1 us after the overload, off vdd/2, the worst case |
 | held_margin_mv | vdd less the highest driver gate during and after the overloads (negative once a gate passes the rail) |
 
-The same figures per case carry the case's name (shift_step_3_mv, cm_burst_5_mv and so on).
+The same figures per case carry the case's name (shift_step_3_mv, cm_burst_5_mv and so on), and held_above_burst_6_ns and the like give the time that the higher held node spends above vdd + 0.1 V during and after each overload.
 
-The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s was not reached. With the event-driven clock of chirp.spice a run took a median of 45 s in the whole CI run of b5edd2c.
+The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s was not reached. With the event-driven clock of chirp.spice a run took a median of 45 s in the whole CI run of b5edd2c. The one channel with six overloads at reltol 1e-4 takes 58.6 s at ss -40 C 1.71 V.
 
 ### Limiter
 
@@ -344,23 +344,23 @@ The same points and seeds, with the pulse clock and with the event-driven clock 
 
 ## Time step and tolerance
 
-A floating node keeps its charge in ngspice only as well as the time step and the tolerances resolve the signals around it, so a held-offset figure can move with the step when nothing in the circuit does. The overload bench showed it first. A 0.3 V per side burst at 15 MHz, run on the bench's own settings (largest step 20 ns, reltol 1e-3), moved the held offset by 0.22 mV at ss -40 C 1.71 V, and a copy with that case alone moved C_IN's held difference by 0.36 mV. With a 2 ns step and reltol 1e-5 the same copy moved it by 0.0001 mV.
+A floating node keeps its charge in ngspice only as well as the time step and the tolerances resolve the signals around it, so a held-offset figure can move with the step when nothing in the circuit does. The overload bench showed it first (design review, H1). A 0.3 V per side burst at 15 MHz, run on the bench's own settings (largest step 20 ns, reltol 1e-3), moved the held offset by 0.22 mV at ss -40 C 1.71 V, and a copy with that case alone moved C_IN's held difference by 0.36 mV. With a 2 ns step and reltol 1e-5 the same copy moved it by 0.0001 mV.
 
 Every transient bench whose figure rests on C_IN or C_OUT now takes two parameters, step_cut (its largest step is divided by it) and rel_tol, and `make convergence` runs each one at its worst corner twice: with its own settings and with step_cut = 4 and rel_tol = 1e-5. A figure has converged when it moves by less than a tenth of its distance to its limit (the nearer of the two runs), and a held offset (offset, droop, null and the overload shifts) also by less than 0.05 mV input-referred. The table below is rewritten by each run of the target, failures included.
 
 <!-- convergence begin -->
-Written by `make convergence` (python3 -m measure.convergence) on c554066 with uncommitted changes, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders.
+Written by `make convergence` (python3 -m measure.convergence) on e9a1abe, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders, summed over its samples, with several runs sharing the machine.
 
 | Bench | Point | Figure | Own settings | Step / 4, reltol 1e-5 | Move | Allowed | Converged | CPU s own | CPU s tight |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | ff_temp_85.0_sample_1 | offset_mv | -0.0708848 | -0.070827 | +5.78e-05 | 0.05 | yes | 12.1 | 28.0 |
+| offset | ff_temp_85.0_sample_1 | offset_mv | -0.0708848 | -0.070827 | +5.78e-05 | 0.05 | yes | 12.9 | 29.1 |
 | offset | ff_temp_85.0_sample_2 | offset_mv | 0.0101286 | 0.00992178 | -0.000207 | 0.05 | yes |  |  |
-| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000178162 | -0.000178665 | -5.03e-07 | 0.05 | yes | 14.0 | 27.0 |
+| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000178162 | -0.000178665 | -5.03e-07 | 0.05 | yes | 18.2 | 39.9 |
 | droop | ff_temp_85.0_sample_2 | droop_mv | 7.39844e-05 | 7.41429e-05 | +1.59e-07 | 0.05 | yes |  |  |
-| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473695 | 0.00480311 | +6.62e-05 | 0.5 | yes | 4.6 | 8.2 |
-| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.763 | 17.764 | +0.001 | 0.126 | yes | 6.5 | 17.0 |
+| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473695 | 0.00480311 | +6.62e-05 | 0.5 | yes | 5.8 | 16.2 |
+| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.763 | 17.764 | +0.001 | 0.126 | yes | 10.8 | 22.7 |
 | channel | ff_temp_-40.0_vdd_1.71 | null_mv | 0.000403865 | 0.000403021 | -8.44e-07 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes | 55.6 | 108.3 |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes | 63.8 | 128.9 |
 | overload | ss_temp_-40.0_vdd_1.71 | cm_mv | 14.755 | 14.7626 | +0.0076 | 8.52 | yes |  |  |
 | overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_mv | -0.000750688 | -0.000367702 | +0.000383 | 0.05 | yes |  |  |
 | overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_mv | 0.000750386 | 0.00038188 | -0.000369 | 0.05 | yes |  |  |
@@ -368,15 +368,42 @@ Written by `make convergence` (python3 -m measure.convergence) on c554066 with u
 | overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_mv | -7.25906e-05 | 0.000692949 | +0.000766 | 0.05 | yes |  |  |
 | overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_mv | 0.00057303 | -2.76873e-05 | -0.000601 | 0.05 | yes |  |  |
 | overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes |  |  |
-| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 15.4806 | 15.4588 | -0.0218 | 8.45 | yes | 55.0 | 122.7 |
+| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 15.4806 | 15.4588 | -0.0218 | 8.45 | yes | 59.5 | 116.7 |
 | cm_step | ss_temp_-40.0_vdd_1.71 | settle_mv | 6.97621e-05 | 6.98785e-05 | +1.16e-07 | 0.5 | yes |  |  |
 | cm_step | ss_temp_-40.0_vdd_1.71 | gain_db | 18.1464 | 18.1464 | +0 | 0.135 | yes |  |  |
-| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 64.2948 | 64.2041 | -0.0907 | 3.57 | yes | 34.9 | 104.4 |
+| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 64.2948 | 64.2041 | -0.0907 | 3.57 | yes | 29.6 | 131.6 |
 | startup | ss_temp_-40.0_vdd_1.71 | first_hold_db | 18.1295 | 18.1317 | +0.0022 | 0.137 | yes |  |  |
-| hd3 | tt | hd3_dbc | -67.8919 | -67.8799 | +0.012 | 2.29 | yes | 12.1 | 38.7 |
+| hd3 | tt | hd3_dbc | -67.8919 | -67.8799 | +0.012 | 2.29 | yes | 10.0 | 41.3 |
 
 Result: 21 of 21 figures converged.
 <!-- convergence end -->
+
+### The overload bench in one chirp
+
+The 20 MHz burst of 0.3 V per side was first added as a sixth channel beside the other five in the bench's one transient. That run took 312 s of CPU at ss -40 C 1.71 V, against 45 s for the five channels before, because the burst held every channel's time step near 0.6 ns for 3 us. Its held offset moved by -0.047 mV on the bench's settings and by +0.0003 mV with a quarter of the step and reltol 1e-5, which took 1170 s.
+
+A copy with the 20 MHz channel alone showed where the error comes from (ngspice on the run folder's deck, ss -40 C 1.71 V, extracted amp_core):
+
+| Settings | Shift of the held offset | CPU s | Time points |
+|---|---|---|---|
+| largest step 20 ns, reltol 1e-3 | -0.0561 mV | 21.2 | 5584 |
+| largest step 5 ns, reltol 1e-3 | -0.0578 mV | 19.5 | 6189 |
+| 20 ns, reltol 1e-3, Gear | +0.0128 mV | 25.7 | 7765 |
+| 20 ns, reltol 1e-4 | -0.0105 mV | 38.3 | 12340 |
+| 20 ns, reltol 1e-5 | -0.0026 mV | 68.4 | 25661 |
+| 5 ns, reltol 1e-5 | -0.0030 mV | 69.8 | 26164 |
+
+The truncation error already holds the step near 0.6 ns through the burst, so a smaller largest step changes nothing, and the error comes from the tolerance. The tolerance can't be tightened for the burst alone: an `option reltol` given between `stop` and `resume` does not take effect in the resumed analysis (a test deck with an RC and a sine). The bench therefore runs one channel through one chirp in which the six overloads follow each other 4.5 us apart, at reltol 1e-4. Each overload's windows end before the next one starts, which the measurement checks, and one gain step after the last serves all six. A run takes 58.6 s at ss -40 C 1.71 V (30 s at reltol 1e-3), and the 20 MHz shift reads -0.0052 mV against -0.0019 mV with a quarter of the step and reltol 1e-5. Each shift is a few microvolts, so every overload still starts from a nulled hold, and a chirp with six overloads is nearer to what a radar sees than six chirps with one each.
+
+### Held node above the rail in the 20 MHz burst
+
+In each cycle of the 20 MHz burst the held node passes vdd + 0.1 V for about 14 ns before the limiter pulls the OTA output back, about as long as it takes as a step starts (8 ns). In all it spends 842 ns of the 3 us above vdd + 0.1 V, peaking 0.34 V above vdd (held_above_burst_6_ns and held_margin_mv of the overload bench, ss -40 C 1.71 V, reltol 1e-4; 842 ns again with a quarter of the step and reltol 1e-5). The steps and the 2 MHz burst spend about 8 ns there, and only as they start. S_OUT's high-Vt PMOS stays below its threshold, and the held offset moves by a few microvolts, so the limiter was left as it is.
+
+### Failures met
+
+**The rail start could not run at a tighter tolerance.** The startup bench started its third channel with four common-mode nodes at vdd through an initial condition, while that channel's supply began its ramp at 0 V. The nodes then sat 1.7 V above n-wells at 0 V, and at reltol 1e-4 or 1e-5 ngspice stopped 10 ps into the run with "timestep too small", also with Gear integration, with itl4 = 100 and with a 0.1 ns print step. Switches now hold the nodes at the ramping supply until 0.1 us after the ramp ends, and then let go, so the loops pull them from the full rail once the bias is up. The row's figure moved from 64.18 to 64.29 mV (ss -40 C 1.71 V, the fast ramp), and the rail start's own outputs from -15.75 to -15.69 mV against vdd/2.
+
+**Two time points printed alike.** At a largest step of 0.25 ns the hd3 bench ended with two time points less than a femtosecond apart, which ten digits print alike, and its post refused the waveform. The bench writes fifteen digits.
 
 ## Crossed corners
 
