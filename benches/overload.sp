@@ -18,9 +18,9 @@ FRAME-NULL overload: held offset and output common mode after overloads in the c
 .csparam t_stop={t_stop}
 
 * largest step and tolerance, cut by make convergence
-* reltol is 1e-4, because at 1e-3 the 20 MHz burst moved the held offset by 0.05 mV of
-* integration error (make convergence).
-.param step_cut=1 rel_tol=1e-4
+* reltol is 1e-5, because the 20 MHz burst leaves an integration error on the held nodes that
+* only the tolerance cuts: 0.40 mV at 1e-3 and 0.10 mV at 1e-4 (ff 85 C 1.71 V).
+.param step_cut=1 rel_tol=1e-5
 .csparam max_step={20n/step_cut} rel_tol={rel_tol}
 
 * The reset comes early and the clock stops four cycles after valid rises, because the hold

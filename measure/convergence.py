@@ -39,6 +39,10 @@ class Bench:
     figures: tuple
     samples: int = 0
 
+    def folder(self, out):
+        """The bench's own folder under out, one for each point."""
+        return Path(out) / "_".join([self.name, self.corner] + [f"{value:g}" for _, value in self.at])
+
     def label(self):
         words = [self.corner] + [f"{value:g} {'C' if name == 'temp' else 'V'}" for name, value in self.at]
         if self.samples:
@@ -46,7 +50,11 @@ class Bench:
         return " ".join(words)
 
 
-# The worst corner of each bench's rows in the last whole run. signoff sim runs no fewer than
+OVERLOAD_FIGURES = ((Figure("shift_mv", "overload_shift", held=True), Figure("cm_mv", "overload_cm"))
+                    + tuple(Figure(f"shift_{case}_mv", "overload_shift", held=True) for case in OVERLOAD_CASES))
+
+# The worst corner of each bench's rows in the last whole run. The overload bench runs at the
+# worst point of its common mode and at that of its shift on the tolerance before this one. signoff sim runs no fewer than
 # two mismatch samples, so the offset and droop benches judge two.
 BENCHES = (
     Bench("offset", "ff", (("temp", 85),), (Figure("offset_mv", "offset", held=True),), samples=2),
@@ -54,9 +62,8 @@ BENCHES = (
     Bench("settle", "ss", (("temp", -40), ("vdd", 1.89)), (Figure("settle_mv", "settling"),)),
     Bench("channel", "ff", (("temp", -40), ("vdd", 1.71)),
           (Figure("tone_db", "channel_tone"), Figure("null_mv", "channel_null", held=True))),
-    Bench("overload", "ss", (("temp", -40), ("vdd", 1.71)),
-          (Figure("shift_mv", "overload_shift", held=True), Figure("cm_mv", "overload_cm"))
-          + tuple(Figure(f"shift_{case}_mv", "overload_shift", held=True) for case in OVERLOAD_CASES)),
+    Bench("overload", "ss", (("temp", -40), ("vdd", 1.71)), OVERLOAD_FIGURES),
+    Bench("overload", "ff", (("temp", 85), ("vdd", 1.71)), OVERLOAD_FIGURES),
     Bench("cm_step", "ss", (("temp", -40), ("vdd", 1.71)),
           (Figure("cm_err_mv", "cm_step_cm"), Figure("settle_mv", "cm_step_settle"), Figure("gain_db", "cm_step_gain"))),
     Bench("startup", "ss", (("temp", -40), ("vdd", 1.71)),
@@ -199,12 +206,12 @@ def main(argv=None):
     # the longest runs first, so the pool ends together
     jobs.sort(key=lambda job: job[0].name not in ("overload", "startup", "hd3"))
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        list(pool.map(lambda job: simulate(job[0], out / job[0].name / ("tight" if job[1] else "own"), job[1]), jobs))
+        list(pool.map(lambda job: simulate(job[0], job[0].folder(out) / ("tight" if job[1] else "own"), job[1]), jobs))
 
     results = []
     for bench in chosen:
         try:
-            results.append((bench, judge(bench, out / bench.name / "own", out / bench.name / "tight", specs)))
+            results.append((bench, judge(bench, bench.folder(out) / "own", bench.folder(out) / "tight", specs)))
         except (ConvergenceError, cputime.RunFolderError) as error:
             results.append((bench, str(error)))
 
