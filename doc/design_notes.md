@@ -166,7 +166,7 @@ The overload bench nulls one channel on 10 mV of DC and then overloads it six ti
 
 The same figures per case carry the case's name (shift_step_3_mv, cm_burst_5_mv and so on), and held_above_burst_6_ns and the like give the time that the higher held node spends above vdd + 0.1 V during and after each overload.
 
-The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s was not reached. With the event-driven clock of chirp.spice a run took a median of 45 s in the whole CI run of b5edd2c. The one channel with six overloads at reltol 1e-4 takes 58.6 s at ss -40 C 1.71 V.
+The reset comes at 0.2 us and the clock stops four cycles after valid rises. Before that the clock edges took three quarters of the time steps. One run takes 64 s of CPU (tt 27 C 1.8 V, extracted core, `signoff sim` under /usr/bin/time). Most of it is device evaluation of the five extracted cores: in a trial run at ff 85 C 1.89 V, ngspice's rusage gave 32 s of matrix loading in 49 s of analysis. Trapezoidal integration took 15 % less than Gear, and clock edges of 2 ns in place of 100 ps saved only 3 s, so the plan's 40 s was not reached. With the event-driven clock of chirp.spice a run took a median of 45 s in the whole CI run of b5edd2c. The one channel with six overloads at reltol 1e-5 took 112 s at ss -40 C 1.71 V in `make convergence`, seven runs at a time (Time step and tolerance, below).
 
 ### Limiter
 
@@ -349,33 +349,41 @@ A floating node keeps its charge in ngspice only as well as the time step and th
 Every transient bench whose figure rests on C_IN or C_OUT now takes two parameters, step_cut (its largest step is divided by it) and rel_tol, and `make convergence` runs each one at its worst corner twice: with its own settings and with step_cut = 4 and rel_tol = 1e-5. A figure has converged when it moves by less than a tenth of its distance to its limit (the nearer of the two runs), and a held offset (offset, droop, null and the overload shifts) also by less than 0.05 mV input-referred. The table below is rewritten by each run of the target, failures included.
 
 <!-- convergence begin -->
-Written by `make convergence` (python3 -m measure.convergence) on e9a1abe, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders, summed over its samples, with several runs sharing the machine.
+Written by `make convergence` (python3 -m measure.convergence) on 51715ef, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders, summed over its samples, with several runs sharing the machine.
 
 | Bench | Point | Figure | Own settings | Step / 4, reltol 1e-5 | Move | Allowed | Converged | CPU s own | CPU s tight |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | ff_temp_85.0_sample_1 | offset_mv | -0.0708848 | -0.070827 | +5.78e-05 | 0.05 | yes | 12.9 | 29.1 |
+| offset | ff_temp_85.0_sample_1 | offset_mv | -0.0708848 | -0.070827 | +5.78e-05 | 0.05 | yes | 16.3 | 43.6 |
 | offset | ff_temp_85.0_sample_2 | offset_mv | 0.0101286 | 0.00992178 | -0.000207 | 0.05 | yes |  |  |
-| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000178162 | -0.000178665 | -5.03e-07 | 0.05 | yes | 18.2 | 39.9 |
+| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000178162 | -0.000178665 | -5.03e-07 | 0.05 | yes | 18.0 | 30.1 |
 | droop | ff_temp_85.0_sample_2 | droop_mv | 7.39844e-05 | 7.41429e-05 | +1.59e-07 | 0.05 | yes |  |  |
-| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473695 | 0.00480311 | +6.62e-05 | 0.5 | yes | 5.8 | 16.2 |
-| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.763 | 17.764 | +0.001 | 0.126 | yes | 10.8 | 22.7 |
+| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473695 | 0.00480311 | +6.62e-05 | 0.5 | yes | 4.8 | 8.8 |
+| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.763 | 17.764 | +0.001 | 0.126 | yes | 6.2 | 16.0 |
 | channel | ff_temp_-40.0_vdd_1.71 | null_mv | 0.000403865 | 0.000403021 | -8.44e-07 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes | 63.8 | 128.9 |
-| overload | ss_temp_-40.0_vdd_1.71 | cm_mv | 14.755 | 14.7626 | +0.0076 | 8.52 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_mv | -0.000750688 | -0.000367702 | +0.000383 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_mv | 0.000750386 | 0.00038188 | -0.000369 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_3_mv | 0.000493788 | -0.00109916 | -0.00159 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_mv | -7.25906e-05 | 0.000692949 | +0.000766 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_mv | 0.00057303 | -2.76873e-05 | -0.000601 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_mv | -0.0051891 | -0.00189013 | +0.0033 | 0.05 | yes |  |  |
-| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 15.4806 | 15.4588 | -0.0218 | 8.45 | yes | 59.5 | 116.7 |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | -0.00273747 | -0.00189013 | +0.000847 | 0.05 | yes | 112.2 | 119.3 |
+| overload | ss_temp_-40.0_vdd_1.71 | cm_mv | 14.7624 | 14.7626 | +0.0002 | 8.52 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_mv | -0.000401279 | -0.000367702 | +3.36e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_mv | 0.000390241 | 0.00038188 | -8.36e-06 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_3_mv | -0.000746736 | -0.00109916 | -0.000352 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_mv | 0.000620386 | 0.000692949 | +7.26e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_mv | -7.71743e-06 | -2.76873e-05 | -2e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_mv | -0.00273747 | -0.00189013 | +0.000847 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_mv | -0.000586684 | 0.000605305 | +0.00119 | 0.05 | yes | 102.7 | 109.9 |
+| overload | ff_temp_85.0_vdd_1.71 | cm_mv | 8.88239 | 8.88184 | -0.00055 | 9.11 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_1_mv | -0.000529781 | -0.000452353 | +7.74e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_2_mv | 0.000486028 | 0.000474832 | -1.12e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_3_mv | -0.000586684 | -0.000571414 | +1.53e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_4_mv | 0.00043054 | 0.000605305 | +0.000175 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_burst_5_mv | 1.78635e-05 | 5.49713e-05 | +3.71e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_burst_6_mv | -0.00031056 | -0.000124716 | +0.000186 | 0.05 | yes |  |  |
+| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 15.4806 | 15.4588 | -0.0218 | 8.45 | yes | 43.6 | 105.7 |
 | cm_step | ss_temp_-40.0_vdd_1.71 | settle_mv | 6.97621e-05 | 6.98785e-05 | +1.16e-07 | 0.5 | yes |  |  |
 | cm_step | ss_temp_-40.0_vdd_1.71 | gain_db | 18.1464 | 18.1464 | +0 | 0.135 | yes |  |  |
-| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 64.2948 | 64.2041 | -0.0907 | 3.57 | yes | 29.6 | 131.6 |
+| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 64.2948 | 64.2041 | -0.0907 | 3.57 | yes | 36.6 | 127.8 |
 | startup | ss_temp_-40.0_vdd_1.71 | first_hold_db | 18.1295 | 18.1317 | +0.0022 | 0.137 | yes |  |  |
-| hd3 | tt | hd3_dbc | -67.8919 | -67.8799 | +0.012 | 2.29 | yes | 10.0 | 41.3 |
+| hd3 | tt | hd3_dbc | -67.8919 | -67.8799 | +0.012 | 2.29 | yes | 10.3 | 46.6 |
 
-Result: 21 of 21 figures converged.
+Result: 29 of 29 figures converged.
 <!-- convergence end -->
 
 ### The overload bench in one chirp
@@ -393,11 +401,26 @@ A copy with the 20 MHz channel alone showed where the error comes from (ngspice 
 | 20 ns, reltol 1e-5 | -0.0026 mV | 68.4 | 25661 |
 | 5 ns, reltol 1e-5 | -0.0030 mV | 69.8 | 26164 |
 
-The truncation error already holds the step near 0.6 ns through the burst, so a smaller largest step changes nothing, and the error comes from the tolerance. The tolerance can't be tightened for the burst alone: an `option reltol` given between `stop` and `resume` does not take effect in the resumed analysis (a test deck with an RC and a sine). The bench therefore runs one channel through one chirp in which the six overloads follow each other 4.5 us apart, at reltol 1e-4. Each overload's windows end before the next one starts, which the measurement checks, and one gain step after the last serves all six. A run takes 58.6 s at ss -40 C 1.71 V (30 s at reltol 1e-3), and the 20 MHz shift reads -0.0052 mV against -0.0019 mV with a quarter of the step and reltol 1e-5. Each shift is a few microvolts, so every overload still starts from a nulled hold, and a chirp with six overloads is nearer to what a radar sees than six chirps with one each.
+The truncation error already holds the step near 0.6 ns through the burst, so a smaller largest step changes nothing, and the error comes from the tolerance. The tolerance can't be tightened for the burst alone: an `option reltol` given between `stop` and `resume` does not take effect in the resumed analysis (a test deck with an RC and a sine). The bench therefore runs one channel through one chirp in which the six overloads follow each other 4.5 us apart. Each overload's windows end before the next one starts, which the measurement checks, and one gain step after the last serves all six. Each shift is a few microvolts, so every overload still starts from a nulled hold, and a chirp with six overloads is nearer to what a radar sees than six chirps with one each. On one core of this machine, at tt -40 C 1.89 V with three other runs beside it, the five channels of the bench before took 85.5 s and the one channel at reltol 1e-4 took 73.1 s.
+
+**reltol 1e-4 was not enough at every point.** At reltol 1e-4 the bench read -0.0052 mV for the 20 MHz shift at ss -40 C 1.71 V, against -0.0019 mV with a quarter of the step and reltol 1e-5, and the first whole run (52613bb) met both rows at every point. But there the 20 MHz shift reached +0.098 mV at ff 85 C 1.71 V and -0.071 mV at tt -40 C 1.71 V, and a quarter of the step with reltol 1e-5 gave -0.0001 and -0.00003 mV at those points, so neither had converged. The run folder's deck at ff 85 C 1.71 V, rerun with ngspice alone, seven runs at a time:
+
+| Settings | 20 MHz shift | CPU s |
+|---|---|---|
+| reltol 1e-3 | +0.404 mV | 29.9 |
+| reltol 1e-3, Gear | -0.198 mV | 26.5 |
+| reltol 1e-4 | +0.098 mV | 56.4 |
+| reltol 1e-4, trtol 1 or 70 | +0.098 mV | 54.7 |
+| reltol 1e-4, chgtol 1e-17 | +0.029 mV | 107.2 |
+| reltol 1e-4, Gear | -0.0087 mV | 74.9 |
+| reltol 1e-5 | -0.0003 mV | 104.1 |
+| reltol 1e-5, largest step 5 ns | -0.0001 mV | |
+
+Gear at reltol 1e-4 read +0.020 mV at tt -40 C 1.71 V and +0.024 mV at ss -40 C 1.71 V, where the tight runs read 0.000 and -0.002 mV, so it would pass the convergence test by half its allowance and still carry most of its figure as error. The bench runs at reltol 1e-5 with trapezoidal integration.
 
 ### Held node above the rail in the 20 MHz burst
 
-In each cycle of the 20 MHz burst the held node passes vdd + 0.1 V for about 14 ns before the limiter pulls the OTA output back, about as long as it takes as a step starts (8 ns). In all it spends 842 ns of the 3 us above vdd + 0.1 V, peaking 0.34 V above vdd (held_above_burst_6_ns and held_margin_mv of the overload bench, ss -40 C 1.71 V, reltol 1e-4; 842 ns again with a quarter of the step and reltol 1e-5). The steps and the 2 MHz burst spend about 8 ns there, and only as they start. S_OUT's high-Vt PMOS stays below its threshold, and the held offset moves by a few microvolts, so the limiter was left as it is.
+In each cycle of the 20 MHz burst the held node passes vdd + 0.1 V for about 14 ns before the limiter pulls the OTA output back, about as long as it takes as a step starts (8 ns). In all it spends 842 ns of the 3 us above vdd + 0.1 V, peaking 0.34 V above vdd (held_above_burst_6_ns and held_margin_mv of the overload bench, ss -40 C 1.71 V, reltol 1e-4; 842 ns again with a quarter of the step and reltol 1e-5). That is the longest over the twelve points, and at ff 85 C 1.89 V it is 2.5 ns (first whole run, 52613bb). The steps and the 2 MHz burst spend about 8 ns there, and only as they start. S_OUT's high-Vt PMOS stays below its threshold, and the held offset moves by a few microvolts, so the limiter was left as it is.
 
 ### Failures met
 
