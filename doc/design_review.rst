@@ -23,7 +23,7 @@ First review
    * - R2
      - The output common mode is pinned by vref, so a latched CMFB or a dead transconductor CM loop passes a start-up row built on the output alone.
      - serious
-     - The startup figure is the worst of three common-mode errors (summing nodes and OTA outputs against vcm1, driver outputs against vdd/2), after a fast and a slow ramp from 0 V and a fast ramp with both CM loops started at the top rail by .ic, each followed by rst_n's release and one reset.
+     - The startup figure is the worst of three common-mode errors (summing nodes and OTA outputs against vcm1, driver outputs against vdd/2), after a fast and a slow ramp from 0 V and a fast ramp with both CM loops started at the top rail (by .ic at first; since the review of the overload and common-mode repairs, H1, switches hold them at the ramping supply until 0.1 us after the ramp), each followed by rst_n's release and one reset.
      - startup bench: cm_err_mv 9.2 to 19.8 mV over the corners, against 100 mV. The bench also fails unless a tone in each first hold has a gain of 16.5 to 19.5 dB (18.29 to 18.55 dB), which the project's own row startup_gain records.
    * - R3
      - With x = gm R_S free to move, the gain spread past 16.5 dB at ff 85 C.
@@ -236,5 +236,5 @@ A review of the overload and common-mode repairs ran cases outside the benches o
    * - H1
      - The overload deck with a burst of 0.3 V per side at 15 MHz for 3 us, ss -40 C 1.71 V, read a held-offset shift of 0.22 mV on its own settings (largest step 20 ns, reltol 1e-3). A copy with that case alone moved C_IN's held difference by 0.36 mV, and by 0.0001 mV with a 2 ns step and reltol 1e-5. The integrator's charge error on the floating nodes, not the circuit.
      - moderate
-     - Every transient bench whose figure rests on C_IN or C_OUT (offset, droop, settle, channel, overload, cm_step, startup, hd3) takes step_cut and rel_tol, and `make convergence` reruns each at its worst corner with a quarter of the largest step and reltol 1e-5. The overload bench gains a 20 MHz burst of 0.3 V per side. Its error came from the tolerance, not the step, so the bench runs its six overloads one after another in one channel at reltol 1e-4. The startup bench's rail start, which could not run at a tighter tolerance, holds its nodes at the ramping supply through switches.
-     - `make convergence` (design notes, Time step and tolerance): every figure of the eight benches converged, the 20 MHz shift by 0.0033 mV (-0.0052 against -0.0019 mV at ss -40 C 1.71 V). Own rows overload_shift and overload_cm at every corner and end with the 20 MHz case (whole run below). The held node spends 842 ns of the 20 MHz burst above vdd + 0.1 V at ss -40 C 1.71 V, with S_OUT off.
+     - Every transient bench whose figure rests on C_IN or C_OUT (offset, droop, settle, channel, overload, cm_step, startup, hd3) takes step_cut and rel_tol, and `make convergence` reruns each at its worst corner with a quarter of the largest step and reltol 1e-5. The overload bench gains a 20 MHz burst of 0.3 V per side. Its error came from the tolerance, not the step, so the bench runs its six overloads one after another in one channel at reltol 1e-5 (at 1e-4 the shift had not converged at ff 85 C 1.71 V). The startup bench's rail start, which could not run at a tighter tolerance, holds its nodes at the ramping supply through switches.
+     - `make convergence` (design notes, Time step and tolerance, run of 51715ef): every figure of the eight benches converged, the overload bench's at ss -40 C 1.71 V and ff 85 C 1.71 V, its 20 MHz shift by at most 0.0008 mV. Own rows overload_shift and overload_cm at every corner and end with the 20 MHz case, at reltol 1e-5: shift at most 0.009 mV, output common mode at most 14.8 mV off vdd/2 (whole run of 110ecfd). The held node spends up to 842 ns of the 20 MHz burst more than 0.1 V above vdd (ss -40 C 1.71 V), with S_OUT below its threshold.

@@ -18,7 +18,7 @@ The channel is built to survive what a radar does to it. An overload in the chir
 
 ## Results
 
-Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision b5edd2c (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
+Every figure below comes from the whole sign-off run of the frame_null configuration that `.ci/run` made on a clean clone of revision 110ecfd (`signoff run signoff/frame_null.toml`, as `make test` makes it, report in build/signoff/frame_null/report.json). Rows whose deck holds amp_core simulate its extracted layout (capacitance only, from `signoff extract`), and the bias, transconductor and driver stay schematic netlists with estimated wire loads. The offset and droop rows carry mismatch on both. The worst value over the corners is given, with the point where it falls. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistors and capacitors) and ff (1.89 V, 85 C, low resistors and capacitors), and each row runs every corner at both temperature ends (-40 and 85 C) and both supply ends (1.71 and 1.89 V) unless the table says otherwise. signoff's own table labels these rows "met on the schematic", because three of the four blocks are schematics; the cells.spice of each run folder holds the extracted amp_core.
 
 | Row | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -37,12 +37,12 @@ Every figure below comes from the whole sign-off run of the frame_null configura
 | Phase margin, OTA differential loop (worse state) | 60 deg | 91.5 deg | ff -40 C 1.89 V | stability |
 | Phase margin, OTA CMFB | 45 deg | 53.7 deg | ff -40 C 1.71 V | stability |
 | Phase margin, transconductor CM loop | 45 deg | 61.5 deg | ss -40 C 1.71 V | stability |
-| Worst common-mode error after start-up | 100 mV | 64.2 mV | ss -40 C 1.71 V | startup |
+| Worst common-mode error after start-up | 100 mV | 64.3 mV | ss -40 C 1.71 V | startup |
 | Tone gain in the first hold after start-up (own row) | 16.5 to 19.5 dB | 17.76 to 18.22 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | startup |
 | Common-mode kicks of 20 uA to 1 mA, settling to 1 mV (own row) | 1 us | 0.18 us | ss 85 C 1.89 V | cm_kick |
 | Common-mode kicks, peak to peak of the last 100 ns (own row) | 0.05 mV | 0.002 mV | ff 85 C 1.89 V | cm_kick |
-| Held offset shift across a 3 us overload of up to 300 mV per side, input-referred (own row) | 1 mV | 0.009 mV | tt -40 C 1.71 V | overload |
-| Output common mode 1 us after the overload, against vdd/2 (own row) | 100 mV | 14.8 mV | ss -40 C 1.71 V | overload |
+| Held offset shift across each of six 3 us overloads of up to 300 mV per side, a 20 MHz burst among them, input-referred (own row) | 1 mV | 0.009 mV | tt -40 C 1.89 V | overload |
+| Output common mode 1 us after each overload, against vdd/2 (own row) | 100 mV | 14.8 mV | ss -40 C 1.71 V | overload |
 | Output common mode after a source common-mode step of up to 1.2 V before a 0.6 us reset, against vdd/2 (own row) | 100 mV | 15.5 mV | ss -40 C 1.71 V | cm_step |
 | Differential settling 1.0 us after that reset starts (own row) | 5 mV | 0.004 mV | ss -40 C 1.89 V | cm_step |
 | Gain in the hold after the step (own row) | 16.5 to 19.5 dB | 17.77 to 18.24 dB | ff 85 C 1.71 V to ss 85 C 1.89 V | cm_step |
@@ -53,9 +53,11 @@ Every figure below comes from the whole sign-off run of the frame_null configura
 | Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns or more | 13.37 ns | slow | flow |
 | Sequencer hold slack, slow and fast Liberty, 5 % derate | 0 ns or more | 0.117 ns | fast | flow |
 
-The eleven rows of the 30 dB mode are locked but not built yet. They stand in signoff/pending, and the run prints them as not measured.
+The eleven rows of the 30 dB mode and the six of the I/Q pair are locked but not built yet. They stand in signoff/pending, and the run prints them as not measured.
 
-The drawn core has a configuration of its own, signoff/amp_core.toml, which checks its layout (zero DRC errors in KLayout's deck and in Magic's full rules, and an LVS match) and holds one row on the extracted core: the OTA's differential phase margin through R2, at least 60 degrees, is 91.5 degrees at ff -40 C 1.89 V (core_loop bench, the channel's other blocks as schematic loads, whole run of b5edd2c). The cell is 384 by 447 um.
+The drawn core has a configuration of its own, signoff/amp_core.toml, which checks its layout (zero DRC errors in KLayout's deck and in Magic's full rules, and an LVS match) and holds one row on the extracted core: the OTA's differential phase margin through R2, at least 60 degrees, is 91.5 degrees at ff -40 C 1.89 V (core_loop bench, the channel's other blocks as schematic loads, whole run of 110ecfd). The cell is 384 by 447 um.
+
+The figures that rest on a held node (offset, droop, settling, the channel's null and tone, the overload shifts, the common-mode step rows, start-up and HD3) were checked against the time step at each bench's worst corner: `make convergence` reruns each bench there with a quarter of its largest step and reltol 1e-5, and every figure moved by less than a tenth of its distance to its limit, and every held offset by less than 0.05 mV (table in the design notes, run of 51715ef, overload at two points). The overload bench runs at reltol 1e-5 for that reason, because at 1e-3 its 20 MHz burst read 0.40 mV of integration error (ff 85 C 1.71 V). In that burst a held node spends up to 842 ns of the 3 us more than 0.1 V above vdd (ss -40 C 1.71 V), while S_OUT stays below its threshold and the held offset moves by microvolts.
 
 The residual and settling figures are small because the extracted core is nearly symmetric outside the mismatch runs. The settle bench also prints when each output enters its 5 mV band for good: the driver outputs by 0.31 us after the reset starts and the OTA outputs by 0.11 us (ss -40 C), against the 1.0 us of the row. The noise figure is an estimate from .noise in the hold state, with the held nodes tied through noiseless 100 Mohm resistors, because ngspice has no periodic noise analysis.
 
@@ -82,7 +84,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone of revision b5edd2c, with an empty HOME, took 6.8 minutes of wall time and 44.4 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 45 s) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. A 2-core machine needs roughly four times the wall time. A later clean-clone run of revision 1e935a9, which changed only documents and the code layout of two measurements, gave the same table of results and took 5.9 minutes and 37.9 CPU-minutes, with the same verdicts. So did a run of f5de2a1, which names the limiter's dp column by its spine and reuses an edge finder in the cm_step measurement (7.8 minutes and 43.3 CPU-minutes).
+On this machine's 8 cores `.ci/run` on a clean clone of revision 110ecfd, with an empty HOME, took 10.1 minutes of wall time and 67.9 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 2 minutes at reltol 1e-5) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. The machine of this run was slower than the one that timed the earlier runs: the cm_step bench of the revision before the change took 58 s at tt -40 C 1.89 V here, against a median of 28.5 s there. A 2-core machine needs roughly four times the wall time.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 

@@ -51,10 +51,10 @@ Process corners are tt, ss (with high resistors and capacitors) and ff (with low
 
 ## Electrical characteristics
 
-Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from. The whole run below is the one that `.ci/run` made on a clean clone of revision b5edd2c. The generator reads the run's report.json and refuses a run whose inputs differ from its checkout. The layout GDS is written without time stamps, so every build of a revision gives the same file.
+Min and max are the extremes over the corners, both temperature ends and both supply ends that each row runs, with the point where each falls. Typ is tt at 1.8 V and 27 C (droop, which the specification holds at 85 C, is typical at tt 85 C 1.8 V). Rows that run the channel simulate amp_core (the OTA with its auto-zero switches and capacitors) from its extracted layout, capacitance only, with the bias, transconductor and driver as schematics with estimated wire loads. The offset and droop rows carry mismatch, 30 and 10 samples. The noise row is an estimate from .noise in the hold state, because ngspice has no periodic noise analysis. The table is written by `make datasheet-table`, and its first line names the runs that it comes from. The whole run below is the one that `.ci/run` made on a clean clone of revision 110ecfd. The generator reads the run's report.json and refuses a run whose inputs differ from its checkout. The layout GDS is written without time stamps, so every build of a revision gives the same file.
 
 <!-- electrical begin -->
-Min and max from the whole sign-off run in build/signoff/frame_null of a clean clone's `.ci/run` (verdict OPEN, revision b5edd2c), typical (tt, 1.8 V, 27 C) from build/datasheet/typical at 84a7357, build/datasheet/droop_tt at 84a7357, build/datasheet/offset_tt at 84a7357 with uncommitted changes (to the datasheet's text only). The rows of the 30 dB mode are locked but not built yet, so they read not run.
+Min and max from the whole sign-off run in build/signoff/frame_null (verdict OPEN, revision 110ecfd), typical (tt, 1.8 V, 27 C) from build/datasheet/typical at 110ecfd, build/datasheet/droop_tt at 110ecfd, build/datasheet/offset_tt at 110ecfd.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench, netlist |
 |---|---|---|---|---|---|---|---|
@@ -67,8 +67,8 @@ Min and max from the whole sign-off run in build/signoff/frame_null of a clean c
 | Input-referred offset before auto-zero, 3 sigma | tt, ss and ff; -40 and 85 C; 1.71, 1.8 and 1.89 V; 3 sigma of 30 samples | -4.705 (ss 85 C 1.71 V, 3 sigma of 30) | -4.588 to 3.944 | 4.048 (ss 85 C 1.71 V, 3 sigma of 30) | mV | reported | offset, extracted amp_core, other blocks schematic |
 | Residual of a nulled 10 mV DC step, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 2.071e-5 (ss 85 C 1.71 V) | 0.0003492 | 0.0004039 (ff -40 C 1.71 V) | mV | -1 to 1 | channel, extracted amp_core, other blocks schematic |
 | Output settling error 1.0 us after a 0.6 us reset starts | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 0.0002215 (ff 85 C 1.89 V) | 0.0009374 | 0.004737 (ss -40 C 1.89 V) | mV | at most 5 | settle, extracted amp_core, other blocks schematic |
-| Shift of the held offset across a 3 us overload of up to 300 mV per side, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | -0.007591 (tt -40 C 1.89 V) | -0.0006466 | 0.008976 (tt -40 C 1.71 V) | mV | -1 to 1 | overload, extracted amp_core, other blocks schematic |
-| Output common-mode error 1 us after an overload | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.469 (ff 85 C 1.89 V) | 10.76 | 14.76 (ss -40 C 1.71 V) | mV | at most 100 | overload, extracted amp_core, other blocks schematic |
+| Shift of the held offset across a 3 us overload of up to 300 mV per side, input-referred | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | -0.002737 (ss -40 C 1.71 V) | 0.0053 | 0.008989 (tt -40 C 1.89 V) | mV | -1 to 1 | overload, extracted amp_core, other blocks schematic |
+| Output common-mode error 1 us after an overload | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.492 (ff 85 C 1.89 V) | 10.78 | 14.76 (ss -40 C 1.71 V) | mV | at most 100 | overload, extracted amp_core, other blocks schematic |
 | Output common-mode error after a source common-mode step of up to 1.2 V before a reset | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 7.641 (ff 85 C 1.89 V) | 10.94 | 15.48 (ss -40 C 1.71 V) | mV | at most 100 | cm_step, extracted amp_core, other blocks schematic |
 | Output settling error after a source common-mode step before a reset | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 6.976e-5 (ss -40 C 1.71 V) | 0.0001206 | 0.004115 (ss -40 C 1.89 V) | mV | at most 5 | cm_step, extracted amp_core, other blocks schematic |
 | Gain in the hold after a source common-mode step | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.77 (ff -40 C 1.71 V) | 18.05 | 18.24 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | cm_step, extracted amp_core, other blocks schematic |
@@ -76,8 +76,8 @@ Min and max from the whole sign-off run in build/signoff/frame_null of a clean c
 | Input-referred noise at 1 MHz (estimate from .noise) | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 6.512 (ff -40 C 1.89 V) | 7.563 | 8.599 (ss 85 C 1.71 V) | nV/rtHz | at most 10 | noise, extracted amp_core, other blocks schematic |
 | Supply power | tt; 27 C; 1.8 V | 4.617 (tt 27 C 1.8 V) | 4.617 | 4.617 (tt 27 C 1.8 V) | mW | at most 6 | power, extracted amp_core, other blocks schematic |
 | HD3 at 0.8 Vppd and 2 MHz | tt; 27 C; 1.8 V | -67.89 (tt 27 C 1.8 V) | -67.89 | -67.89 (tt 27 C 1.8 V) | dBc | at most -45 (stretch) | hd3, extracted amp_core, other blocks schematic |
-| Common-mode error after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 10.36 (tt 85 C 1.71 V) | 10.84 | 64.18 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
-| Tone gain in the first hold after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.76 (ff 85 C 1.71 V) | 18.04 | 18.22 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
+| Common-mode error after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 10.29 (tt 85 C 1.71 V) | 10.77 | 64.29 (ss -40 C 1.71 V) | mV | at most 100 | startup, extracted amp_core, other blocks schematic |
+| Tone gain in the first hold after start-up | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 17.76 (ff 85 C 1.71 V) | 18.04 | 18.21 (ss 85 C 1.89 V) | dB | 16.5 to 19.5 | startup, extracted amp_core, other blocks schematic |
 | Phase margin, OTA differential loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 91.5 (ff -40 C 1.89 V) | 94.27 | 97.24 (ss 85 C 1.71 V) | deg | at least 60 | stability, extracted amp_core, other blocks schematic |
 | Phase margin, OTA common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 53.69 (ff -40 C 1.71 V) | 60.83 | 70.95 (ss -40 C 1.89 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
 | Phase margin, transconductor common-mode loop | tt, ss and ff; -40 and 85 C; 1.71 and 1.89 V | 61.51 (ss -40 C 1.71 V) | 67.27 | 76.4 (ff 85 C 1.71 V) | deg | at least 45 | stability, extracted amp_core, other blocks schematic |
@@ -102,6 +102,12 @@ Min and max from the whole sign-off run in build/signoff/frame_null of a clean c
 | 30 dB mode: phase margin of the OTA's differential loop, in its feedback and with its real load, the worse of the sample and hold states | not in this run |  | not run |  | deg | at least 60 | stability |
 | 30 dB mode: phase margin of the OTA's common-mode loop, the worse of the sample and hold states | not in this run |  | not run |  | deg | at least 45 | stability |
 | 30 dB mode: phase margin of the transconductor's common-mode loop, the worse of the sample and hold states | not in this run |  | not run |  | deg | at least 45 | stability |
+| I/Q pair, 18 dB mode: gain of I minus gain of Q at 1 MHz, 500 ohm source and 1 pF load per side, hold state (mismatch run) | not in this run |  | not run |  | dB | -0.2 to 0.2 | iq |
+| I/Q pair, 18 dB mode: phase of I minus phase of Q at 20 MHz, hold state (mismatch run) | not in this run |  | not run |  | deg | -1 to 1 | iq |
+| I/Q pair, 30 dB mode: gain of I minus gain of Q at 1 MHz, hold state (mismatch run) | not in this run |  | not run |  | dB | -0.2 to 0.2 | iq |
+| I/Q pair, 30 dB mode: phase of I minus phase of Q at 20 MHz, hold state (mismatch run) | not in this run |  | not run |  | deg | -1 to 1 | iq |
+| Whole I/Q pair with its sequencer: gain of 2 MHz tones in quadrature after auto-zero, the worse path | not in this run |  | not run |  | dB | 16.5 to 19.5 | iq_channel |
+| Whole I/Q pair with its sequencer: input-referred residual after nulling 10 mV of DC on I and -10 mV on Q, the worse path | not in this run |  | not run |  | mV | -1 to 1 | iq_channel |
 <!-- electrical end -->
 
 ## Frequency response, noise and offset
@@ -231,7 +237,7 @@ valid is high when the last reset was complete and the hold has lasted 16 clocks
 
 An input larger than full scale (0.8 Vppd at the output is reached at about 25 mV per side) drives the OTA out of its loop. Each side has an output limiter that pulls its OTA output down as soon as that side's held node, the driver gate on C_OUT, reaches vdd. The held node then stays near the rail, S_OUT stays off and the charge on C_OUT is kept, so the correction stored in the reset survives the overload. The driver output on the rising side stays about one follower vgs below vdd for the rest of the overload, and the other side goes low. C_IN is unharmed because the gates only follow the input through C_IN.
 
-Once the overload ends the channel returns to its held state. For steps of 100 and 300 mV per side of both signs and a 2 MHz burst of 200 mV per side, each held for 3 us, the held offset moves by 0.009 mV at most, input-referred, and the output common mode is within 15 mV of vdd/2 1 us after the end (own rows overload_shift and overload_cm, every corner and end). valid stays high through the overload, because the sequencer cannot see it. The samples taken during the overload are clipped and must be discarded by the system. As an overload starts, a held node passes vdd for a few nanoseconds before its limiter takes over, by up to 0.31 V at ss -40 C 1.71 V. S_OUT stays off through it.
+Once the overload ends the channel returns to its held state. For steps of 100 and 300 mV per side of both signs, a 2 MHz burst of 200 mV per side and a 20 MHz burst of 300 mV per side, each held for 3 us and all six in one chirp, the held offset moves by 0.009 mV at most, input-referred, and the output common mode is within 15 mV of vdd/2 1 us after each end (own rows overload_shift and overload_cm, every corner and end, whole run of 110ecfd). valid stays high through the overload, because the sequencer cannot see it. The samples taken during the overload are clipped and must be discarded by the system. As an overload starts, and in each cycle of a burst, a held node passes vdd before its limiter takes over, by up to 0.34 V at ss -40 C 1.71 V. A step spends about 8 ns more than 0.1 V above vdd, but the 20 MHz burst keeps a held node there for up to 842 ns of its 3 us (ss -40 C 1.71 V; 4.7 ns at ff 85 C 1.89 V). S_OUT stays below its threshold through it.
 
 ### Common-mode steps of the mixer
 

@@ -403,7 +403,7 @@ A copy with the 20 MHz channel alone showed where the error comes from (ngspice 
 
 The truncation error already holds the step near 0.6 ns through the burst, so a smaller largest step changes nothing, and the error comes from the tolerance. The tolerance can't be tightened for the burst alone: an `option reltol` given between `stop` and `resume` does not take effect in the resumed analysis (a test deck with an RC and a sine). The bench therefore runs one channel through one chirp in which the six overloads follow each other 4.5 us apart. Each overload's windows end before the next one starts, which the measurement checks, and one gain step after the last serves all six. Each shift is a few microvolts, so every overload still starts from a nulled hold, and a chirp with six overloads is nearer to what a radar sees than six chirps with one each. On one core of this machine, at tt -40 C 1.89 V with three other runs beside it, the five channels of the bench before took 85.5 s and the one channel at reltol 1e-4 took 73.1 s.
 
-**reltol 1e-4 was not enough at every point.** At reltol 1e-4 the bench read -0.0052 mV for the 20 MHz shift at ss -40 C 1.71 V, against -0.0019 mV with a quarter of the step and reltol 1e-5, and the first whole run (52613bb) met both rows at every point. But there the 20 MHz shift reached +0.098 mV at ff 85 C 1.71 V and -0.071 mV at tt -40 C 1.71 V, and a quarter of the step with reltol 1e-5 gave -0.0001 and -0.00003 mV at those points, so neither had converged. The run folder's deck at ff 85 C 1.71 V, rerun with ngspice alone, seven runs at a time:
+**reltol 1e-4 was not enough at every point.** At reltol 1e-4 the bench read -0.0052 mV for the 20 MHz shift at ss -40 C 1.71 V, against -0.0019 mV with a quarter of the step and reltol 1e-5, and the first clean-clone CI run with the new bench (52613bb, which failed only because its copy of the lock was out of date) met both rows at every point. But there the 20 MHz shift reached +0.098 mV at ff 85 C 1.71 V and -0.071 mV at tt -40 C 1.71 V, and a quarter of the step with reltol 1e-5 gave -0.0001 and -0.00003 mV at those points, so neither had converged. The run folder's deck at ff 85 C 1.71 V, rerun with ngspice alone, seven runs at a time:
 
 | Settings | 20 MHz shift | CPU s |
 |---|---|---|
@@ -420,7 +420,7 @@ Gear at reltol 1e-4 read +0.020 mV at tt -40 C 1.71 V and +0.024 mV at ss -40 C 
 
 ### Held node above the rail in the 20 MHz burst
 
-In each cycle of the 20 MHz burst the held node passes vdd + 0.1 V for about 14 ns before the limiter pulls the OTA output back, about as long as it takes as a step starts (8 ns). In all it spends 842 ns of the 3 us above vdd + 0.1 V, peaking 0.34 V above vdd (held_above_burst_6_ns and held_margin_mv of the overload bench, ss -40 C 1.71 V, reltol 1e-4; 842 ns again with a quarter of the step and reltol 1e-5). That is the longest over the twelve points, and at ff 85 C 1.89 V it is 2.5 ns (first whole run, 52613bb). The steps and the 2 MHz burst spend about 8 ns there, and only as they start. S_OUT's high-Vt PMOS stays below its threshold, and the held offset moves by a few microvolts, so the limiter was left as it is.
+In each cycle of the 20 MHz burst the held node passes vdd + 0.1 V for about 14 ns before the limiter pulls the OTA output back, about as long as it takes as a step starts (8 ns). In all it spends 842 ns of the 3 us above vdd + 0.1 V, peaking 0.34 V above vdd (held_above_burst_6_ns and held_margin_mv of the overload bench, ss -40 C 1.71 V, reltol 1e-4; 842 ns again with a quarter of the step and reltol 1e-5). That is the longest over the twelve points, and at ff 85 C 1.89 V it is 4.7 ns (whole run of 110ecfd). The steps and the 2 MHz burst spend about 8 ns there, and only as they start. S_OUT's high-Vt PMOS stays below its threshold, and the held offset moves by a few microvolts, so the limiter was left as it is.
 
 ### Failures met
 
@@ -434,7 +434,7 @@ The short benches (ac, noise, stability, settle, cm_kick and startup) ran outsid
 
 ## Open points
 
-While an overload starts, and at each half cycle of the burst, a held node still passes vdd for a few nanoseconds before its limiter takes over, by 112 to 308 mV over the twelve points (held_margin_mv of the overload bench in the whole run of b5edd2c, the most at ss -40 C 1.71 V). S_OUT stays off through it and the held offset moves by 0.009 mV at most, so no row sees it. A faster comparator was not tried.
+While an overload starts, and in each cycle of a burst, a held node still passes vdd before its limiter takes over, by 130 to 339 mV over the twelve points (held_margin_mv of the overload bench in the whole run of 110ecfd, the most at ss -40 C 1.71 V). In the 20 MHz burst this adds up to between 4.7 ns (ff 85 C 1.89 V) and 842 ns (ss -40 C 1.71 V) of the 3 us more than 0.1 V above vdd (held_above_burst_6_ns). S_OUT stays below its threshold through it and the held offset moves by 0.009 mV at most, so no row sees it. A faster comparator was not tried.
 
 A reset of 0.3 us after a common-mode step of 300 mV was the one point of the reset-length grid that missed 1.0 mV before the common-mode work (1.42 mV at 3 sigma of 30, ss -40 C 1.71 V). `make characterise` on the present netlists gives 0.79 mV there and 0.33 to 0.37 mV at the other eight points, so the whole grid now meets the limit, with the short reset after the largest step still the weakest point.
 
@@ -446,27 +446,27 @@ In the slow start the common-mode loops ring between about 1.1 and 1.2 V of the 
 
 ## CPU time of a whole run
 
-Runs and seconds per run of every bench, from the run folders of the clean-clone CI run of b5edd2c on this machine's 8 cores (`python3 -m measure.cputime build/signoff/frame_null build/signoff/amp_core`, which takes each run's span from its first file to its last). Each ngspice run has one thread, so a run's span is its CPU time, a little high where runs shared a core. The figures before are the runs of the lock as it stands, with offset_before still at its own points (90 runs more), times the CPU seconds of one run that this table gave before the overload and common-mode work (tt -40 C 1.89 V, from a whole run).
+Runs and seconds per run of every bench, from the run folders of the clean-clone CI runs of b5edd2c and of 110ecfd on 8 cores (`python3 -m measure.cputime build/signoff/frame_null build/signoff/amp_core`, which takes each run's span from its first file to its last). Each ngspice run has one thread, so a run's span is its CPU time, a little high where runs shared a core. The two runs were made on different machines, and the later one is slower: the cm_step bench of c554066, the revision before the time-step work, took 58.1 s at tt -40 C 1.89 V there, against the median of 28.5 s that b5edd2c's run gave it.
 
-| Bench | Runs | CPU s a run before | CPU min before | CPU s a run now | CPU min now |
+| Bench | Runs | CPU s a run, b5edd2c | CPU min, b5edd2c | CPU s a run, 110ecfd | CPU min, 110ecfd |
 |---|---|---|---|---|---|
-| offset | 270 before, 180 now | 13 | 58.5 | 2.8 | 8.5 |
-| startup | 12 | 108 | 21.6 | 19.6 | 4.0 |
-| droop | 30 | 21 | 10.5 | 2.4 | 1.2 |
-| channel | 13 | 22 | 4.8 | 4.8 | 1.0 |
-| ac | 12 | 16 | 3.2 | 17.3 | 3.1 |
-| stability | 12 | 16 | 3.2 | 8.6 | 1.7 |
-| cm_kick | 12 | 15 | 3.0 | 10.6 | 2.2 |
-| settle | 12 | 11 | 2.2 | 3.1 | 0.6 |
-| noise | 12 | 3 | 0.6 | 1.3 | 0.3 |
-| power, hd3 | 1 each | 10, 22 | 0.5 | 3.0, 8.2 | 0.2 |
-| model | 3 | 22 to 33 | 1.4 | 9.9 | 0.5 |
-| sequencer | 1 | 6 | 0.1 | 2.2 | 0.0 |
-| flow | 1 | 150 | 2.5 | 77 | 1.3 |
-| overload (new) | 12 | | | 45.2 | 8.8 |
-| cm_step (new) | 12 | | | 28.5 | 5.6 |
-| faults: ac of rs_unit_count, stability of gm_cm_compensation, sequencer of sequencer_phi1_delay | 12, 12, 1 | 16, 16, 6 | 6.5 | 9.7, 9.4, 1.9 | 3.9 |
-| amp_core: core_loop and its layout fault | 12 and 1 | 16 | 3.2 | 7.8 | 1.9 |
-| whole CI | | | 161 (measured) | | 44.4 (measured) |
+| overload | 12 | 45.2 (five channels) | 8.8 | 118.5 (one channel, six overloads, reltol 1e-5) | 23.5 |
+| offset | 180 | 2.8 | 8.5 | 3.3 | 10.4 |
+| cm_step | 12 | 28.5 | 5.6 | 37.7 | 7.9 |
+| startup | 12 | 19.6 | 4.0 | 25.6 | 5.1 |
+| ac | 12 | 17.3 | 3.1 | 27.4 | 4.7 |
+| cm_kick | 12 | 10.6 | 2.2 | 12.4 | 2.5 |
+| stability | 12 | 8.6 | 1.7 | 10.5 | 2.1 |
+| droop | 30 | 2.4 | 1.2 | 3.0 | 1.5 |
+| channel | 13 | 4.8 | 1.0 | 5.3 | 1.2 |
+| settle | 12 | 3.1 | 0.6 | 3.8 | 0.8 |
+| noise | 12 | 1.3 | 0.3 | 1.5 | 0.3 |
+| power, hd3 | 1 each | 3.0, 8.2 | 0.2 | 3.8, 9.8 | 0.2 |
+| model | 3 | 9.9 | 0.5 | 12.2 | 0.6 |
+| sequencer | 1 | 2.2 | 0.0 | 2.1 | 0.0 |
+| flow | 1 | 77 | 1.3 | 103 | 1.7 |
+| faults: ac of rs_unit_count, stability of gm_cm_compensation, sequencer of sequencer_phi1_delay | 12, 12, 1 | 9.7, 9.4, 1.9 | 3.9 | 12.2, 13.0, 2.4 | 5.0 |
+| amp_core: core_loop and its layout fault | 12 and 1 | 7.8 | 1.9 | 11.1 | 2.5 |
+| whole CI | | | 44.4 (measured) | | 67.9 (measured) |
 
-The whole `.ci/run` of b5edd2c took 6.8 minutes of wall time and 44.4 CPU-minutes (42.5 user and 1.4 system, pytest and the layout build included), against 24.7 minutes and 161 CPU-minutes for e8c5774. The overload bench is now the largest item. It runs five extracted channels in one transient, and most of its time goes into evaluating their devices.
+The whole `.ci/run` of 110ecfd took 10.1 minutes of wall time and 67.9 CPU-minutes (65.1 user and 2.9 system, pytest and the layout build included). The overload bench is the only one whose work grew. Side by side on one machine at tt -40 C 1.89 V, the five channels of c554066 took 85.5 s, the one channel with six overloads 73.1 s at reltol 1e-4, and reltol 1e-5 costs about 1.75 times reltol 1e-4 (112.2 against 63.8 s at ss -40 C 1.71 V in the `make convergence` runs of 51715ef and e9a1abe, seven runs at a time). So moving to one channel paid for the sixth overload and part of the tighter tolerance, and the rest, about 40 s a run or 8 CPU-minutes a whole run, is the price of a converged 20 MHz figure. Stopping the clock of the cm_step bench after valid rises, as the offset bench does, was tried to pay for it and saved nothing (33.7 against 31.0 s at ss -40 C 1.71 V, side by side), because the bench's steps are set by its four channels' recovery, not by the clock, so it was not kept.
