@@ -15,13 +15,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cputime
+from .overload import CASES as OVERLOAD_CASES
 from .datasheet import DatasheetError, fill, load_config, revision
 
 CONFIG = "signoff/frame_null.toml"
 TIGHT = {"step_cut": 4, "rel_tol": 1e-5}
 SHARE_OF_MARGIN = 0.1
 HELD_MV = 0.05
-OVERLOAD_CASES = ("step_1", "step_2", "step_3", "step_4", "burst_5", "burst_6")
 
 
 @dataclass(frozen=True)

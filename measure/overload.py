@@ -21,7 +21,7 @@ CM = (0.9e-6, 1.1e-6)
 # gain step, means over the span before it and after it once settled
 GAIN_SETTLE = 0.25e-6
 GAIN_SPAN = 0.2e-6
-# a held gate this far above vdd opens S_OUT's PMOS noticeably
+# held gates count as above the rail from this far over vdd, where S_OUT's PMOS starts to leak
 ABOVE_RAIL = 0.1
 
 

@@ -37,7 +37,11 @@ def test_point_names_lose_the_tight_settings():
     assert convergence.point_name("ff_temp_85.0_sample_2") == "ff_temp_85.0_sample_2"
 
 
-def runs(tmp_path, own, tight, tight_name="ss_rel_tol_1e-05_step_cut_4.0_temp_-40.0_vdd_1.89"):
+SAME_POINT = "ss_rel_tol_1e-05_step_cut_4.0_temp_-40.0_vdd_1.89"
+OTHER_POINT = "ss_rel_tol_1e-05_step_cut_4.0_temp_85.0_vdd_1.89"
+
+
+def runs(tmp_path, own, tight, tight_name=SAME_POINT):
     for setting, folder, text in (("own", "ss_temp_-40.0_vdd_1.89", own), ("tight", tight_name, tight)):
         run = tmp_path / setting / "spec" / "settle" / folder
         run.mkdir(parents=True)
@@ -58,28 +62,16 @@ def test_judge_pairs_the_runs(tmp_path):
     assert len(seconds) == 2
 
 
-def test_a_run_without_its_figure_raises(tmp_path):
-    with pytest.raises(ConvergenceError, match="settle_mv"):
-        convergence.judge(BENCH, *runs(tmp_path, "settle_mv = 0.0047\n", "settle_time_us = 0.1\n"),
-                          {"settling": SETTLE})
-
-
-def test_a_run_without_post_log_raises(tmp_path):
-    with pytest.raises(ConvergenceError, match="post.log"):
-        convergence.judge(BENCH, *runs(tmp_path, "settle_mv = 0.0047\n", None), {"settling": SETTLE})
-
-
-def test_a_garbled_figure_raises(tmp_path):
-    with pytest.raises(ConvergenceError, match="no number"):
-        convergence.judge(BENCH, *runs(tmp_path, "settle_mv = 0.00x7\n", "settle_mv = 0.0048\n"),
-                          {"settling": SETTLE})
-
-
-def test_runs_of_different_points_raise(tmp_path):
-    with pytest.raises(ConvergenceError, match="different points"):
-        convergence.judge(BENCH, *runs(tmp_path, "settle_mv = 0.0047\n", "settle_mv = 0.0048\n",
-                                       tight_name="ss_rel_tol_1e-05_step_cut_4.0_temp_85.0_vdd_1.89"),
-                          {"settling": SETTLE})
+@pytest.mark.parametrize("own, tight, tight_name, message", [
+    ("settle_mv = 0.0047\n", "settle_time_us = 0.1\n", SAME_POINT, "settle_mv"),
+    ("settle_mv = 0.0047\n", None, SAME_POINT, "post.log"),
+    ("settle_mv = 0.00x7\n", "settle_mv = 0.0048\n", SAME_POINT, "no number"),
+    ("settle_mv = 0.0047\n", "settle_mv = 0.0048\n", OTHER_POINT, "different points"),
+], ids=["figure missing", "post.log missing", "garbled figure", "different points"])
+def test_runs_that_cant_be_judged_raise(tmp_path, own, tight, tight_name, message):
+    folders = runs(tmp_path, own, tight, tight_name)
+    with pytest.raises(ConvergenceError, match=message):
+        convergence.judge(BENCH, *folders, {"settling": SETTLE})
 
 
 def test_table_counts_a_failed_bench():
