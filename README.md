@@ -84,7 +84,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone of revision 110ecfd, with an empty HOME, took 10.1 minutes of wall time and 67.9 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 2 minutes at reltol 1e-5) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. The machine of this run was slower than the one that timed the earlier runs: the cm_step bench of the revision before the change took 58 s at tt -40 C 1.89 V here, against a median of 28.5 s there. A 2-core machine needs roughly four times the wall time.
+On this machine's 8 cores `.ci/run` on a clean clone of revision 110ecfd, with an empty HOME, took 10.1 minutes of wall time and 67.9 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the rows and parts of the 30 dB mode, the three blocks still to be drawn and the I/Q pair, each listed in signoff/pending. The overload bench (12 runs of about 2 minutes at reltol 1e-5) and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. The machine of this run was slower than the one that timed the earlier runs: the cm_step bench of the revision before the change took 58 s at tt -40 C 1.89 V here, against a median of 28.5 s there. A 2-core machine needs roughly four times the wall time. A later clean-clone run of 821011e, which changed only a comment and the code layout of the convergence measurement and its tests, gave the same table of results and took 10.2 minutes and 66.5 CPU-minutes, with the same verdicts.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 
