@@ -1,6 +1,9 @@
 * 50 MHz clock, rst_n released early, one chirp reset of 0.6 us off the clock grid
 .param clock_cycles=1e6 reset_length=0.6e-6
 
+* gain_sel rises at gain_sel_at, after the run unless a bench moves it
+.param gain_sel_at=1
+
 * clock and its pacer
 * The clock is an event-driven oscillator that the analog solver never sees, because a pulse
 * source's breakpoints cost it about 30 time steps a cycle. Through the gate it rises at
@@ -23,3 +26,4 @@ rpacer pacer 0 1meg
 
 vrst_n rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 vchirp chirp_rst 0 pwl(0 0 {t_reset} 0 {t_reset + 100p} {vdd} {t_reset + reset_length} {vdd} {t_reset + reset_length + 100p} 0)
+vgain_sel gain_sel 0 pwl(0 0 {gain_sel_at} 0 {gain_sel_at + 100p} {vdd})

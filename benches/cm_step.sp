@@ -13,10 +13,10 @@ FRAME-NULL cm_step: source common-mode steps just before a nominal reset
 .param step_cut=1 rel_tol=1e-3
 .csparam max_step={5n/step_cut} rel_tol={rel_tol}
 .csparam vdd_level={vdd}
-xdown12 down12_outp down12_outn down12_srcp down12_srcn phase1a_logic phase1_logic vdd vdd_logic step_fixture vcm_from=1.5 step=-1.2
-xdown06 down06_outp down06_outn down06_srcp down06_srcn phase1a_logic phase1_logic vdd vdd_logic step_fixture vcm_from=0.9 step=-0.6
-xup06 up06_outp up06_outn up06_srcp up06_srcn phase1a_logic phase1_logic vdd vdd_logic step_fixture vcm_from=0.9 step=0.6
-xup12 up12_outp up12_outn up12_srcp up12_srcn phase1a_logic phase1_logic vdd vdd_logic step_fixture vcm_from=0.3 step=1.2
+xdown12 down12_outp down12_outn down12_srcp down12_srcn phase1a_logic phase1_logic gain_logic vdd vdd_logic step_fixture vcm_from=1.5 step=-1.2
+xdown06 down06_outp down06_outn down06_srcp down06_srcn phase1a_logic phase1_logic gain_logic vdd vdd_logic step_fixture vcm_from=0.9 step=-0.6
+xup06 up06_outp up06_outn up06_srcp up06_srcn phase1a_logic phase1_logic gain_logic vdd vdd_logic step_fixture vcm_from=0.9 step=0.6
+xup12 up12_outp up12_outn up12_srcp up12_srcn phase1a_logic phase1_logic gain_logic vdd vdd_logic step_fixture vcm_from=0.3 step=1.2
 
 * floating nodes start near the values they sample (see held.spice)
 .ic v(xdown12.xdut.gp)=0.76 v(xdown12.xdut.gn)=0.76 v(xdown12.xdut.dp)=1.43 v(xdown12.xdut.dn)=1.43
@@ -28,15 +28,16 @@ xup12 up12_outp up12_outn up12_srcp up12_srcn phase1a_logic phase1_logic vdd vdd
 vsupply vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
-.subckt step_fixture outp outn srcp srcn phase1a_logic phase1_logic supply logic vcm_from=0.9 step=0
+.subckt step_fixture outp outn srcp srcn phase1a_logic phase1_logic gain_logic supply logic vcm_from=0.9 step=0
 ireference supply iref dc 10u
 rsource_p srcp inp 500 noisy=0
 rsource_n srcn inn 500 noisy=0
 cadc_p outp 0 1p
 cadc_n outn 0 1p
-xdut inp inn outp outn iref phi1a phi1 supply 0 channel
+xdut inp inn outp outn iref phi1a phi1 gain_hi supply 0 channel
 xbuffer_phi1a phase1a_logic 0 0 logic logic phi1a sky130_fd_sc_hd__buf_2
 xbuffer_phi1 phase1_logic 0 0 logic logic phi1 sky130_fd_sc_hd__buf_2
+xbuffer_gain gain_logic 0 0 logic logic gain_hi sky130_fd_sc_hd__buf_2
 
 * step with the 10 mV DC, then the gain step
 vsource_p srcp 0 pwl(0 {vcm_from} {t_dc} {vcm_from} {t_dc + 1n} {vcm_from + step + 5m}

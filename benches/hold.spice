@@ -5,6 +5,7 @@
 * moves nothing above 1 kHz.
 vphase1a phase1a_logic 0 0
 vphase1 phase1_logic 0 0
+vgain gain_logic 0 0
 rtie_gp xdut.gp xdut.vgb 100meg noisy=0
 rtie_gn xdut.gn xdut.vgb 100meg noisy=0
 rtie_dp xdut.dp xdut.vref 100meg noisy=0

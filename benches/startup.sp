@@ -7,9 +7,9 @@ FRAME-NULL startup: supply ramps from 0 V with rst_n low, its release, one reset
 * it. They share one run because the co-simulated sequencer survives neither a reset nor a
 * second instance.
 .param t_ramp_fast=1e-6 t_ramp_slow=100e-6 tone_start=2.2e-6 tone_stop=3.7e-6 f_tone=2e6 vcm_in=0.9
-xfast fast_vdd fast_outp fast_outn fast_srcp fast_srcn phase1a_logic phase1_logic start_fixture ramp_start={t_ramp_slow - t_ramp_fast} ramp={t_ramp_fast}
-xslow slow_vdd slow_outp slow_outn slow_srcp slow_srcn phase1a_logic phase1_logic start_fixture ramp_start=0 ramp={t_ramp_slow}
-xrail rail_vdd rail_outp rail_outn rail_srcp rail_srcn phase1a_logic phase1_logic start_fixture ramp_start=0 ramp={t_ramp_fast}
+xfast fast_vdd fast_outp fast_outn fast_srcp fast_srcn phase1a_logic phase1_logic gain_logic start_fixture ramp_start={t_ramp_slow - t_ramp_fast} ramp={t_ramp_fast}
+xslow slow_vdd slow_outp slow_outn slow_srcp slow_srcn phase1a_logic phase1_logic gain_logic start_fixture ramp_start=0 ramp={t_ramp_slow}
+xrail rail_vdd rail_outp rail_outn rail_srcp rail_srcn phase1a_logic phase1_logic gain_logic start_fixture ramp_start=0 ramp={t_ramp_fast}
 
 * rail start
 * Switches hold the nodes at the ramping supply. An initial condition at vdd would put them
@@ -24,6 +24,7 @@ srail_on xrail.xdut.xcore.on rail_vdd rail_hold 0 rail_switch
 * sequencer: rst_n released 0.5 us after the ramps, one reset 0.5 us later
 .include sequencer.spice
 vrst_n rst_n 0 pwl(0 0 {t_ramp_slow + 0.5u} 0 {t_ramp_slow + 0.5001u} {vdd})
+vgain_sel gain_sel 0 0
 vchirp chirp_rst 0 pwl(0 0 {t_ramp_slow + 1u} 0 {t_ramp_slow + 1.0001u} {vdd} {t_ramp_slow + 1.6u} {vdd} {t_ramp_slow + 1.6001u} 0)
 
 * clock and its pacer, as in chirp.spice
@@ -43,7 +44,7 @@ apacer clock_run pacer pacer_model
 .model pacer_model square(cntl_array=[0 {vdd}] freq_array=[1m 50e6] out_low=0 out_high=1 duty_cycle=0.744 rise_time=7.44n fall_time=5.12n)
 rpacer pacer 0 1meg
 
-.subckt start_fixture supply outp outn srcp srcn phase1a_logic phase1_logic ramp_start=0 ramp=1e-6
+.subckt start_fixture supply outp outn srcp srcn phase1a_logic phase1_logic gain_logic ramp_start=0 ramp=1e-6
 * supply and phase buffers follow the ramp
 vsupply supply 0 pwl(0 0 {ramp_start + 1n} 0 {ramp_start + ramp + 1n} {vdd})
 ireference supply iref dc 10u
@@ -51,9 +52,10 @@ rsource_p srcp inp 500
 rsource_n srcn inn 500
 cadc_p outp 0 1p
 cadc_n outn 0 1p
-xdut inp inn outp outn iref phi1a phi1 supply 0 channel
+xdut inp inn outp outn iref phi1a phi1 gain_hi supply 0 channel
 xbuffer_phi1a phase1a_logic 0 0 supply supply phi1a sky130_fd_sc_hd__buf_2
 xbuffer_phi1 phase1_logic 0 0 supply supply phi1 sky130_fd_sc_hd__buf_2
+xbuffer_gain gain_logic 0 0 supply supply gain_hi sky130_fd_sc_hd__buf_2
 
 * tone in the first hold
 vsource_p srcp 0 sin({vcm_in} 10m {f_tone} {t_ramp_slow + tone_start})

@@ -26,7 +26,7 @@ PROBES = {
 }
 
 STATES = {
-    "sample": "vphase1a phase1a_logic 0 {vdd}\nvphase1 phase1_logic 0 {vdd}\n",
+    "sample": "vphase1a phase1a_logic 0 {vdd}\nvphase1 phase1_logic 0 {vdd}\nvgain gain_logic 0 0\n",
     "hold": (ROOT / "benches" / "hold.spice").read_text(),
 }
 

@@ -7,6 +7,8 @@
 // closes one clock after that, and valid follows 16 clocks after phi2. After
 // rst_n, valid waits for the first complete chirp reset, because the sample
 // that rst_n's own release leaves behind is of whatever the input held then.
+// The gain mode follows gain_sel only at the clock on which phi1a rises, because
+// C_OUT holds the chain's offset times the gain of the mode it was sampled in.
 module sequencer #(
     parameter int PHI1_DELAY  = 3,
     parameter int PHI2_DELAY  = 4,
@@ -15,10 +17,12 @@ module sequencer #(
     input  logic clk,
     input  logic rst_n,
     input  logic chirp_rst,
+    input  logic gain_sel,
     output logic phi1a,
     output logic phi1,
     output logic phi2,
-    output logic valid
+    output logic valid,
+    output logic gain_hi
 );
 
     localparam int COUNT_WIDTH = $clog2(VALID_DELAY + 1);
@@ -28,6 +32,8 @@ module sequencer #(
     logic [COUNT_WIDTH-1:0] count;
     logic                   reset_seen_low;
     logic                   sample_taken;
+    logic                   gain_first;
+    logic                   gain_sync;
 
     // Synchroniser
     // Both flops preset high, so leaving rst_n runs one full release.
@@ -87,6 +93,26 @@ module sequencer #(
             phi2  <= phi2 || (!phi1 && !phi1a && count >= COUNT_WIDTH'(PHI2_DELAY));
             valid <= phi2 && sample_taken && (count >= COUNT_WIDTH'(VALID_DELAY));
         end
+    end
+
+    // Gain mode
+    // rst_n selects the 18 dB mode. gain_sel has a synchroniser of its own, so it must be
+    // stable three clocks before chirp_rst rises to be taken at that reset.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_first <= 1'b0;
+            gain_sync  <= 1'b0;
+        end else begin
+            gain_first <= gain_sel;
+            gain_sync  <= gain_first;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            gain_hi <= 1'b0;
+        else if (reset_sync && !phi2 && !phi1a)
+            gain_hi <= gain_sync;
     end
 
 endmodule
