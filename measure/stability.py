@@ -1,4 +1,4 @@
-"""Loop gain of each feedback loop of the channel, in the sample and the hold state."""
+"""Loop gain of each feedback loop of the channel, in the sample and hold states of both gain modes."""
 
 import os
 import re
@@ -16,11 +16,13 @@ from .waveform import WaveformError
 # XOTA_cmfb and so on).
 #   ("gate", net): the gates on net of every MOSFET whose drain is elsewhere. A diode on the
 #       net (XM11 on cmfb) stays whole, because its gate is part of the node it drives.
-#   ("across", net, other): every terminal on net of a device that has another terminal on
-#       other (R2, C2 and any extracted coupling between op and sp).
+#   ("across", net, others): every terminal on net of a device that has another terminal on a
+#       net matching the pattern others. R2 is four switched sections, so the differential
+#       loop is broken where the first section meets the output: its units, its C2 share and
+#       any extracted coupling from op into the chain or onto sp.
 # loop name: (figure, [(rule, sign), ...])
 PROBES = {
-    "diff": ("pm_diff_deg", [(("across", "op", "sp"), 1), (("across", "on", "sn"), -1)]),
+    "diff": ("pm_diff_deg", [(("across", "op", r"r2p\d[ab]?|sp"), 1), (("across", "on", r"r2n\d[ab]?|sn"), -1)]),
     "cmfb": ("pm_cmfb_deg", [(("gate", "cmfb"), 1)]),
     "gm_cm": ("pm_gm_cm_deg", [(("gate", "ctop"), 1)]),
 }
@@ -29,6 +31,10 @@ STATES = {
     "sample": "vphase1a phase1a_logic 0 {vdd}\nvphase1 phase1_logic 0 {vdd}\nvgain gain_logic 0 0\n",
     "hold": (ROOT / "benches" / "hold.spice").read_text(),
 }
+
+# mode: (figure suffix, level of gain_logic)
+MODES = {"18": ("", "0"), "30": ("_30", "{vdd}")}
+GAIN_SOURCE = "vgain gain_logic 0 0"
 
 # the channel's cells, from spice/ when the netlist does not hold them
 CHANNEL_CELLS = ("bias", "transconductor", "amp_core", "driver")
@@ -89,9 +95,13 @@ def terminals(words, defined):
     return None
 
 
-def on_net(net, name):
-    """A net is name itself, or name under a flattened instance path (XOTA_cmfb)."""
-    return re.fullmatch(rf"(?:x[^_\s]*_)*{re.escape(name)}", net, re.IGNORECASE) is not None
+def on_net(net, name, pattern=False):
+    """A net is name itself, or name under a flattened instance path (XOTA_cmfb).
+
+    With pattern, name is a regular expression for the net's own name.
+    """
+    own = name if pattern else re.escape(name)
+    return re.fullmatch(rf"(?:x[^_\s]*_)*(?:{own})", net, re.IGNORECASE) is not None
 
 
 def broken_terminals(nets, model, rule):
@@ -100,8 +110,8 @@ def broken_terminals(nets, model, rule):
         if "fet" not in model or len(nets) != 4 or on_net(nets[0], rule[1]):
             return []
         return [1] if on_net(nets[1], rule[1]) else []
-    _, net, other = rule
-    if not any(on_net(name, other) for name in nets):
+    _, net, others = rule
+    if not any(on_net(name, others, pattern=True) for name in nets):
         return []
     return [index for index, name in enumerate(nets) if on_net(name, net)]
 
@@ -179,7 +189,15 @@ def with_channel_cells(netlist):
     return "\n".join([netlist, *(f'.include "{ROOT}/spice/{cell}.spice"' for cell in missing)])
 
 
-def loop_deck(header, netlist, state, key):
+def state_lines(state, mode):
+    """The state's sources with gain_logic set for the mode."""
+    text = STATES[state]
+    if text.count(GAIN_SOURCE) != 1:
+        raise WaveformError(f"the {state} state does not set gain_logic with '{GAIN_SOURCE}' exactly once")
+    return text.replace(GAIN_SOURCE, f"vgain gain_logic 0 {MODES[mode][1]}")
+
+
+def loop_deck(header, netlist, state, mode, key):
     probed, subcircuit, sources = insert_probe(netlist, key)
     instance = instance_path(netlist, subcircuit)
     level = 0.5 if len(sources) > 1 else 1.0
@@ -187,7 +205,8 @@ def loop_deck(header, netlist, state, key):
     # side less the probe's voltage, which is 1 in all.
     sides = " - ".join(f"v({instance}.{node}_loop{number})" for number, node in enumerate(sources))
     currents = " - ".join(f"i(v.{instance}.vloop{number})" for number in range(len(sources)))
-    return [f"* loop {key} in the {state} state", *deck.around_channel(header, probed, STATES[state]),
+    return [f"* loop {key} in the {state} state, {mode} dB mode",
+            *deck.around_channel(header, probed, state_lines(state, mode)),
             f".param probe_v={level} probe_i=0", ".control", "op", FLOATING,
             "ac dec 20 1e3 1e10", f"let source_side = {sides} - 1", "wrdata voltage.txt source_side",
             "alterparam probe_v=0", f"alterparam probe_i={level}", "reset",
@@ -195,41 +214,61 @@ def loop_deck(header, netlist, state, key):
             ".endc", ".end"]
 
 
-def margin(folder, header, netlist, state, key):
-    run = folder / f"{key}_{state}"
+def margin(folder, header, netlist, state, mode, key):
+    run = folder / f"{key}{MODES[mode][0]}_{state}"
     run.mkdir(exist_ok=True)
-    printed = deck.run(run, "loop", loop_deck(header, netlist, state, key))
+    printed = deck.run(run, "loop", loop_deck(header, netlist, state, mode, key))
     floating = [abs(float(value)) for value in re.findall(r"(?m)^float_\w+_mv\s*=\s*(\S+)", printed)]
     if len(floating) != 4:
-        raise WaveformError(f"the floating nodes were not printed for loop {key} in the {state} state")
+        raise WaveformError(f"the floating nodes were not printed for loop {key} in the {state} state, {mode} dB mode")
     freq, (source_voltage,) = waveform.read(run / "voltage.txt", complex_values=True)
     _, (probe_current,) = waveform.read(run / "current.txt", complex_values=True)
     gain = loop.double_injection(source_voltage, probe_current)
     return loop.phase_margin(freq, gain), max(floating)
 
 
+def loop_figures(folder, header, netlist, key, worst_mode):
+    """The figure lines of one loop, in both modes and both states.
+
+    With worst_mode the loop's own figure is the worse of both modes, and the 18 dB mode's
+    worse state is printed under the figure's name with _18 added.
+    """
+    name = PROBES[key][0].removesuffix("_deg")
+    printed, worst = [], {}
+    for mode, (suffix, _) in MODES.items():
+        found = {state: margin(folder, header, netlist, state, mode, key) for state in STATES}
+        for state, (value, floating) in found.items():
+            printed.append(f"{name}{suffix}_{state}_deg = {value:.4g}")
+            printed.append(f"{key}{suffix}_{state}_float_mv = {floating:.4g}")
+        worst[mode] = loop.worst(value for value, _ in found.values())
+    if worst_mode:
+        printed.append(f"{name}_18_deg = {worst['18']:.4g}")
+        printed.append(f"{name}_30_deg = {worst['30']:.4g}")
+        printed.append(f"{name}_deg = {loop.worst(worst.values()):.4g}")
+    else:
+        printed += [f"{name}{MODES[mode][0]}_deg = {value:.4g}" for mode, value in worst.items()]
+    return printed
+
+
 def main(argv):
-    keys = argv[1:] or list(PROBES)
-    unknown = [key for key in keys if key not in PROBES]
+    options = [word for word in argv[1:] if word.startswith("-")]
+    keys = [word for word in argv[1:] if not word.startswith("-")] or list(PROBES)
+    unknown = [key for key in keys if key not in PROBES] + [word for word in options if word != "--worst-mode"]
     if unknown:
-        print(f"usage: python3 -m measure.stability [{' '.join(PROBES)}]", file=sys.stderr)
+        print(f"usage: python3 -m measure.stability [--worst-mode] [{' '.join(PROBES)}]", file=sys.stderr)
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = with_channel_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     failed = False
     for key in keys:
-        figure = PROBES[key][0]
         try:
-            found = {state: margin(folder, header, netlist, state, key) for state in STATES}
+            printed = loop_figures(folder, header, netlist, key, "--worst-mode" in options)
         except WaveformError as error:
             print(f"Error: {error}")
             failed = True
             continue
-        for state, (value, floating) in found.items():
-            print(f"{figure.replace('_deg', '')}_{state}_deg = {value:.4g}")
-            print(f"{key}_{state}_float_mv = {floating:.4g}")
-        print(f"{figure} = {loop.worst(value for value, _ in found.values()):.4g}")
+        print("\n".join(printed))
     return 1 if failed else 0
 
 

@@ -1,7 +1,7 @@
 * FRAME-NULL channel: bias, transconductor, amp_core and driver wired
 .subckt channel inp inn outp outn iref phi1a phi1 gain_hi vdd vss
 xbias iref nbias pbias vgb vref vcm1 vdd vss bias
-xgm gp gn sp sn vcm1 nbias pbias vdd vss transconductor
+xgm gp gn sp sn vcm1 gain_hi nbias pbias vdd vss transconductor
 xcore inp inn gp gn sp sn dp dn vgb vref vcm1 phi1a phi1 gain_hi nbias pbias vdd vss amp_core
 xdriver dp dn outp outn nbias pbias vdd vss driver
 

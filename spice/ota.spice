@@ -37,35 +37,37 @@ XM7 on nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=5 ad=29 as=29 pd=202.9
 XM8 op nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=5 ad=29 as=29 pd=202.9 ps=202.9 $ matches XM7
 
 * mode switch drive
-* gain_lo is high in the 18 dB mode and closes every mode switch there.
+* gain_lo is high in the 18 dB mode and closes every mode switch there. gain_hi_local is
+* gain_hi buffered, for the PMOS halves and the ties of the 30 dB mode.
 XMG1 gain_lo gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 XMG2 gain_lo gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XMG3 gain_hi_n gain_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-XMG4 gain_hi_n gain_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMG3 gain_hi_local gain_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMG4 gain_hi_local gain_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
 * Miller compensation, fixed part
 XRZ1 x1 z1 vss sky130_fd_pr__res_high_po w=2.85 l=7.51 $ about 1 kohm, above 1/gm of XM5
 XRZ2 x2 z2 vss sky130_fd_pr__res_high_po w=2.85 l=7.51 $ matches XRZ1
-XCC1 z1 on sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 $ 0.18 pF, Cc/3.4 for the 30 dB mode's feedback factor
-XCC2 z2 op sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4 $ matches XCC1
+XCC1 z1 on sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 0.16 pF, Cc/3.8, near 30 MHz in the 30 dB mode at ss 85 C
+XCC2 z2 op sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ matches XCC1
 
 * Miller compensation, 18 dB mode part
 * Both plates are switched off the live nodes in the 30 dB mode and tied to vss, so the
-* part neither floats nor loads z1 or the output.
-XCC1S ma1 mb1 sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ 0.42 pF, with XCC1 the 0.6 pF of the 18 dB mode
-XCC2S ma2 mb2 sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ matches XCC1S
-XSMA1N z1 gain_lo ma1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with XRZ1, small against it
-XSMA1P z1 gain_hi_n ma1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ z1 sits near 1.2 V, where the PMOS does the work
-XSMB1N on gain_lo mb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output plate
-XSMB1P on gain_hi_n mb1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output plate
-XSMA2N z2 gain_lo ma2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSMA1N
-XSMA2P z2 gain_hi_n ma2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XSMA1P
-XSMB2N op gain_lo mb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XSMB1N
-XSMB2P op gain_hi_n mb2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XSMB1P
-XTMA1 ma1 gain_hi_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
-XTMB1 mb1 gain_hi_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
-XTMA2 ma2 gain_hi_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
-XTMB2 mb2 gain_hi_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
+* part neither floats nor loads z1 or the output. The switches add to XRZ1 for this part,
+* and standard-vt switches of 4 and 8 um left 41 degrees of differential margin at tt -40 C 1.71 V.
+XCC1S ma1 mb1 sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ 0.44 pF, with XCC1 the 0.6 pF of the 18 dB mode
+XCC2S ma2 mb2 sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ matches XCC1S
+XSMA1N z1 gain_lo ma1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ lvt, z1 and op sit near 0.9 V
+XSMA1P z1 gain_hi_local ma1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ lvt, a few hundred ohm at ss -40 C
+XSMB1N on gain_lo mb1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches XSMA1N
+XSMB1P on gain_hi_local mb1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches XSMA1P
+XSMA2N z2 gain_lo ma2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches XSMA1N
+XSMA2P z2 gain_hi_local ma2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches XSMA1P
+XSMB2N op gain_lo mb2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ matches XSMA1N
+XSMB2P op gain_hi_local mb2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ matches XSMA1P
+XTMA1 ma1 gain_hi_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
+XTMB1 mb1 gain_hi_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
+XTMA2 ma2 gain_hi_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
+XTMB2 mb2 gain_hi_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, 30 dB mode
 
 * output common-mode sense
 XRS1 on sense vss sky130_fd_pr__res_high_po w=0.69 l=62.5 $ 30 kohm, light against R2
@@ -92,6 +94,9 @@ XM13 cref cref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=
 * summing node capacitance (about 1.6 pF). The 30 dB mode opens the mode switch, which
 * gives four sections in series, R2 C2 unchanged and 12.04 dB more gain.
 * Each section is four units, two series pairs in parallel, for matching between channels.
+* The mode switch sits where sp and r2p1 rest at 0.91 V (1.01 V at 1.89 V). Its body is tied
+* to sp in an isolated p-well (deep n-well at vdd), because body effect at that level gave a
+* 100 um switch 190 ohm at ss -40 C 1.71 V. On, it puts about 0.18 pF of gate on sp.
 * R2 and C2, op to sp
 XR2P1A1 op r2p1a vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ 3.9 kohm unit, as in R_S
 XR2P1A2 r2p1a r2p1 vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
@@ -113,7 +118,7 @@ XR2P4A2 r2p4a sp vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
 XR2P4B1 r2p3 r2p4b vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
 XR2P4B2 r2p4b sp vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
 XC2P4 sp r2p3 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ matches XC2P1
-XSR2P r2p1 gain_lo sp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ LVT at the summing-node end, where nothing swings, under 40 ohm
+XSR2P r2p1 gain_lo sp sp sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ body on sp, 25 ohm at most (ss 85 C 1.71 V)
 
 * R2 and C2, on to sn
 XR2N1A1 on r2n1a vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
@@ -136,7 +141,5 @@ XR2N4A2 r2n4a sn vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
 XR2N4B1 r2n3 r2n4b vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
 XR2N4B2 r2n4b sn vss sky130_fd_pr__res_high_po w=1.41 l=15.7 $ matches XR2P1A1
 XC2N4 sn r2n3 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ matches XC2P1
-XSR2N r2n1 gain_lo sn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ matches XSR2P
-
-
+XSR2N r2n1 gain_lo sn sn sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XSR2P
 .ends ota

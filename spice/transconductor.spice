@@ -1,6 +1,6 @@
 * FRAME-NULL input transconductor, tail-less NMOS pair with its own CM loop
 
-.subckt transconductor gp gn sp sn vcm1 nbias pbias vdd vss
+.subckt transconductor gp gn sp sn vcm1 gain_hi nbias pbias vdd vss
 
 * input pair
 * 19 fingers of the replica in the bias core, so vgb sets exactly 19 x its current.
@@ -32,8 +32,19 @@ XMC1 cmmir sp cmsrc1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 XMC2 cmmir sn cmsrc2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gates only on the summing node
 XMC3 ctop vcm1 cmsrc3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
 XMC4 ctop vcm1 cmsrc4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for tail headroom at vcm1
-XRC13 cmsrc1 cmsrc3 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
-XRC24 cmsrc2 cmsrc4 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
+XRC13 cmsrc1 cmdeg1 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
+XRC24 cmsrc2 cmdeg2 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
+
+* CM sense degeneration, 30 dB mode
+* The 30 dB mode's R2 is four times larger, and so is the summing nodes' common-mode
+* impedance, which raises this loop's gain by 7.4 dB and left it near 27 degrees. A second
+* section of degeneration cuts the quad's gm there, and the 18 dB mode shorts it.
+XRC13H cmdeg1 cmsrc3 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ about 116 kohm, 150 kohm in all
+XRC24H cmdeg2 cmsrc4 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ matches XRC13H
+XSC13 cmdeg1 gain_lo cmsrc3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm near 0.4 V, small against 34 kohm
+XSC24 cmdeg2 gain_lo cmsrc4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSC13
+XMG1 gain_lo gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMG2 gain_lo gain_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMC5 cmmir cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
 XMC6 ctop cmmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit pbias geometry
 XMC7 cmsrc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
