@@ -1,5 +1,6 @@
 * FRAME-NULL model bench: the blocks at their corner, and the channel in the hold
 * measure.model adds the models, the cells and the channel's fixture above these lines.
+.csparam vdd_level={vdd}
 
 * channel, hold state with the held charge stood in for
 .include $ROOT/benches/hold.spice
@@ -72,5 +73,29 @@ ac dec 40 1e5 1e9
 let transimpedance = (v(xdut.xcore.op) - v(xdut.xcore.on))/2
 let divider = (v(xdut.dp) - v(xdut.dn))/(v(xdut.xcore.op) - v(xdut.xcore.on))
 wrdata core.txt transimpedance divider
+
+* 30 dB mode: gain_hi at the supply, then both sweeps again in the other order
+alter vgain dc = $&vdd_level
+op
+let float_gp_30_mv = 1000*(v(xdut.gp) - v(xdut.vgb))
+let float_gn_30_mv = 1000*(v(xdut.gn) - v(xdut.vgb))
+let float_dp_30_mv = 1000*(v(xdut.dp) - v(xdut.vref))
+let float_dn_30_mv = 1000*(v(xdut.dn) - v(xdut.vref))
+print float_gp_30_mv float_gn_30_mv float_dp_30_mv float_dn_30_mv
+if abs(float_gp_30_mv) > 5 or abs(float_gn_30_mv) > 5 or abs(float_dp_30_mv) > 5 or abs(float_dn_30_mv) > 5
+  echo Error: a floating node sits more than 5 mV from the value it samples in the 30 dB mode
+end
+ac dec 40 1e5 1e9
+let transimpedance = (v(xdut.xcore.op) - v(xdut.xcore.on))/2
+let divider = (v(xdut.dp) - v(xdut.dn))/(v(xdut.xcore.op) - v(xdut.xcore.on))
+wrdata core_30.txt transimpedance divider
+alter @isum_p[acmag]=0
+alter @isum_n[acmag]=0
+alter @vsource_p[acmag]=0.5
+alter @vsource_n[acmag]=0.5
+ac dec 40 1e5 1e9
+let source = v(srcp) - v(srcn)
+let channel = (v(outp) - v(outn))/source
+wrdata channel_30.txt channel
 .endc
 .end

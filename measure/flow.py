@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 FINAL = ["6_final.v", "6_final.sdc", "6_final.spef", "6_final.odb", "6_final.gds"]
 
-# The synchroniser's first stage takes chirp_rst, which is a false path, so its D pin is the
-# one endpoint that may stay unconstrained.
-UNCONSTRAINED = re.compile(r"sync_first\S*/D")
+# The synchronisers' first stages take chirp_rst and gain_sel, which are false paths, so their
+# D pins are the only endpoints that may stay unconstrained.
+UNCONSTRAINED = re.compile(r"(sync_first|gain_first)\S*/D")
 
 
 class FlowError(Exception):

@@ -116,9 +116,9 @@ def tone(time, signal, freq, start, periods):
     return math.hypot(in_phase, quadrature), float(np.mean(y))
 
 
-def sweep(text, count):
-    """(freq, amplitude) from the model sweep's lines 'tone FREQ AMPLITUDE'; exactly count of them."""
-    rows = re.findall(r"(?m)^tone\s+(\S+)\s+(\S+)\s*$", text)
+def sweep(text, count, label="tone"):
+    """(freq, amplitude) from the model sweep's lines 'LABEL FREQ AMPLITUDE'; exactly count of them."""
+    rows = re.findall(rf"(?m)^{re.escape(label)}\s+(\S+)\s+(\S+)\s*$", text)
     try:
         values = np.array([[float(freq), float(amplitude)] for freq, amplitude in rows])
     except ValueError:

@@ -1,4 +1,4 @@
-"""Residual DC and tone gain of each chirp of a frame run through the channel model."""
+"""Residual DC and tone gain of each chirp of a frame run through the channel model, in both gain modes."""
 
 import argparse
 import re
@@ -32,10 +32,11 @@ def read_frame(path):
         words = line.split()
         try:
             kind, chirp, time = words[0], int(words[1]), float(words[2]) * 1e-9
-            if kind == "out" and len(words) == 4:
-                chirps[chirp]["out"].append((time, float(words[3])))
-            elif kind == "chirp" and len(words) == 4:
-                chirps[chirp] = {"start": time, "dc": float(words[3]), "valid": [], "invalid": [], "out": []}
+            if kind == "out" and len(words) == 5 and words[4] in ("0", "1"):
+                chirps[chirp]["out"].append((time, float(words[3]), int(words[4])))
+            elif kind == "chirp" and len(words) == 5 and words[4] in ("0", "1"):
+                chirps[chirp] = {"start": time, "dc": float(words[3]), "gain_sel": int(words[4]),
+                                 "valid": [], "invalid": [], "out": []}
             elif kind in ("valid", "invalid") and len(words) == 3:
                 chirps[chirp][kind].append(time)
             else:
@@ -50,12 +51,15 @@ def read_frame(path):
 def chirp_figures(settings, record):
     """(residual DC at the input, tone gain in dB) of one chirp, from its whole tone periods.
 
-    valid must rise after the chirp's reset starts and before its record, and stay high through it.
+    valid must rise after the chirp's reset starts and before its record, and stay high through it,
+    and gain_hi must hold the mode that gain_sel chose at the reset through the whole record.
     """
     data = np.array(record["out"])
     if len(data) < 16:
         raise WaveformError("a chirp holds no output record")
-    time, output = data[:, 0], data[:, 1]
+    time, output, gain_hi = data[:, 0], data[:, 1], data[:, 2]
+    if np.any(gain_hi != record["gain_sel"]):
+        raise WaveformError(f"gain_hi left the mode chosen at the reset of the chirp that starts at {record['start']:g} s")
     rises = [t for t in record["valid"] if record["start"] < t < time[0]]
     if not rises or any(max(rises) < t <= time[-1] for t in record["invalid"]):
         raise WaveformError(f"the output was not valid through the record of the chirp that starts at {record['start']:g} s")
@@ -69,17 +73,19 @@ def plot(rows, png, caption):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    chirp, dc, residual = rows[:, 0], rows[:, 1] * 1e3, rows[:, 2] * 1e6
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    chirp, dc, mode, residual = rows[:, 0], rows[:, 1] * 1e3, rows[:, 2], rows[:, 3] * 1e6
+    figure, (upper, middle, lower) = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=100)
     upper.step(chirp, dc, where="mid")
     upper.set_ylabel("mixer DC (mV)")
+    middle.step(chirp, rows[:, 4], where="mid")
+    middle.set_ylabel("tone gain (dB)")
     lower.plot(chirp, residual, "o-", markersize=3)
     span = 2 * max(np.abs(residual).max(), 0.1)
     lower.set_ylim(-span, span)
     lower.ticklabel_format(axis="y", useOffset=False)
     lower.set_ylabel("residual at input (uV)")
     lower.set_xlabel("chirp")
-    for axes in (upper, lower):
+    for axes in (upper, middle, lower):
         axes.grid(True, alpha=0.3)
     upper.set_title(caption, fontsize=8)
     figure.tight_layout()
@@ -96,23 +102,27 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         settings, chirps = read_frame(arguments.record)
-        rows = np.array([[chirp, chirps[chirp]["dc"], *chirp_figures(settings, chirps[chirp])] for chirp in sorted(chirps)])
+        rows = np.array([[chirp, chirps[chirp]["dc"], chirps[chirp]["gain_sel"], *chirp_figures(settings, chirps[chirp])]
+                         for chirp in sorted(chirps)])
     except WaveformError as error:
         print(f"Error: {error}")
         return 1
-    Path(arguments.csv).write_text("chirp,mixer_dc_mv,residual_uv,tone_gain_db\n" + "".join(
-        f"{int(chirp)},{dc * 1e3:.3f},{residual * 1e6:.4f},{gain:.4f}\n" for chirp, dc, residual, gain in rows))
-    worst = rows[np.argmax(np.abs(rows[:, 2])), 2]
+    Path(arguments.csv).write_text("chirp,mixer_dc_mv,gain_hi,residual_uv,tone_gain_db\n" + "".join(
+        f"{int(chirp)},{dc * 1e3:.3f},{int(mode)},{residual * 1e6:.4f},{gain:.4f}\n" for chirp, dc, mode, residual, gain in rows))
+    worst = rows[np.argmax(np.abs(rows[:, 3])), 3]
     summary = [f"chirps = {len(rows)}",
                f"worst_residual_uv = {worst * 1e6:.4g}",
-               f"residual_rms_uv = {np.sqrt(np.mean(rows[:, 2] ** 2)) * 1e6:.4g}",
-               f"tone_gain_min_db = {rows[:, 3].min():.4g}",
-               f"tone_gain_max_db = {rows[:, 3].max():.4g}"]
+               f"residual_rms_uv = {np.sqrt(np.mean(rows[:, 3] ** 2)) * 1e6:.4g}"]
+    for mode, suffix in ((0, ""), (1, "_30")):
+        gains = rows[rows[:, 2] == mode, 4]
+        summary.append(f"chirps_{30 if mode else 18} = {len(gains)}")
+        if len(gains):
+            summary += [f"tone_gain{suffix}_min_db = {gains.min():.4g}", f"tone_gain{suffix}_max_db = {gains.max():.4g}"]
     Path(arguments.summary).write_text("\n".join(summary) + "\n")
     print("\n".join(summary))
     if arguments.png:
-        plot(rows, arguments.png, f"make frame: {len(rows)} chirps, model at typical, 20 uV sampled noise (estimate), "
-                                  f"tone {rows[:, 3].mean():.2f} dB")
+        plot(rows, arguments.png, f"make frame: {len(rows)} chirps, model at typical in both gain modes, "
+                                  "20 uV sampled noise (estimate)")
     return 0
 
 

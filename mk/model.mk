@@ -1,5 +1,6 @@
-# Real-number model: a frame of 64 chirps through the sequencer and the model at its typical
-# defaults, and the model bench at the three corners (outside CI, which runs it through signoff).
+# Real-number model: a frame of 64 chirps in both gain modes through the sequencer and the model
+# at its typical defaults, and the model bench at the three corners (outside CI, which runs it
+# through signoff).
 FRAME_DIR = build/frame
 FRAME_SOURCES = model/channel_model.sv rtl/sequencer.sv model/frame_tb.sv
 

@@ -2,9 +2,10 @@
 
 // One frame of chirps through the sequencer and the channel model. Each chirp starts with a
 // quiet 0.6 us reset, the mixer DC steps to a new value at the reset, and a 2 MHz beat tone
-// runs through the rest of the chirp. The differential output is written every RECORD_NS over
-// whole tone periods of each chirp, for measure.model_frame to take the residual DC and the
-// tone gain from.
+// runs through the rest of the chirp. gain_sel changes in the middle of every MODE_CHIRPS-th
+// chirp, so the mode changes at the next reset. The differential output and gain_hi are written
+// every RECORD_NS over whole tone periods of each chirp, for measure.model_frame to take the
+// residual DC and the tone gain from.
 module frame_tb #(
     parameter int  CHIRPS = 64,
     parameter real CHIRP_NS = 100000.0,
@@ -19,6 +20,7 @@ module frame_tb #(
     parameter real DC_STEP_MV = 2.0,          // added each chirp, back to DC_MV every eighth
     parameter real CM_V = 0.9,
     parameter real CM_STEP_MV = 5.0,
+    parameter int  MODE_CHIRPS = 4,           // chirps in each mode, 18 dB first
     parameter real RECORD_START_NS = 10000.0, // after the reset ends
     parameter real RECORD_NS = 20.0,
     parameter int  RECORD_PERIODS = 160,
@@ -31,7 +33,8 @@ module frame_tb #(
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic chirp_rst = 1'b0;
-    logic phi1a, phi1, phi2, valid;
+    logic gain_sel = 1'b0;
+    logic phi1a, phi1, phi2, valid, gain_hi;
     real in_p, in_n, out_p, out_n;
 
     real dc = 0.0;
@@ -43,11 +46,11 @@ module frame_tb #(
     integer chirp = -1;
     integer file;
 
-    sequencer sequencer (.clk(clk), .rst_n(rst_n), .chirp_rst(chirp_rst),
-                         .phi1a(phi1a), .phi1(phi1), .phi2(phi2), .valid(valid));
+    sequencer sequencer (.clk(clk), .rst_n(rst_n), .chirp_rst(chirp_rst), .gain_sel(gain_sel),
+                         .phi1a(phi1a), .phi1(phi1), .phi2(phi2), .valid(valid), .gain_hi(gain_hi));
 
-    channel_model #(.STEP_NS(STEP_NS), .SAMPLED_NOISE_UV(SAMPLED_NOISE_UV)) channel (.in_p(in_p), .in_n(in_n), .phi1a(phi1a), .phi1(phi1),
-                                                .out_p(out_p), .out_n(out_n));
+    channel_model #(.STEP_NS(STEP_NS), .SAMPLED_NOISE_UV(SAMPLED_NOISE_UV)) channel (
+        .in_p(in_p), .in_n(in_n), .phi1a(phi1a), .phi1(phi1), .gain_hi(gain_hi), .out_p(out_p), .out_n(out_n));
 
     // 50 MHz clock
     // Its edges, the tone's updates and the record sit off the model's step grid, so that
@@ -86,11 +89,14 @@ module frame_tb #(
             dc = (DC_MV + DC_STEP_MV * (k % 8)) * 1.0e-3;
             cm = CM_V + CM_STEP_MV * 1.0e-3 * (k % 8);
             chirp_rst = 1'b1;
-            $fdisplay(file, "chirp %0d %.4f %.9e", k, $realtime, dc);
+            $fdisplay(file, "chirp %0d %.4f %.9e %0d", k, $realtime, dc, gain_sel);
             #(RESET_NS) chirp_rst = 1'b0;
             chirp_start = $realtime;
             #(TONE_DELAY_NS) tone_on = 1'b1;
-            #(CHIRP_NS - RESET_NS - TONE_DELAY_NS) tone_on = 1'b0;
+            #(CHIRP_NS / 2.0 - RESET_NS - TONE_DELAY_NS);
+            if ((k + 1) % MODE_CHIRPS == 0)
+                gain_sel = !gain_sel;
+            #(CHIRP_NS / 2.0) tone_on = 1'b0;
         end
         $fclose(file);
         $finish;
@@ -105,7 +111,7 @@ module frame_tb #(
         wait (chirp >= 0);
         #(RESET_NS + RECORD_START_NS);
         for (int n = 0; n < RECORD_PERIODS * PERIOD_NS / RECORD_NS; n++) begin
-            $fdisplay(file, "out %0d %.4f %.9e", chirp, $realtime, out_p - out_n);
+            $fdisplay(file, "out %0d %.4f %.9e %0d", chirp, $realtime, out_p - out_n, gain_hi);
             #(RECORD_NS);
         end
         wait (chirp_rst);

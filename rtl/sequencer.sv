@@ -1,14 +1,10 @@
 `timescale 1ns/1ps
 
-// Auto-zero sequencer for one channel. A two-flop synchroniser brings the
-// asynchronous chirp reset into the 50 MHz domain. While the synchronised reset
-// is high the channel samples (phi1a and phi1 high, one clock after phi2 and
-// valid drop); when it falls phi1a opens first, phi1 three clocks later, phi2
-// closes one clock after that, and valid follows 16 clocks after phi2. After
-// rst_n, valid waits for the first complete chirp reset, because the sample
-// that rst_n's own release leaves behind is of whatever the input held then.
-// The gain mode follows gain_sel only at the clock on which phi1a rises, because
-// C_OUT holds the chain's offset times the gain of the mode it was sampled in.
+// Auto-zero sequencer for one channel. The chirp reset passes a two-flop synchroniser, and
+// while it is high the channel samples with phi1a and phi1 high. When it falls phi1a opens
+// first, phi1 three clocks later and phi2 one clock after that, and valid follows 16 clocks
+// after phi2 once a complete reset has been seen since rst_n. gain_hi takes gain_sel only on
+// the clock on which phi1a rises, because C_OUT holds the chain's offset times the gain.
 module sequencer #(
     parameter int PHI1_DELAY  = 3,
     parameter int PHI2_DELAY  = 4,
@@ -97,7 +93,7 @@ module sequencer #(
 
     // Gain mode
     // rst_n selects the 18 dB mode. gain_sel has a synchroniser of its own, so it must be
-    // stable three clocks before chirp_rst rises to be taken at that reset.
+    // stable three clocks before chirp_rst rises to be sure of being taken at that reset.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gain_first <= 1'b0;
@@ -108,6 +104,7 @@ module sequencer #(
         end
     end
 
+    // Mode register, loaded with the rise of phi1a and held through the release and the chirp
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             gain_hi <= 1'b0;

@@ -10,16 +10,19 @@ module sequencer_reset_tb;
     logic clk = 1'b0;
     logic rst_n = 1'bx;
     logic chirp_rst = 1'bx;
-    wire  phi1a, phi1, phi2, valid;
+    logic gain_sel = 1'bx;
+    wire  phi1a, phi1, phi2, valid, gain_hi;
 
     sequencer dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .chirp_rst(chirp_rst),
+        .gain_sel (gain_sel),
         .phi1a    (phi1a),
         .phi1     (phi1),
         .phi2     (phi2),
-        .valid    (valid)
+        .valid    (valid),
+        .gain_hi  (gain_hi)
     );
 
     always #(CLOCK_NS / 2.0) clk = !clk;
@@ -32,21 +35,21 @@ module sequencer_reset_tb;
     int unknowns = 0;
 
     task automatic sample(input string where);
-        logic [3:0] outputs;
+        logic [4:0] outputs;
         if (!monitoring)
             return;
-        outputs = {phi1a, phi1, phi2, valid};
+        outputs = {phi1a, phi1, phi2, valid, gain_hi};
         samples++;
-        for (int index = 0; index < 4; index++)
+        for (int index = 0; index < 5; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
                 unknowns++;
                 if (unknowns <= 10)
-                    $display("UNKNOWN %0.1f ns %s: phi1a phi1 phi2 valid = %b", $realtime, where, outputs);
+                    $display("UNKNOWN %0.1f ns %s: phi1a phi1 phi2 valid gain_hi = %b", $realtime, where, outputs);
             end
     endtask
 
     always @(clk) sample("clock edge");
-    always @(rst_n, chirp_rst) begin
+    always @(rst_n, chirp_rst, gain_sel) begin
         #5.0;
         sample("input change");
     end
@@ -57,22 +60,29 @@ module sequencer_reset_tb;
         // Unknown inputs with the clock running
         #95.0;
 
-        // rst_n asserted while chirp_rst is still unknown
+        // rst_n asserted while chirp_rst and gain_sel are still unknown
         rst_n = 1'b0;
         #5.0;
         monitoring = 1'b1;
         sample("rst_n asserted");
         #46.0;
         chirp_rst = 1'b0;
-        #97.3;
+        #31.0;
+        gain_sel = 1'b1;
+        #66.3;
         rst_n = 1'b1;
 
-        // Chirp resets and gaps of up to 40 clocks, at random phases
+        // Chirp resets and gaps of up to 40 clocks, at random phases, and gain_sel moved at
+        // random phases of them, inside and outside its setup time
         repeat (PULSES) begin
             #($unsigned($random(seed)) % 40 * CLOCK_NS + $unsigned($random(seed)) % 20 + 0.5);
             chirp_rst = 1'b1;
             #($unsigned($random(seed)) % 40 * CLOCK_NS + $unsigned($random(seed)) % 20 + 0.5);
             chirp_rst = 1'b0;
+            if ($unsigned($random(seed)) % 2)
+                fork
+                    #($unsigned($random(seed)) % 200 + 0.3) gain_sel = !gain_sel;
+                join_none
         end
 
         // rst_n again, during a reset and during a release

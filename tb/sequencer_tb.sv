@@ -12,6 +12,7 @@ module sequencer_tb;
     localparam int PHI2_CLOCKS = 1;      // phi1 falling to phi2 rising
     localparam int VALID_CLOCKS = 16;    // phi2 rising to valid rising
     localparam int SETTLED_CLOCKS = 26;  // chirp_rst falling to the end of the release, with margin
+    localparam int SETUP_CLOCKS = 3;     // gain_sel stable before chirp_rst rises
 
     // Mixer
     localparam real VCM_IN = 0.9;
@@ -20,8 +21,9 @@ module sequencer_tb;
     localparam real TONE_HZ = 2.0e6;
     localparam real QUIET_NS = 160.0;    // chirp_rst falling to the tone, past the opening of S_OUT
 
-    // Output checks
+    // Output checks, gain of each mode
     localparam real GAIN_DB = 18.0;
+    localparam real GAIN_30_DB = 30.0;
     localparam real GAIN_TOLERANCE_DB = 1.5;
     localparam real NULL_LIMIT_MV = 1.0;
     localparam real WINDOW_DELAY_NS = 100.0;  // valid rising to the start of the window
@@ -31,7 +33,8 @@ module sequencer_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic chirp_rst = 1'b0;
-    wire  phi1a, phi1, phi2, valid;
+    logic gain_sel = 1'b0;
+    wire  phi1a, phi1, phi2, valid, gain_hi;
     real  in_p = VCM_IN, in_n = VCM_IN;
     real  out_p, out_n;
 
@@ -39,19 +42,24 @@ module sequencer_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .chirp_rst(chirp_rst),
+        .gain_sel (gain_sel),
         .phi1a    (phi1a),
         .phi1     (phi1),
         .phi2     (phi2),
-        .valid    (valid)
+        .valid    (valid),
+        .gain_hi  (gain_hi)
     );
 
-    channel_model channel (
-        .in_p (in_p),
-        .in_n (in_n),
-        .phi1a(phi1a),
-        .phi1 (phi1),
-        .out_p(out_p),
-        .out_n(out_n)
+    // The chain's offset is set to the 3.8 mV of the plan's offset budget before auto-zero, so
+    // that a mode change in the hold moves the output by far more than the null limit.
+    channel_model #(.OFFSET_PRE_MV(3.8)) channel (
+        .in_p   (in_p),
+        .in_n   (in_n),
+        .phi1a  (phi1a),
+        .phi1   (phi1),
+        .gain_hi(gain_hi),
+        .out_p  (out_p),
+        .out_n  (out_n)
     );
 
     always #(CLOCK_NS / 2.0) clk = !clk;
@@ -121,6 +129,53 @@ module sequencer_tb;
 
     always @(posedge rst_n) rst_release_time = $realtime;
 
+    // gain_sel's history, and the mode that the channel should be in
+    // A change inside the setup time may be taken at this reset or the next, so the mode that
+    // the sequencer chose is then accepted and printed, and the next reset must take the change.
+    real gain_times [$] = '{0.0};
+    bit  gain_values [$] = '{1'b0};
+    bit  expected_mode = 1'b0;
+
+    always @(gain_sel) begin
+        gain_times.push_back($realtime);
+        gain_values.push_back(gain_sel);
+    end
+
+    always @(negedge rst_n) expected_mode = 1'b0;
+
+    function automatic bit gain_sel_at(input real at);
+        bit value = gain_values[0];
+        foreach (gain_times[index])
+            if (gain_times[index] <= at)
+                value = gain_values[index];
+        return value;
+    endfunction
+
+    function automatic bit gain_sel_moved(input real from, input real to);
+        foreach (gain_times[index])
+            if (gain_times[index] > from && gain_times[index] <= to)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    task automatic check_mode_taken();
+        real setup_time;
+        bit  settled;
+        setup_time = chirp_rise_time - SETUP_CLOCKS * CLOCK_NS;
+        settled = gain_sel_at(setup_time);
+        if (gain_hi !== 1'b0 && gain_hi !== 1'b1) begin
+            fail("gain_hi unknown at the rise of phi1a");
+        end else if (!gain_sel_moved(setup_time, $realtime)) begin
+            if (gain_hi !== settled)
+                fail($sformatf("gain_hi took %b where gain_sel was %b", gain_hi, settled));
+            expected_mode = settled;
+        end else begin
+            expected_mode = gain_hi;
+            $display("mode %0.1f ns %s: gain_sel moved inside the setup time, gain_hi took %b",
+                     $realtime, case_name, gain_hi);
+        end
+    endtask
+
     function automatic bit since(input real event_time, input real low_clocks, input real high_clocks);
         real elapsed;
         elapsed = $realtime - event_time;
@@ -132,7 +187,7 @@ module sequencer_tb;
     // falling edge, where each sample is one register state and a transition is counted
     // in clocks. Windows after a stimulus event are in clocks from the event to the sample.
     int   cycle = 0;
-    logic last_phi1a = 1'b1, last_phi1 = 1'b1, last_phi2 = 1'b0, last_valid = 1'b0;
+    logic last_phi1a = 1'b1, last_phi1 = 1'b1, last_phi2 = 1'b0, last_valid = 1'b0, last_gain_hi = 1'b0;
     int   phi1a_fall_cycle = -1000;
     int   phi1_fall_cycle = -1000;
     int   phi2_rise_cycle = -1000;
@@ -158,11 +213,13 @@ module sequencer_tb;
         checks++;
         newest_release = chirp_fall_time > rst_release_time ? chirp_fall_time : rst_release_time;
 
-        if (^{phi1a, phi1, phi2, valid} === 1'bx) begin
-            fail("a phase is unknown");
+        if (^{phi1a, phi1, phi2, valid, gain_hi} === 1'bx) begin
+            fail("a phase or gain_hi is unknown");
         end else if (rst_n !== 1'b1) begin
             if ({phi1a, phi1, phi2, valid} !== 4'b1100)
                 fail("rst_n does not hold the sample state");
+            if (gain_hi !== 1'b0)
+                fail("rst_n does not select the 18 dB mode");
         end else begin
             check_order();
             if (valid && !complete_reset)
@@ -179,6 +236,12 @@ module sequencer_tb;
                 fail("valid fell apart from phi2");
             if (!phi1a && last_phi1a && !since(newest_release, 2.5, 3.5))
                 fail("phi1a fell without the end of a reset");
+
+            // Gain mode, loaded only as phi1a rises
+            if (phi1a && !last_phi1a)
+                check_mode_taken();
+            else if (gain_hi !== last_gain_hi)
+                fail("gain_hi changed apart from the rise of phi1a");
 
             // Release sequence
             if (!phi1a && last_phi1a)
@@ -210,7 +273,7 @@ module sequencer_tb;
                                {phi1a, phi1, phi2, valid}, complete_reset ? "seen" : "not seen"));
         end
 
-        {last_phi1a, last_phi1, last_phi2, last_valid} = {phi1a, phi1, phi2, valid};
+        {last_phi1a, last_phi1, last_phi2, last_valid, last_gain_hi} = {phi1a, phi1, phi2, valid, gain_hi};
     end
 
     // Overlap between edges, which a netlist with delays could show
@@ -223,7 +286,7 @@ module sequencer_tb;
     // Glitches
     // Every output is a register, so any pulse is a clock long at least. Changes that
     // rst_n makes on its own are asynchronous and exempt.
-    real change_time [4] = '{-1.0e9, -1.0e9, -1.0e9, -1.0e9};
+    real change_time [5] = '{-1.0e9, -1.0e9, -1.0e9, -1.0e9, -1.0e9};
 
     task automatic note_change(input int index, input string name);
         if (rst_n === 1'b1 && $realtime - rst_assert_time > CLOCK_NS
@@ -236,6 +299,7 @@ module sequencer_tb;
     always @(phi1)  note_change(1, "phi1");
     always @(phi2)  note_change(2, "phi2");
     always @(valid) note_change(3, "valid");
+    always @(gain_hi) note_change(4, "gain_hi");
 
     // Output window after each rise of valid
     // Two whole tone periods give the output's DC and the tone at 2 MHz by a one-bin
@@ -293,13 +357,16 @@ module sequencer_tb;
     end
 
     task automatic window_check();
-        real null_mv, input_tone, output_tone, gain_db;
+        real null_mv, input_tone, output_tone, gain_db, mode_db;
         window_open = 1'b0;
         window_done = 1'b1;
         windows++;
         case_windows++;
         checks++;
-        null_mv = 1.0e3 * sum_out / WINDOW_SAMPLES / $pow(10.0, GAIN_DB / 20.0);
+        mode_db = expected_mode ? GAIN_30_DB : GAIN_DB;
+        if (gain_hi !== expected_mode)
+            fail($sformatf("gain_hi %b in the window, mode %b expected", gain_hi, expected_mode));
+        null_mv = 1.0e3 * sum_out / WINDOW_SAMPLES / $pow(10.0, mode_db / 20.0);
         input_tone = tone_amplitude(sine_in, cosine_in);
         output_tone = tone_amplitude(sine_out, cosine_out);
         if (null_mv > NULL_LIMIT_MV || null_mv < -NULL_LIMIT_MV)
@@ -308,10 +375,10 @@ module sequencer_tb;
             fail("no tone at the input in the window");
         end else begin
             gain_db = 20.0 * $log10(output_tone / input_tone);
-            if (gain_db > GAIN_DB + GAIN_TOLERANCE_DB || gain_db < GAIN_DB - GAIN_TOLERANCE_DB)
-                fail($sformatf("tone gain %0.2f dB", gain_db));
-            $display("window %0.1f ns %s: null %0.4f mV input-referred, tone gain %0.3f dB",
-                     $realtime, case_name, null_mv, gain_db);
+            if (gain_db > mode_db + GAIN_TOLERANCE_DB || gain_db < mode_db - GAIN_TOLERANCE_DB)
+                fail($sformatf("tone gain %0.2f dB in the %0.0f dB mode", gain_db, mode_db));
+            $display("window %0.1f ns %s: %0.0f dB mode, null %0.4f mV input-referred, tone gain %0.3f dB",
+                     $realtime, case_name, mode_db, null_mv, gain_db);
         end
     endtask
 
@@ -326,8 +393,9 @@ module sequencer_tb;
             sum += out_p - out_n;
             #(SAMPLE_NS);
         end
-        $display("held offset %0.1f ns %s: %0.3f mV input-referred, valid %b", $realtime, case_name,
-                 1.0e3 * sum / WINDOW_SAMPLES / $pow(10.0, GAIN_DB / 20.0), valid);
+        $display("held offset %0.1f ns %s: %0.3f mV input-referred, valid %b, gain_hi %b", $realtime, case_name,
+                 1.0e3 * sum / WINDOW_SAMPLES / $pow(10.0, (gain_hi === 1'b1 ? GAIN_30_DB : GAIN_DB) / 20.0),
+                 valid, gain_hi);
     endtask
 
     // Cases
@@ -363,6 +431,21 @@ module sequencer_tb;
 
     task automatic chirp(input real length_ns);
         #(length_ns);
+    endtask
+
+    task automatic expect_mode(input bit mode);
+        checks++;
+        if (expected_mode !== mode || gain_hi !== mode)
+            fail($sformatf("gain_hi %b in mode %b, mode %b expected", gain_hi, expected_mode, mode));
+    endtask
+
+    // gain_sel moves a whole number of clocks before chirp_rst rises, 3.3 ns after a clock edge
+    task automatic select_ahead(input bit mode, input int clocks, input bit new_dc);
+        @(posedge clk);
+        #3.3;
+        gain_sel = mode;
+        #(clocks * CLOCK_NS);
+        chirp_reset(600.0, new_dc);
     endtask
 
     initial begin
@@ -457,6 +540,91 @@ module sequencer_tb;
         chirp_reset(600.0, 1'b0);
         chirp(2000.0);
         expect_windows(2);
+
+        // gain_sel one clock either side of its setup time
+        // Four clocks ahead it must be taken at this reset. Two clocks ahead it may be taken
+        // at this reset or the next, and the next must have it.
+        start_case("mode_setup_met");
+        select_ahead(1'b1, SETUP_CLOCKS + 1, 1'b1);
+        chirp(2000.0);
+        expect_windows(1);
+        expect_mode(1'b1);
+
+        start_case("mode_setup_missed");
+        select_ahead(1'b0, SETUP_CLOCKS - 1, 1'b1);
+        chirp(2000.0);
+        expect_windows(1);
+
+        start_case("mode_after_setup_missed");
+        chirp_reset(600.0, 1'b0);
+        chirp(2000.0);
+        expect_windows(1);
+        expect_mode(1'b0);
+
+        // gain_sel mid-chirp, before the output window, and taken at the next reset only
+        start_case("mode_mid_chirp");
+        chirp_reset(600.0, 1'b1);
+        chirp(300.0);
+        gain_sel = 1'b1;
+        chirp(1700.0);
+        expect_windows(1);
+        expect_mode(1'b0);
+
+        start_case("mode_next_reset");
+        chirp_reset(600.0, 1'b0);
+        chirp(2000.0);
+        expect_windows(1);
+        expect_mode(1'b1);
+
+        // gain_sel in the middle of a reset, then 40 ns into the release
+        start_case("mode_during_reset");
+        fork
+            chirp_reset(600.0, 1'b1);
+            #300.0 gain_sel = 1'b0;
+        join
+        chirp(2000.0);
+        expect_windows(1);
+        expect_mode(1'b1);
+
+        start_case("mode_during_release");
+        chirp_reset(600.0, 1'b0);
+        chirp(40.0);
+        gain_sel = 1'b1;
+        chirp(1960.0);
+        expect_windows(1);
+        expect_mode(1'b0);
+
+        // rst_n in the 30 dB mode, with gain_sel moved while it is low
+        start_case("mode_rst_n");
+        chirp_reset(600.0, 1'b1);
+        chirp(2000.0);
+        expect_mode(1'b1);
+        @(posedge clk);
+        #3.3;
+        rst_n = 1'b0;
+        #50.0;
+        gain_sel = 1'b0;
+        #50.0;
+        rst_n = 1'b1;
+        chirp(1500.0);
+        expect_mode(1'b0);
+        gain_sel = 1'b1;
+        chirp(200.0);
+        chirp_reset(600.0, 1'b0);
+        chirp(2000.0);
+        expect_windows(2);
+        expect_mode(1'b1);
+
+        // A new mode at every reset, chosen after each output window
+        start_case("mode_every_reset");
+        repeat (6) begin
+            gain_sel = !gain_sel;
+            chirp(200.0);
+            chirp_reset(600.0, 1'b1);
+            chirp(1800.0);
+            expect_mode(gain_sel);
+        end
+        expect_windows(6);
 
         foreach (failed_checks[index])
             if (failed_counts[index] > 1)

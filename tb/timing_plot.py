@@ -1,4 +1,4 @@
-"""Timing diagram of the sequencer through the testbench's first chirp reset, from its VCD."""
+"""Timing diagram of the sequencer through the testbench's first change of gain mode, from its VCD."""
 
 import sys
 
@@ -8,9 +8,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 SCOPE = "sequencer_tb.dut"
-TRACES = [("clk", "clk"), ("chirp_rst", "chirp_rst"), ("reset_sync", "chirp_rst, synchronised"),
-          ("phi1a", "phi1a"), ("phi1", "phi1"), ("phi2", "phi2"), ("valid", "valid")]
-CAPTION = "Sequencer RTL in its testbench, nominal case (0.6 us reset), make sequencer-timing"
+TRACES = [("clk", "clk"), ("gain_sel", "gain_sel"), ("gain_sync", "gain_sel, synchronised"),
+          ("chirp_rst", "chirp_rst"), ("reset_sync", "chirp_rst, synchronised"),
+          ("phi1a", "phi1a"), ("phi1", "phi1"), ("phi2", "phi2"), ("valid", "valid"), ("gain_hi", "gain_hi")]
+CAPTION = ("Sequencer RTL in its testbench, 0.6 us reset with gain_sel raised four clocks ahead "
+           "(case mode_setup_met), make sequencer-timing")
 
 
 def read_vcd(path, scope, names):
@@ -64,12 +66,14 @@ def main(argv):
         return 2
     changes = read_vcd(argv[1], SCOPE, [name for name, _ in TRACES])
 
-    # First reset after rst_n, up to valid
-    start = next(time for time, value in changes["chirp_rst"] if value and time > 0)
-    end = next(time for time, value in changes["valid"] if value and time > start)
+    # First rise of gain_hi, from the gain_sel change ahead of its reset up to valid
+    mode = next(time for time, value in changes["gain_hi"] if value and time > 0)
+    reset = max(time for time, value in changes["chirp_rst"] if value and time < mode)
+    start = max(time for time, value in changes["gain_sel"] if value and time < reset)
+    end = next(time for time, value in changes["valid"] if value and time > mode)
     low, high = start - 60.0, end + 80.0
 
-    figure, axes = plt.subplots(figsize=(9, 3.6))
+    figure, axes = plt.subplots(figsize=(10, 4.6))
     for row, (name, label) in enumerate(TRACES):
         base = (len(TRACES) - 1 - row) * 1.5
         times = [low] + [time for time, _ in changes[name] if low < time < high] + [high]

@@ -116,10 +116,12 @@ def test_slack_missing_or_garbled_raises(log):
         flow.slack(log)
 
 
-def test_setup_problems_flag_anything_but_the_synchroniser():
-    other_endpoint = ("begin check_setup\nWarning: There are 2 unconstrained endpoints.\n"
-                      "  sync_first$_DFF_PN1_/D\n  phi1$_DFF_PN1_/D\nend check_setup\n")
-    assert flow.setup_problems(other_endpoint) == ["unconstrained endpoint phi1$_DFF_PN1_/D"]
+def test_setup_problems_flag_anything_but_the_synchronisers():
+    other_endpoint = ("begin check_setup\nWarning: There are 4 unconstrained endpoints.\n"
+                      "  sync_first$_DFF_PN1_/D\n  gain_first$_DFF_PN0_/D\n  phi1$_DFF_PN1_/D\n"
+                      "  gain_sync$_DFF_PN0_/D\nend check_setup\n")
+    assert flow.setup_problems(other_endpoint) == ["unconstrained endpoint phi1$_DFF_PN1_/D",
+                                                   "unconstrained endpoint gain_sync$_DFF_PN0_/D"]
     no_delay = ("begin check_setup\nWarning: There are 2 input ports missing set_input_delay.\n"
                 "  chirp_rst\n  rst_n\nend check_setup\n")
     assert len(flow.setup_problems(no_delay)) == 3

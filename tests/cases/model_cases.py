@@ -41,22 +41,30 @@ def main():
     frame("model_frame_invalid.txt", "the second chirp never gets valid", [0.8e-3, -1.6e-3], valid=False)
     frame("model_frame_garbled.txt", "one output line cut short", [0.8e-3, -1.6e-3], garble=True)
 
+    # the second chirp in the 30 dB mode with a tone gain of 32, so its -3.2 mV is -0.1 mV at the input
+    frame("model_frame_modes.txt", "input residuals +0.1 mV at tone gain 8 (18 dB mode) and -0.1 mV at tone gain 32 "
+          "(30 dB mode)", [0.8e-3, -3.2e-3], modes=[0, 1], gains=[8, 32])
+    frame("model_frame_mode_moved.txt", "as model_frame_modes.txt, but gain_hi falls in the second chirp's record",
+          [0.8e-3, -3.2e-3], modes=[0, 1], gains=[8, 32], moved=True)
 
-def frame(name, note, means, valid=True, garble=False):
-    """A frame record as model/frame_tb.sv writes it: a 10 mV tone at 2 MHz with gain 8."""
+
+def frame(name, note, means, valid=True, garble=False, modes=(0, 0), gains=(8, 8), moved=False):
+    """A frame record as model/frame_tb.sv writes it: a 10 mV tone at 2 MHz with the given gains."""
     lines = [NOTE + note, f"# frame: chirps {len(means)}, tone 2e+06 Hz, tone amplitude 0.01 V, record step 20 ns, periods 4"]
-    for chirp, mean in enumerate(means):
+    for chirp, (mean, mode, gain) in enumerate(zip(means, modes, gains)):
         start = 1000.0 + chirp * 100000.0
-        lines.append(f"chirp {chirp} {start:.4f} {10e-3 + 2e-3 * chirp:.9e}")
+        lines.append(f"chirp {chirp} {start:.4f} {10e-3 + 2e-3 * chirp:.9e} {mode}")
         if chirp:
             lines.append(f"invalid {chirp} {start + 50:.4f}")
         if valid or chirp == 0:
             lines.append(f"valid {chirp} {start + 1050:.4f}")
         for n in range(100):
             time = start + 10600 + 20 * n
-            lines.append(f"out {chirp} {time:.4f} {mean + 0.08 * math.sin(2 * math.pi * 2e6 * time * 1e-9 + 0.3):.9e}")
+            gain_hi = 0 if moved and mode and n >= 50 else mode
+            value = mean + gain * 0.01 * math.sin(2 * math.pi * 2e6 * time * 1e-9 + 0.3)
+            lines.append(f"out {chirp} {time:.4f} {value:.9e} {gain_hi}")
     if garble:
-        lines[40] = lines[40][:-5] + "x"
+        lines[40] = lines[40][:-7] + "x"
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
