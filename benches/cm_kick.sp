@@ -1,4 +1,4 @@
-FRAME-NULL cm_kick: common-mode current kicks into the OTA outputs and the summing nodes
+FRAME-NULL cm_kick: common-mode current kicks into the OTA outputs and the summing nodes, both modes
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice
@@ -38,7 +38,8 @@ ikick_sn4 0 xdut.sn pulse(0 -1m {t_first + 7*t_gap} 1n 1n {t_width} 1)
 .options method=gear
 
 * The hold state comes from hold.spice, with its ties. The ties change nothing in the
-* sample, so the second run only raises the phases.
+* sample, so the second run only raises the phases. The last two runs repeat both states in
+* the 30 dB mode.
 .control
 save v(xdut.xcore.op) v(xdut.xcore.on) v(xdut.sp) v(xdut.sn)
 tran 1n $&t_stop 0 4n
@@ -53,4 +54,19 @@ let ota_cm = (v(xdut.xcore.op) + v(xdut.xcore.on))/2
 let sum_cm = (v(xdut.sp) + v(xdut.sn))/2
 let ota_diff = v(xdut.xcore.op) - v(xdut.xcore.on)
 wrdata kick_sample.txt ota_cm sum_cm ota_diff
+
+* 30 dB mode
+alter vgain dc = $&vdd_level
+tran 1n $&t_stop 0 4n
+let ota_cm = (v(xdut.xcore.op) + v(xdut.xcore.on))/2
+let sum_cm = (v(xdut.sp) + v(xdut.sn))/2
+let ota_diff = v(xdut.xcore.op) - v(xdut.xcore.on)
+wrdata kick_sample_30.txt ota_cm sum_cm ota_diff
+alter vphase1a dc = 0
+alter vphase1 dc = 0
+tran 1n $&t_stop 0 4n
+let ota_cm = (v(xdut.xcore.op) + v(xdut.xcore.on))/2
+let sum_cm = (v(xdut.sp) + v(xdut.sn))/2
+let ota_diff = v(xdut.xcore.op) - v(xdut.xcore.on)
+wrdata kick_hold_30.txt ota_cm sum_cm ota_diff
 .endc

@@ -1,4 +1,4 @@
-FRAME-NULL cm_step: source common-mode steps just before a nominal reset
+FRAME-NULL cm_step: source common-mode steps just before a nominal reset, both modes
 .include ../spice/channel.spice
 .include chirp.spice
 
@@ -6,7 +6,12 @@ FRAME-NULL cm_step: source common-mode steps just before a nominal reset
 * survives neither a second analysis nor a second instance. Each source steps its common
 * mode from vcm_from by step at t_dc, 0.2 us before the reset, together with the 10 mV DC of
 * the settle bench. A 5 mV differential step at t_gain reads the gain of the hold.
-.param t_dc=0.2e-6 t_reset=0.4037e-6 t_gain=2.2e-6 t_stop=2.55e-6
+* gain_sel rises at t_chirp, the end of the first chirp. In the second chirp, t_period later and
+* in the 30 dB mode, each source steps back to vcm_from with -10 mV of DC, because C_IN still
+* holds the first sample: down12 then makes the +1.2 V step, and so on, so the four steps of
+* both signs reach both modes.
+.param t_dc=0.2e-6 t_reset=0.4037e-6 t_gain=2.2e-6 t_chirp=2.55e-6 t_period=2.35e-6 t_stop=4.9e-6
+.param t_reset_2={t_reset + t_period} gain_sel_at={t_chirp}
 .csparam t_stop={t_stop}
 
 * largest step and tolerance, cut by make convergence
@@ -41,13 +46,17 @@ xbuffer_gain gain_logic 0 0 logic logic gain_hi sky130_fd_sc_hd__buf_2
 
 * step with the 10 mV DC, then the gain step
 vsource_p srcp 0 pwl(0 {vcm_from} {t_dc} {vcm_from} {t_dc + 1n} {vcm_from + step + 5m}
-+ {t_gain} {vcm_from + step + 5m} {t_gain + 1n} {vcm_from + step + 7.5m})
++ {t_gain} {vcm_from + step + 5m} {t_gain + 1n} {vcm_from + step + 7.5m}
++ {t_dc + t_period} {vcm_from + step + 7.5m} {t_dc + t_period + 1n} {vcm_from - 5m}
++ {t_gain + t_period} {vcm_from - 5m} {t_gain + t_period + 1n} {vcm_from - 7.5m})
 vsource_n srcn 0 pwl(0 {vcm_from} {t_dc} {vcm_from} {t_dc + 1n} {vcm_from + step - 5m}
-+ {t_gain} {vcm_from + step - 5m} {t_gain + 1n} {vcm_from + step - 7.5m})
++ {t_gain} {vcm_from + step - 5m} {t_gain + 1n} {vcm_from + step - 7.5m}
++ {t_dc + t_period} {vcm_from + step - 7.5m} {t_dc + t_period + 1n} {vcm_from + 5m}
++ {t_gain + t_period} {vcm_from + 5m} {t_gain + t_period + 1n} {vcm_from + 7.5m})
 .ends step_fixture
 
 .control
-save v(xdown12.phi1a) v(xdown12.phi1)
+save v(xdown12.phi1a) v(xdown12.phi1) v(xdown12.gain_hi)
 + v(down12_outp) v(down12_outn) v(down12_srcp) v(down12_srcn) v(xdown12.xdut.vgb)
 + v(down06_outp) v(down06_outn) v(down06_srcp) v(down06_srcn) v(xdown06.xdut.vgb)
 + v(up06_outp) v(up06_outn) v(up06_srcp) v(up06_srcn) v(xup06.xdut.vgb)
@@ -56,6 +65,7 @@ option reltol=$&rel_tol
 tran 5n $&t_stop 0 $&max_step
 wrdata phase.txt v(xdown12.phi1)
 wrdata phase1a.txt v(xdown12.phi1a)
+wrdata mode.txt v(xdown12.gain_hi)
 let step_in = v(down12_srcp) - v(down12_srcn)
 let step_out = v(down12_outp) - v(down12_outn)
 let step_cm = (v(down12_outp) + v(down12_outn))/2 - vdd_level/2

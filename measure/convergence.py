@@ -50,25 +50,31 @@ class Bench:
         return " ".join(words)
 
 
+# shift_mv and cm_mv are the worse of both modes; each case is judged in each mode
 OVERLOAD_FIGURES = ((Figure("shift_mv", "overload_shift", held=True), Figure("cm_mv", "overload_cm"))
-                    + tuple(Figure(f"shift_{case}_mv", "overload_shift", held=True) for case in OVERLOAD_CASES))
+                    + tuple(Figure(f"shift_{case}{mode}_mv", "overload_shift", held=True)
+                            for mode in ("", "_30") for case in OVERLOAD_CASES))
 
-# The worst corner of each bench's rows in the last whole run. The overload bench runs at the
-# worst point of its common mode and at that of its shift on the tolerance before this one. signoff sim runs no fewer than
-# two mismatch samples, so the offset and droop benches judge two.
+# The worst corner of each bench's rows in the last whole run, which the 30 dB figures of the
+# same runs share. The overload bench runs at the worst point of its common mode and at that of
+# its shift on the tolerance before this one. signoff sim runs no fewer than two mismatch
+# samples, so the offset and droop benches judge two.
 BENCHES = (
-    Bench("offset", "ff", (("temp", 85),), (Figure("offset_mv", "offset", held=True),), samples=2),
+    Bench("offset", "ff", (("temp", 85),),
+          (Figure("offset_mv", "offset", held=True), Figure("offset_30_mv", "offset_30", held=True)), samples=2),
     Bench("droop", "ff", (("temp", 85),), (Figure("droop_mv", "droop", held=True),), samples=2),
-    Bench("settle", "ss", (("temp", -40), ("vdd", 1.89)), (Figure("settle_mv", "settling"),)),
+    Bench("settle", "ss", (("temp", -40), ("vdd", 1.89)),
+          (Figure("settle_mv", "settling"), Figure("settle_30_mv", "settling_30"))),
     Bench("channel", "ff", (("temp", -40), ("vdd", 1.71)),
-          (Figure("tone_db", "channel_tone"), Figure("null_mv", "channel_null", held=True))),
+          (Figure("tone_db", "channel_tone"), Figure("null_mv", "channel_null", held=True),
+           Figure("tone_30_db", "channel_tone_30"), Figure("null_30_mv", "channel_null_30", held=True))),
     Bench("overload", "ss", (("temp", -40), ("vdd", 1.71)), OVERLOAD_FIGURES),
     Bench("overload", "ff", (("temp", 85), ("vdd", 1.71)), OVERLOAD_FIGURES),
     Bench("cm_step", "ss", (("temp", -40), ("vdd", 1.71)),
           (Figure("cm_err_mv", "cm_step_cm"), Figure("settle_mv", "cm_step_settle"), Figure("gain_db", "cm_step_gain"))),
     Bench("startup", "ss", (("temp", -40), ("vdd", 1.71)),
           (Figure("cm_err_mv", "startup"), Figure("first_hold_db", "startup_gain"))),
-    Bench("hd3", "tt", (), (Figure("hd3_dbc", "hd3"),)),
+    Bench("hd3", "tt", (), (Figure("hd3_dbc", "hd3"), Figure("hd3_30_dbc", "hd3_30"))),
 )
 
 

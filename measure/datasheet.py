@@ -34,31 +34,44 @@ TYPICAL = {"process": "tt", "temp": 27.0, "vdd": 1.8}
 # Short names of the rows, in datasheet order
 PARAMETERS = {
     "gain": "Gain at 1 MHz",
+    "gain_30": "Gain at 1 MHz, 30 dB mode",
+    "gain_step": "Gain step from the 18 dB to the 30 dB mode at 1 MHz",
     "bandwidth": "-3 dB bandwidth",
+    "bandwidth_30": "-3 dB bandwidth, 30 dB mode",
     "bandwidth_stretch": "-3 dB bandwidth, stretch",
     "channel_tone": "Gain of a 2 MHz tone after auto-zero, whole channel",
+    "channel_tone_30": "Gain of a 2 MHz tone after auto-zero, whole channel, 30 dB mode",
     "beat_tone": "Beat tone gain, whole channel, typical corner",
     "offset": "Input-referred offset after auto-zero, 3 sigma",
+    "offset_30": "Input-referred offset after auto-zero, 3 sigma, 30 dB mode",
     "offset_before": "Input-referred offset before auto-zero, 3 sigma",
     "channel_null": "Residual of a nulled 10 mV DC step, input-referred",
+    "channel_null_30": "Residual of a nulled 10 mV DC step, input-referred, 30 dB mode",
     "settling": "Output settling error 1.0 us after a 0.6 us reset starts",
-    "overload_shift": "Shift of the held offset across a 3 us overload of up to 300 mV per side, input-referred",
-    "overload_cm": "Output common-mode error 1 us after an overload",
-    "cm_step_cm": "Output common-mode error after a source common-mode step of up to 1.2 V before a reset",
-    "cm_step_settle": "Output settling error after a source common-mode step before a reset",
-    "cm_step_gain": "Gain in the hold after a source common-mode step",
+    "settling_30": "Output settling error 1.0 us after a 0.6 us reset starts, 30 dB mode",
+    "overload_shift": "Shift of the held offset across a 3 us overload of up to 300 mV per side, input-referred, both modes",
+    "overload_cm": "Output common-mode error 1 us after an overload, both modes",
+    "cm_step_cm": "Output common-mode error after a source common-mode step of up to 1.2 V before a reset, both modes",
+    "cm_step_settle": "Output settling error after a source common-mode step before a reset, both modes",
+    "cm_step_gain": "Gain in the hold after a source common-mode step, both modes, on the 18 dB mode's scale",
     "droop": "Droop of the held offset over 100 us, input-referred",
     "noise": "Input-referred noise at 1 MHz (estimate from .noise)",
+    "noise_30": "Input-referred noise at 1 MHz, 30 dB mode (estimate from .noise)",
     "power": "Supply power",
     "hd3": "HD3 at 0.8 Vppd and 2 MHz",
+    "hd3_30": "HD3 at 0.8 Vppd and 2 MHz, 30 dB mode",
     "startup": "Common-mode error after start-up",
     "startup_gain": "Tone gain in the first hold after start-up",
     "stability_ota": "Phase margin, OTA differential loop",
+    "stability_ota_30": "Phase margin, OTA differential loop, 30 dB mode",
     "stability_ota_cm": "Phase margin, OTA common-mode loop",
+    "stability_ota_cm_30": "Phase margin, OTA common-mode loop, 30 dB mode",
     "stability_gm_cm": "Phase margin, transconductor common-mode loop",
-    "cm_kick_settle": "Recovery from common-mode kicks, to 1 mV",
-    "cm_kick_ringing": "Common-mode ringing after kicks, peak to peak",
+    "stability_gm_cm_30": "Phase margin, transconductor common-mode loop, 30 dB mode",
+    "cm_kick_settle": "Recovery from common-mode kicks, to 1 mV, both modes",
+    "cm_kick_ringing": "Common-mode ringing after kicks, peak to peak, both modes",
     "model_agreement": "Model against transistors, bandwidth error",
+    "model_agreement_30": "Model against transistors, bandwidth error, 30 dB mode",
 }
 
 CORNER_ORDER = {"tt": 0, "ss": 1, "ff": 2}
@@ -583,7 +596,12 @@ def one_run(folder, bench):
     return runs[0]
 
 
+# The datasheet_ac bench writes each mode's response, ac.txt in the 18 dB mode and ac_30.txt in the 30 dB mode.
+AC_MODES = (("ac.txt", "18 dB", "-"), ("ac_30.txt", "30 dB", "--"))
+
+
 def plot_ac(folder, target):
+    """Gain and phase of both modes at each corner; the -3 dB bandwidth of each, by run and mode."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -591,23 +609,26 @@ def plot_ac(folder, target):
     runs = sorted((Path(folder) / "spec" / "datasheet_ac").glob("*"), key=lambda run: (CORNER_ORDER.get(run.name, 3), run.name))
     if not runs:
         raise DatasheetError(f"{folder}: no datasheet_ac runs")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=90)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.4), dpi=90)
     widths = {}
-    for run in runs:
-        freq, (gain, phase) = waveform.read(run / "ac.txt")
-        width = widths[run.name] = bandwidth.bandwidth(freq, gain, reference=1e6)
+    for number, run in enumerate(runs):
         point = deck_parameters(run)
-        top.semilogx(freq, gain, label=f"{run.name} {point['temp']:g} C {point['vdd']:g} V, "
-                                       f"{bandwidth.gain_at(freq, gain, 1e6):.2f} dB, {width / 1e6:.1f} MHz")
-        bottom.semilogx(freq, phase - 360 * round(phase[0] / 360))
+        color = f"C{number}"
+        for name, mode, style in AC_MODES:
+            freq, (gain, phase) = waveform.read(run / name)
+            width = widths[(run.name, mode)] = bandwidth.bandwidth(freq, gain, reference=1e6)
+            top.semilogx(freq, gain, style, color=color,
+                         label=f"{run.name} {point['temp']:g} C {point['vdd']:g} V, {mode}: "
+                               f"{bandwidth.gain_at(freq, gain, 1e6):.2f} dB, {width / 1e6:.1f} MHz")
+            bottom.semilogx(freq, phase - 360 * round(phase[0] / 360), style, color=color)
     top.set_ylabel("gain (dB)")
-    top.set_ylim(top.get_ylim()[1] - 30, top.get_ylim()[1])
+    top.set_ylim(top.get_ylim()[1] - 40, top.get_ylim()[1])
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.legend(fontsize=8, title="corner, gain at 1 MHz, -3 dB", title_fontsize=8)
+    top.legend(fontsize=7, title="corner and mode, gain at 1 MHz, -3 dB", title_fontsize=7)
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="both")
-    figure.suptitle(f"datasheet_ac bench, hold state, {netlist_of(folder, 'datasheet_ac')}", fontsize=9)
+    figure.suptitle(f"datasheet_ac bench, hold state, both modes, {netlist_of(folder, 'datasheet_ac')}", fontsize=9)
     save(figure, target)
     return widths
 

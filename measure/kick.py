@@ -12,7 +12,8 @@ from .waveform import WaveformError
 # kicks in the deck's order: (node pair, current in A)
 KICKS = [("ota", 20e-6), ("ota", 200e-6), ("ota", 1e-3), ("ota", -1e-3),
          ("sum", 20e-6), ("sum", 200e-6), ("sum", 1e-3), ("sum", -1e-3)]
-STATES = ("hold", "sample")
+# states in each mode, each a run of the deck
+STATES = ("hold", "sample", "hold_30", "sample_30")
 SIGNALS = ("ota_cm", "sum_cm", "ota_diff")
 BAND = 1e-3
 TAIL = 100e-9
@@ -55,6 +56,7 @@ def label(pair, current):
 
 
 def figures(folder, table):
+    """Each kick in each state and mode, and the worst of all of them."""
     first, gap = need(table, "t_first", "t_gap")
     settle, spread = [], []
     for state in STATES:

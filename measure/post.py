@@ -47,27 +47,69 @@ def step_gain(time, v_in, v_out, at, settle, span):
     return (after_out - before_out) / (after_in - before_in)
 
 
-def hold_start(folder, table):
-    """The end of the sample: phi1 falling after the reset pulse, from the recorded phase."""
+def hold_start(folder, table, shift=0.0):
+    """The end of the sample: phi1 falling after the reset pulse at t_reset plus shift, from the recorded phase."""
     time, (phi1,) = waveform.read(Path(folder) / "phase.txt")
-    return first_fall(time, phi1, need(table, "t_reset")[0], table.get("vdd", 1.8) / 2)
+    return first_fall(time, phi1, need(table, "t_reset")[0] + shift, table.get("vdd", 1.8) / 2)
 
 
 def ac(folder, table):
+    """Bandwidth of each mode, the gain step between them, and each pinned gain against a real hold."""
     sweep, (gain_db,) = waveform.read(Path(folder) / "ac.txt")
-    yield "bw_mhz", bandwidth.bandwidth(sweep, gain_db, reference=1e6) / 1e6
-    time, (v_in, v_out) = waveform.read(Path(folder) / "tone.txt")
+    sweep_30, (gain_30_db,) = waveform.read(Path(folder) / "ac_30.txt")
+    time, signals = waveform.read(Path(folder) / "tone.txt")
+    if len(signals) != 4:
+        raise WaveformError(f"tone.txt holds {len(signals)} signals, not 4")
     start, stop, freq = need(table, "t_tone", "t_stop", "f_tone")
-    tran_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 1 / freq, stop)
-    yield "gain_tran_db", tran_db
-    yield "gain_gap_db", bandwidth.gain_at(sweep, gain_db, freq) - tran_db
+    yield "bw_mhz", bandwidth.bandwidth(sweep, gain_db, reference=1e6) / 1e6
+    yield "bw_30_mhz", bandwidth.bandwidth(sweep_30, gain_30_db, reference=1e6) / 1e6
+    yield "gain_step_db", bandwidth.gain_at(sweep_30, gain_30_db, 1e6) - bandwidth.gain_at(sweep, gain_db, 1e6)
+    modes = (("", sweep, gain_db, signals[:2]), ("_30", sweep_30, gain_30_db, signals[2:]))
+    for suffix, mode_sweep, mode_gain_db, (v_in, v_out) in modes:
+        tran_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 1 / freq, stop)
+        yield f"gain_tran{suffix}_db", tran_db
+        yield f"gain_gap{suffix}_db", bandwidth.gain_at(mode_sweep, mode_gain_db, freq) - tran_db
+
+
+UNITS = ("mv", "v", "vppd", "db", "dbc", "us", "ns", "nv", "mhz")
+
+
+def in_mode(name, suffix):
+    """A figure's name in the 30 dB mode: the suffix goes before the unit (settle_mv, settle_30_mv)."""
+    head, _, unit = name.rpartition("_")
+    return f"{head}{suffix}_{unit}" if head and unit in UNITS else f"{name}{suffix}"
+
+
+def both_modes(figures, folder, table):
+    """The figures of the first chirp (18 dB mode) and of the second (30 dB mode), t_period later."""
+    modes_held(folder, table)
+    yield from figures(folder, table, 0.0)
+    shift, = need(table, "t_period")
+    for name, value in figures(folder, table, shift):
+        yield in_mode(name, "_30"), value
+
+
+def modes_held(folder, table):
+    """Raise unless gain_hi is low through the first chirp's sample and hold and high through the second's."""
+    t_reset, t_chirp, t_period, t_stop, vdd = need(table, "t_reset", "t_chirp", "t_period", "t_stop", "vdd")
+    time, (gain_hi,) = waveform.read(Path(folder) / "mode.txt")
+    # gain_hi is loaded as phi1a rises, within 0.2 us of the reset's start
+    for start, stop, high in ((t_reset + 0.2e-6, t_chirp, False), (t_reset + t_period + 0.2e-6, t_stop, True)):
+        _, levels = waveform.window(time, gain_hi, start, stop, least=2)
+        if np.any((levels > vdd / 2) != high):
+            raise WaveformError(f"gain_hi is not {'high' if high else 'low'} from {start:.4g} to {stop:.4g} s")
 
 
 def settle(folder, table):
+    yield from both_modes(settle_chirp, folder, table)
+
+
+def settle_chirp(folder, table, shift):
     """Worst distance from the final value, of the differential output and of each side."""
     time, outputs = waveform.read(Path(folder) / "tran.txt")
-    t_reset, t_stop = need(table, "t_reset", "t_stop")
-    errors = [transient.settling_error_mv(time, v, t_reset + 1.0e-6, t_stop - 0.3e-6, t_stop) for v in outputs]
+    t_reset, t_chirp = need(table, "t_reset", "t_chirp")
+    t_reset, t_chirp = t_reset + shift, t_chirp + shift
+    errors = [transient.settling_error_mv(time, v, t_reset + 1.0e-6, t_chirp - 0.3e-6, t_chirp) for v in outputs]
     for name, error in zip(("diff", "p", "n"), errors):
         yield f"settle_{name}_mv", error
     yield "settle_mv", abs(loop.worst(errors, low_is_bad=False))
@@ -77,7 +119,7 @@ def settle(folder, table):
     for stage, path in (("out", "tran.txt"), ("ota", "ota.txt")):
         time, nodes = waveform.read(Path(folder) / path)
         for name, v in zip(("diff", "p", "n"), nodes):
-            found = transient.settling_time(time, v, t_reset, t_stop - 0.3e-6, t_stop, 5e-3) * 1e6
+            found = transient.settling_time(time, v, t_reset, t_chirp - 0.3e-6, t_chirp, 5e-3) * 1e6
             yield f"settle_time_{stage}_{name}_us", found
             if stage == "out":
                 times.append(found)
@@ -86,7 +128,7 @@ def settle(folder, table):
     # each output against vdd/2 over the check window, where a held common-mode error shows
     vdd, = need(table, "vdd")
     time, (_, v_p, v_n) = waveform.read(Path(folder) / "tran.txt")
-    errors = output_cm_mv(time, (v_p, v_n), vdd, t_reset + 1.0e-6, t_stop)
+    errors = output_cm_mv(time, (v_p, v_n), vdd, t_reset + 1.0e-6, t_chirp)
     yield "out_cm_p_mv", errors[0]
     yield "out_cm_n_mv", errors[1]
     yield "out_cm_mv", loop.worst(errors, low_is_bad=False)
@@ -102,11 +144,15 @@ def output_cm_mv(time, outputs, vdd, start, stop):
 
 
 def offset(folder, table):
+    yield from both_modes(offset_chirp, folder, table)
+
+
+def offset_chirp(folder, table, shift):
     time, (v_in, v_out, v_ota) = waveform.read(Path(folder) / "tran.txt")
-    held = hold_start(folder, table)
+    held = hold_start(folder, table, shift)
     t_step, = need(table, "t_step")
-    gain = step_gain(time, v_in, v_out, t_step, 0.25e-6, 0.1e-6)
-    core_gain = step_gain(time, v_in, v_ota, t_step, 0.25e-6, 0.1e-6)
+    gain = step_gain(time, v_in, v_out, t_step + shift, 0.25e-6, 0.1e-6)
+    core_gain = step_gain(time, v_in, v_ota, t_step + shift, 0.25e-6, 0.1e-6)
     yield "gain_step", gain
     yield "offset_mv", transient.input_offset_mv(time, v_out, gain, held + 0.95e-6, held + 1.05e-6)
     # before auto-zero: the OTA output late in the sample, while S_IN still holds the gates
@@ -128,7 +174,7 @@ NOISE_GROUPS = [
     ("rs", r"xdut\.xgm\.xrs[pn]$"),
     ("rl", r"xdut\.xgm\.xrl[pn]$"),
     ("gm_cm", r"xdut\.xgm\."),
-    ("r2", r"xdut\.xcore\.xota\.xr2[pn]$"),
+    ("r2", r"xdut\.xcore\.xota\.xr2[pn]\d*[ab]?\d*$"),
     ("ota", r"xdut\.xcore\.xota\."),
     ("switches", r"xdut\.xcore\.xaz\."),
     ("core", r"xdut\.xcore\."),
@@ -158,13 +204,18 @@ def read_raw(path):
 
 
 def noise(folder, table):
+    yield from noise_groups(Path(folder) / "noise.raw", "")
+    yield from noise_groups(Path(folder) / "noise_30.raw", "_30")
+
+
+def noise_groups(path, suffix):
     """Input-referred noise of each device group at the one frequency of the run, in nV/rtHz."""
-    vectors = read_raw(Path(folder) / "noise.raw")
-    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"] if "onoise_spectrum" in vectors else None
-    if gain is None:
-        gain = 10 ** (vectors["gain_noise_db"] / 20)
-    power = dict.fromkeys(name for name, _ in NOISE_GROUPS)
-    power = {name: 0.0 for name in power}
+    vectors = read_raw(path)
+    if "onoise_spectrum" in vectors and "inoise_spectrum" in vectors:
+        gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    else:
+        gain = 10 ** (vectors[f"gain_noise{suffix}_db"] / 20)
+    power = {name: 0.0 for name, _ in NOISE_GROUPS}
     for vector, density in vectors.items():
         device = re.fullmatch(r"onoise\.m\.(\S+)\.msky130_fd_pr__\w+|onoise_r\.(\S+)\.r(?:body|head)", vector)
         if device:
@@ -172,22 +223,32 @@ def noise(folder, table):
             group = next(name for name, pattern in NOISE_GROUPS if re.search(pattern, path))
             power[group] += density ** 2
     for group, value in power.items():
-        yield f"noise_{group}_nv", np.sqrt(value) / gain * 1e9
-    yield "noise_groups_nv", np.sqrt(sum(power.values())) / gain * 1e9
+        yield f"noise_{group}{suffix}_nv", np.sqrt(value) / gain * 1e9
+    yield f"noise_groups{suffix}_nv", np.sqrt(sum(power.values())) / gain * 1e9
 
 
 def hd3(folder, table):
+    yield from both_modes(hd3_chirp, folder, table)
+
+
+def hd3_chirp(folder, table, shift):
     time, (v_out,) = waveform.read(Path(folder) / "tran.txt")
-    start, stop, freq = need(table, "t_tone", "t_stop", "f_tone")
+    start, stop, freq = need(table, "t_tone", "t_chirp", "f_tone")
+    start, stop = start + shift, stop + shift
     start = stop - np.floor((stop - start) * freq - 1) / freq
     yield "out_vppd", 2 * transient.amplitude(time, v_out, freq, start, stop)
     yield "hd3_dbc", transient.hd3_dbc(time, v_out, freq, start, stop)
 
 
 def channel(folder, table):
+    yield from both_modes(channel_chirp, folder, table)
+
+
+def channel_chirp(folder, table, shift):
     time, (v_in, v_out) = waveform.read(Path(folder) / "tran.txt")
-    held = hold_start(folder, table)
-    start, stop, freq = need(table, "t_tone", "t_stop", "f_tone")
+    held = hold_start(folder, table, shift)
+    start, stop, freq = need(table, "t_tone", "t_chirp", "f_tone")
+    start, stop = start + shift, stop + shift
     gain_db = transient.tone_gain_db(time, v_in, v_out, freq, start + 2 / freq, stop)
     yield "tone_db", gain_db
     null = transient.input_offset_mv(time, v_out, 10 ** (gain_db / 20), held + 0.6e-6, min(start, held + 1.0e-6))

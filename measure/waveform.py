@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 
 
+SLACK = 1e-15
+
+
 class WaveformError(ValueError):
     """A waveform that is missing, empty or garbled."""
 
@@ -51,7 +54,8 @@ def window(x, y, start, stop, least=8):
     """The samples of y with start <= x <= stop; the window must lie inside the record."""
     if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
         raise WaveformError(f"empty window {start:g} to {stop:g}")
-    if start < x[0] or stop > x[-1]:
+    # a femtosecond of slack, for ends computed from sums of parameters that round
+    if start < x[0] - SLACK or stop > x[-1] + SLACK:
         raise WaveformError(f"window {start:g} to {stop:g} lies outside the record ({x[0]:g} to {x[-1]:g})")
     inside = (x >= start) & (x <= stop)
     if inside.sum() < least:

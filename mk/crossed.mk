@@ -1,5 +1,6 @@
 # Crossed corners, outside CI: the short benches at slow transistors with low passives, fast
 # transistors with high passives and the skewed processes, each at both supply and temperature ends.
+# Every bench here prints both gain modes from one run, so the 30 dB rows are crossed too.
 CROSSED_CORNERS = ss_low_rc,ff_high_rc,sf,fs
 CROSSED_BENCHES = ac noise stability settle cm_kick startup
 

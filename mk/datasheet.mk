@@ -37,21 +37,21 @@ $(DATASHEET_CONFIG): signoff/frame_null.toml mk/datasheet.mk
 	printf '%s\n' "$$DATASHEET_TOML" > $@
 	$(SIGNOFF) validate $@
 
-# Gain and phase at three corners, noise density at tt, offset histogram at tt
+# Gain and phase of both modes at three corners, noise density at tt, offset histogram at tt
 datasheet: setup rtl layout $(DATASHEET_CONFIG)
 	$(PYTHON) -m measure.datasheet stamp build/datasheet/ac build/datasheet/noise build/datasheet/offset_tt
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) datasheet_ac --corner tt,ss,ff -j $(DATASHEET_JOBS) --out build/datasheet/ac
 	$(SIGNOFF) sim $(DATASHEET_CONFIG) datasheet_noise --corner tt -j 1 --out build/datasheet/noise
 	$(SIGNOFF) sim signoff/frame_null.toml offset --corner tt --at temp=27 --at vdd=1.8 --samples 30 -j $(DATASHEET_JOBS) --out build/datasheet/offset_tt \
-	    || echo "signoff sim: a row is not met or not measured yet (the 30 dB rows); the step after it reads the runs"
+	    || echo "signoff sim: a row is not met or not measured; the step after it reads the runs"
 	$(PYTHON) -m measure.datasheet plots --ac build/datasheet/ac --noise build/datasheet/noise --offset build/datasheet/offset_tt --out doc
 
 # The typical column: every bench at tt, 1.8 V and 27 C, and droop at its own 85 C.
-# signoff sim exits 1 while the 30 dB rows print nothing, so the typical runs go on past it.
+# signoff sim exits 1 when any row is not measured, so the typical runs go on past it.
 datasheet-typical: setup rtl layout
 	$(PYTHON) -m measure.datasheet stamp build/datasheet/typical build/datasheet/droop_tt
 	$(SIGNOFF) sim signoff/frame_null.toml ac settle noise power hd3 channel startup stability cm_kick cm_step overload --corner tt --at temp=27 --at vdd=1.8 -j $(DATASHEET_JOBS) --out build/datasheet/typical \
-	    || echo "signoff sim: a row is not met or not measured yet (the 30 dB rows); the step after it reads the runs"
+	    || echo "signoff sim: a row is not met or not measured; the step after it reads the runs"
 	$(SIGNOFF) sim signoff/frame_null.toml droop --corner tt --at temp=85 --at vdd=1.8 --samples 10 -j $(DATASHEET_JOBS) --out build/datasheet/droop_tt
 
 # make datasheet-table RUN=build/signoff/frame_null fills doc/datasheet.md from a whole run.

@@ -8,7 +8,8 @@ from measure.datasheet import DatasheetError
 from measure.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
-TABLE = {"t_dc": 0.2e-6, "t_reset": 0.4037e-6, "t_gain": 2.2e-6, "t_stop": 2.55e-6, "vdd": 1.71}
+TABLE = {"t_dc": 0.2e-6, "t_reset": 0.4037e-6, "t_gain": 2.2e-6, "t_chirp": 2.55e-6, "t_period": 2.35e-6,
+         "t_stop": 4.9e-6, "vdd": 1.71}
 
 
 def step_folder(path, names):
@@ -17,6 +18,7 @@ def step_folder(path, names):
         (path / f"{case}.txt").write_text((CASES / name).read_text())
     (path / "phase.txt").write_text((CASES / "cm_step_phase.txt").read_text())
     (path / "phase1a.txt").write_text((CASES / "cm_step_phase1a.txt").read_text())
+    (path / "mode.txt").write_text((CASES / "cm_step_mode.txt").read_text())
     return path
 
 
@@ -54,6 +56,39 @@ def test_worst_in_both_orders(tmp_path):
         assert found["gain_high_db"] == pytest.approx(19.0, abs=0.01)
         assert found["vgb_return_us"] == pytest.approx(0.100 * math.log(90), abs=0.003)
         assert found["vgb_slew_us"] == pytest.approx(0.100 * math.log(9), abs=0.003)
+
+
+def test_second_chirp_is_the_30_db_mode_with_each_step_reversed(tmp_path):
+    found = figures(tmp_path, ["cm_step_good.txt", "cm_step_bad_30.txt", "cm_step_good.txt", "cm_step_good.txt"])
+    # down06's channel steps back up in the second chirp
+    assert found["gain_up06_30_db"] == pytest.approx(28.0, abs=0.01)
+    assert found["cm_err_up06_30_mv"] == pytest.approx(-200.0, abs=0.01)
+    assert found["settle_up06_30_mv"] == pytest.approx(-7.0, abs=0.1)
+    assert found["gain_down06_30_db"] == pytest.approx(30.5, abs=0.01)
+    assert found["gain_down06_db"] == pytest.approx(18.5, abs=0.01)
+    assert found["vgb_return_up06_30_us"] == pytest.approx(0.120 * math.log(90), abs=0.003)
+
+
+def test_worst_of_both_modes(tmp_path):
+    (tmp_path / "one").mkdir()
+    (tmp_path / "other").mkdir()
+    bad_18 = figures(tmp_path / "one", ["cm_step_good.txt", "cm_step_high.txt", "cm_step_good.txt", "cm_step_good.txt"])
+    bad_30 = figures(tmp_path / "other", ["cm_step_good.txt", "cm_step_good.txt", "cm_step_bad_30.txt", "cm_step_good.txt"])
+    # 19.0 dB is 1.0 dB off in the 18 dB mode, against 0.5 dB in the 30 dB mode
+    assert bad_18["gain_db"] == pytest.approx(19.0, abs=0.01)
+    assert bad_18["cm_err_mv"] == pytest.approx(60.0, abs=0.01)
+    # 28.0 dB is 2.0 dB low in the 30 dB mode, so the figure reads 16.0 dB on the 18 dB scale
+    assert bad_30["gain_db"] == pytest.approx(16.0, abs=0.01)
+    assert bad_30["cm_err_mv"] == pytest.approx(200.0, abs=0.01)
+    assert bad_30["settle_mv"] == pytest.approx(7.0, abs=0.1)
+    assert bad_30["vgb_return_us"] == pytest.approx(0.120 * math.log(90), abs=0.003)
+
+
+def test_30_db_mode_never_loaded_raises(tmp_path):
+    step_folder(tmp_path, ["cm_step_good.txt"] * 4)
+    (tmp_path / "mode.txt").write_text((CASES / "cm_step_phase1a.txt").read_text().replace("1.710000000e+00", "0.000000000e+00"))
+    with pytest.raises(WaveformError, match="gain_hi"):
+        dict(cm_step.figures(tmp_path, TABLE))
 
 
 def test_gain_furthest_from_nominal_wins(tmp_path):
@@ -94,7 +129,11 @@ def test_hold_after_the_check_raises(tmp_path):
 
 def test_record_shorter_than_the_run_raises(tmp_path):
     with pytest.raises(WaveformError, match="ends at"):
-        figures(tmp_path, ["cm_step_good.txt"] * 4, dict(TABLE, t_stop=3e-6))
+        step_folder(tmp_path, ["cm_step_good.txt"] * 4)
+        path = tmp_path / "down06.txt"
+        path.write_text("\n".join(line for line in path.read_text().splitlines()
+                                   if line.startswith("#") or float(line.split()[0]) < 4.0e-6) + "\n")
+        dict(cm_step.figures(tmp_path, TABLE))
 
 
 @pytest.mark.parametrize("broken", ["garbled.txt", "empty.txt", "ragged.txt", None])

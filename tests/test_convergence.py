@@ -81,3 +81,20 @@ def test_table_counts_a_failed_bench():
     assert "Result: 1 of 2 figures converged." in text
     assert "| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.0047 | 0.0048 | +0.0001 | 0.5 | yes | 4.4 | 8.5 |" in text
     assert "no: no post.log" in text
+
+
+def test_every_figure_names_a_row_of_the_configuration():
+    specs, _ = convergence.load_config(convergence.CONFIG)
+    for bench in convergence.BENCHES:
+        for figure in bench.figures:
+            assert figure.row in specs, figure
+
+
+def test_held_figures_of_both_modes_are_judged():
+    judged = {(bench.name, figure.name) for bench in convergence.BENCHES for figure in bench.figures if figure.held}
+    for pair in [("offset", "offset_mv"), ("offset", "offset_30_mv"), ("channel", "null_mv"),
+                 ("channel", "null_30_mv"), ("overload", "shift_mv"), ("overload", "shift_burst_6_mv"),
+                 ("overload", "shift_burst_6_30_mv")]:
+        assert pair in judged
+    settle = next(bench for bench in convergence.BENCHES if bench.name == "settle")
+    assert {figure.name for figure in settle.figures} == {"settle_mv", "settle_30_mv"}

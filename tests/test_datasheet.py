@@ -203,6 +203,20 @@ def test_table_command_fills_the_document(tmp_path):
     assert "| Gain at 1 MHz |" in doc.read_text() and "Test table." in doc.read_text()
 
 
+def test_table_of_both_modes_and_the_gain_step(tmp_path):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("<!-- electrical begin -->\n<!-- electrical end -->\n")
+    code = datasheet.main(["table", "--run", str(CASES / "datasheet_modes"), "--note", "Test table.",
+                           "--config", str(ROOT / "signoff/frame_null.toml"), "--doc", str(doc)])
+    assert code == 0
+    # the 30 dB mode and the step follow the 18 dB gain, typical and extremes filled from the runs
+    lines = [line for line in doc.read_text().splitlines() if line.startswith("| Gain")]
+    assert [line.split(" | ")[0] for line in lines[:3]] == ["| Gain at 1 MHz", "| Gain at 1 MHz, 30 dB mode",
+                                                            "| Gain step from the 18 dB to the 30 dB mode at 1 MHz"]
+    assert "| 29.9 (ff 85 C 1.71 V) | 30.2 | 30.6 (tt -40 C 1.71 V) | dB | 28.5 to 31.5 |" in lines[1]
+    assert "| 11.8 (ff 85 C 1.71 V) | 12.1 | 12.2 (ss 85 C 1.89 V) | dB | 11.5 to 12.5 |" in lines[2]
+
+
 def test_table_command_fails_on_a_garbled_run(tmp_path):
     doc = tmp_path / "datasheet.md"
     doc.write_text("<!-- electrical begin -->\n<!-- electrical end -->\n")
@@ -361,8 +375,15 @@ def test_noise_plot_reads_the_density_at_1_mhz(tmp_path):
 
 def test_ac_plot_of_a_single_pole(tmp_path):
     widths = datasheet.plot_ac(CASES / "datasheet_plots", tmp_path / "ac.png")
-    assert widths == {"tt": pytest.approx(40e6, rel=0.01)}
+    assert widths == {("tt", "18 dB"): pytest.approx(40e6, rel=0.01), ("tt", "30 dB"): pytest.approx(35e6, rel=0.01)}
     assert (tmp_path / "ac.png").stat().st_size > 1000
+
+
+def test_ac_plot_without_the_30_db_mode_raises(tmp_path):
+    shutil.copytree(CASES / "datasheet_plots", tmp_path / "run")
+    (tmp_path / "run" / "spec" / "datasheet_ac" / "tt" / "ac_30.txt").unlink()
+    with pytest.raises(WaveformError):
+        datasheet.plot_ac(tmp_path / "run", tmp_path / "ac.png")
 
 
 def test_plots_of_a_folder_without_runs_raise(tmp_path):

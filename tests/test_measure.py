@@ -213,8 +213,8 @@ def test_phase_margin_is_the_worst_crossing():
 SLOW_SETTLE = 100e-9 * math.log(100)
 
 
-def kick_folder(path, hold, sample):
-    for state, name in (("hold", hold), ("sample", sample)):
+def kick_folder(path, hold, sample, hold_30="kick_fast.txt", sample_30="kick_fast.txt"):
+    for state, name in (("hold", hold), ("sample", sample), ("hold_30", hold_30), ("sample_30", sample_30)):
         (path / f"kick_{state}.txt").write_text((CASES / name).read_text())
     return path
 
@@ -238,6 +238,17 @@ def test_kick_worst_in_both_orders(tmp_path):
     assert other["settle_hold_sum_1000ua_us"] == pytest.approx(20e-9 * math.log(100) * 1e6, rel=0.02)
 
 
+def test_kick_worst_of_both_modes(tmp_path):
+    table = {"t_first": 0.3e-6, "t_gap": 1.2e-6}
+    slow_30 = dict(kick.figures(kick_folder(tmp_path, "kick_fast.txt", "kick_fast.txt", "kick_slow.txt"), table))
+    slow_18 = dict(kick.figures(kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt", "kick_fast.txt"), table))
+    for figures in (slow_30, slow_18):
+        assert figures["settle_us"] == pytest.approx(SLOW_SETTLE * 1e6, rel=0.01)
+        assert figures["tail_pp_mv"] == pytest.approx(0.040, rel=0.01)
+    assert slow_30["settle_hold_30_sum_1000ua_us"] == pytest.approx(SLOW_SETTLE * 1e6, rel=0.01)
+    assert slow_30["settle_hold_sum_1000ua_us"] == pytest.approx(20e-9 * math.log(100) * 1e6, rel=0.02)
+
+
 def test_kick_that_never_returns_raises(tmp_path):
     with pytest.raises(WaveformError, match="still 5 mV"):
         dict(kick.figures(kick_folder(tmp_path, "kick_fast.txt", "kick_latched.txt"), {"t_first": 0.3e-6, "t_gap": 1.2e-6}))
@@ -248,13 +259,14 @@ def test_kick_record_too_short_raises(tmp_path):
         dict(kick.figures(kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt"), {"t_first": 0.3e-6, "t_gap": 1.3e-6}))
 
 
+@pytest.mark.parametrize("state", ["sample", "hold_30"])
 @pytest.mark.parametrize("broken", ["garbled.txt", "empty.txt", "ragged.txt", None])
-def test_kick_missing_or_garbled_raises(tmp_path, broken):
+def test_kick_missing_or_garbled_raises(tmp_path, broken, state):
     kick_folder(tmp_path, "kick_slow.txt", "kick_fast.txt")
     if broken:
-        (tmp_path / "kick_sample.txt").write_text((CASES / broken).read_text())
+        (tmp_path / f"kick_{state}.txt").write_text((CASES / broken).read_text())
     else:
-        (tmp_path / "kick_sample.txt").unlink()
+        (tmp_path / f"kick_{state}.txt").unlink()
     with pytest.raises(WaveformError):
         dict(kick.figures(tmp_path, {"t_first": 0.3e-6, "t_gap": 1.2e-6}))
 
@@ -327,16 +339,24 @@ def test_garbled_netlist_raises():
 
 # outputs against vdd/2
 
-SETTLE_TABLE = {"t_reset": 0.4e-6, "t_stop": 2.2e-6, "vdd": 1.8}
+SETTLE_TABLE = {"t_reset": 0.4e-6, "t_chirp": 2.2e-6, "t_period": 2.3e-6, "t_stop": 4.5e-6, "vdd": 1.8}
 
 
-def settle_folder(path, swapped=False):
+def settle_folder(path, swapped=False, swapped_30=None):
+    """The known record as the first chirp (18 dB mode) and again t_period later (30 dB mode),
+    each with its sides swapped if asked."""
     time, (diff, out_p, out_n) = case("settle_cm.txt")
-    sides = (out_n, out_p) if swapped else (out_p, out_n)
-    rows = np.array([time, diff, time, sides[0], time, sides[1]]).T
+    period = SETTLE_TABLE["t_period"]
+    rows = []
+    for shift, swap in ((0.0, swapped), (period, swapped if swapped_30 is None else swapped_30)):
+        sides = (out_n, out_p) if swap else (out_p, out_n)
+        rows.append(np.array([time + shift, diff, time + shift, sides[0], time + shift, sides[1]]).T)
+    rows = np.concatenate(rows)
     text = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
     for name in ("tran.txt", "ota.txt"):
         (path / name).write_text(text)
+    mode = np.where(rows[:, 0] > period, SETTLE_TABLE["vdd"], 0.0)
+    (path / "mode.txt").write_text("".join(f"{t:.9e} {level:g}\n" for t, level in zip(rows[:, 0], mode)))
     return path
 
 
@@ -352,6 +372,21 @@ def test_settle_output_cm_in_both_orders(tmp_path):
     assert figures["out_cm_p_mv"] == pytest.approx(-40, abs=0.01)
     assert figures["out_cm_n_mv"] == pytest.approx(12, abs=0.01)
     assert figures["out_cm_mv"] == pytest.approx(-40, abs=0.01)
+
+
+def test_settle_30_db_figures_come_from_the_second_chirp(tmp_path):
+    figures = dict(post.settle(settle_folder(tmp_path, swapped=False, swapped_30=True), SETTLE_TABLE))
+    assert figures["out_cm_p_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["out_cm_p_30_mv"] == pytest.approx(-40, abs=0.01)
+    assert figures["out_cm_n_30_mv"] == pytest.approx(12, abs=0.01)
+    assert figures["settle_30_mv"] == pytest.approx(figures["settle_mv"], rel=1e-4)
+
+
+def test_settle_without_the_30_db_mode_raises(tmp_path):
+    settle_folder(tmp_path)
+    (tmp_path / "mode.txt").write_text("".join(f"{t:.9e} 0\n" for t in np.linspace(0, 4.5e-6, 451)))
+    with pytest.raises(WaveformError, match="gain_hi is not high"):
+        dict(post.settle(tmp_path, SETTLE_TABLE))
 
 
 def test_settle_output_cm_needs_vdd(tmp_path):
@@ -397,3 +432,62 @@ def test_startup_missing_or_garbled_output_raises(tmp_path, broken):
         (tmp_path / "out_rail.txt").unlink()
     with pytest.raises(WaveformError):
         dict(post.startup(tmp_path, STARTUP_TABLE))
+
+
+# ac bench in both modes
+
+AC_TABLE = {"t_tone": 1.6e-6, "t_stop": 4.6e-6, "f_tone": 1e6}
+
+
+def ac_folder(path, poles=(40e6, 35e6), gains_db=(18.0, 30.0), tone_gains=(8.0, 32.0)):
+    """Pinned responses of one pole in each mode, and a 1 MHz tone through each sampled channel."""
+    freq = np.logspace(4, 9, 201)
+    for name, pole, gain_db in zip(("ac.txt", "ac_30.txt"), poles, gains_db):
+        response = 20 * np.log10(abs(10 ** (gain_db / 20) / (1 + 1j * freq / pole)))
+        (path / name).write_text("".join(f"{f:.9e} {g:.9e}\n" for f, g in zip(freq, response)))
+    time = np.linspace(0, AC_TABLE["t_stop"], 4601)
+    tone = 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    columns = [tone, tone_gains[0] * tone, tone / 4, tone_gains[1] * tone / 4]
+    rows = np.array([value for column in columns for value in (time, column)]).T
+    (path / "tone.txt").write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_ac_figures_of_both_modes(tmp_path):
+    found = dict(post.ac(ac_folder(tmp_path), AC_TABLE))
+    assert found["bw_mhz"] == pytest.approx(40, rel=0.01)
+    assert found["bw_30_mhz"] == pytest.approx(35, rel=0.01)
+    # both poles sit far above 1 MHz, so the step is the 12 dB between the flat gains
+    assert found["gain_step_db"] == pytest.approx(12.0, abs=0.01)
+    assert found["gain_tran_db"] == pytest.approx(20 * math.log10(8), abs=0.01)
+    assert found["gain_tran_30_db"] == pytest.approx(20 * math.log10(32), abs=0.01)
+
+
+def test_ac_gain_step_in_both_orders(tmp_path):
+    found = dict(post.ac(ac_folder(tmp_path, poles=(35e6, 40e6), gains_db=(30.0, 18.0)), AC_TABLE))
+    assert found["gain_step_db"] == pytest.approx(-12.0, abs=0.01)
+    assert found["bw_mhz"] == pytest.approx(35, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["ac_30.txt", "tone.txt"])
+def test_ac_without_a_mode_raises(tmp_path, name):
+    ac_folder(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(WaveformError):
+        dict(post.ac(tmp_path, AC_TABLE))
+
+
+def test_ac_tone_of_one_mode_only_raises(tmp_path):
+    ac_folder(tmp_path)
+    path = tmp_path / "tone.txt"
+    path.write_text("".join(" ".join(line.split()[:4]) + "\n" for line in path.read_text().splitlines()))
+    with pytest.raises(WaveformError, match="signals"):
+        dict(post.ac(tmp_path, AC_TABLE))
+
+
+def test_names_in_the_30_db_mode():
+    assert post.in_mode("settle_mv", "_30") == "settle_30_mv"
+    assert post.in_mode("settle_time_out_p_us", "_30") == "settle_time_out_p_30_us"
+    assert post.in_mode("out_vppd", "_30") == "out_30_vppd"
+    assert post.in_mode("gain_step", "_30") == "gain_step_30"
+    assert post.in_mode("gain", "_30") == "gain_30"

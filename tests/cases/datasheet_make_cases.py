@@ -24,11 +24,12 @@ def run(bench, name, note, columns, header):
 
 
 def main():
-    # 18 dB and one pole at 40 MHz, so the -3 dB point is 40 MHz
+    # 18 dB and one pole at 40 MHz, so the -3 dB point is 40 MHz; the 30 dB mode with its pole at 35 MHz
     freq = np.logspace(4, 9, 201)
-    response = 10 ** (18 / 20) / (1 + 1j * freq / 40e6)
-    run("datasheet_ac", "tt", "18 dB, one pole at 40 MHz", [freq, 20 * np.log10(abs(response)), freq,
-                                                            np.degrees(np.angle(response))], "ac.txt")
+    for gain_db, pole, name in ((18, 40e6, "ac.txt"), (30, 35e6, "ac_30.txt")):
+        response = 10 ** (gain_db / 20) / (1 + 1j * freq / pole)
+        run("datasheet_ac", "tt", f"{gain_db} dB, one pole at {pole / 1e6:g} MHz",
+            [freq, 20 * np.log10(abs(response)), freq, np.degrees(np.angle(response))], name)
 
     # 6 nV/rtHz white with a 1/f corner at 100 kHz, so 1 MHz reads 6 * sqrt(1.1)
     freq = np.logspace(3, 8, 51)
