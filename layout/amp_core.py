@@ -1,4 +1,4 @@
-"""amp_core layout, the OTA above its auto-zero capacitor arrays (klayout.db)."""
+"""amp_core layout: the auto-zero capacitor arrays, the gain mode block and the OTA above them (klayout.db)."""
 
 import os
 import sys
@@ -16,6 +16,8 @@ LAYERS = {
     "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20),
+    "nwell": (64, 20), "dnwell": (64, 18), "tap": (65, 44), "nsdm": (93, 44),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 GRID = 0.005
@@ -197,7 +199,9 @@ class Resistor(Placed):
 
 def load_devices(layout):
     names = ["az_cin_unit", "az_cout_unit", "az_sin_n", "az_sin_p", "az_sout_p",
-             "az_small_n", "az_inv_p", "az_rb", "lim_sense_n", "lim_mirror_p", "lim_clamp_n", "lim_res"]
+             "az_small_n", "az_inv_p", "az_rb", "lim_sense_n", "lim_mirror_p", "lim_clamp_n", "lim_res",
+             "mode_r2_unit", "mode_sw_n", "mode_sw_p", "mode_sdeg_n", "mode_res_degh", "mode_cap_ccs",
+             "mode_cap_c2", "mode_res_r2"]
     return {name: Device(layout, name) for name in names}
 
 
@@ -269,6 +273,20 @@ def draw_array(canvas, unit, origin, pitch, columns, rows, kinds, buses):
 def draw_bus(canvas, net, buses, top_edge, left, right):
     low, high = buses[net]
     canvas.rect("met4", left, top_edge + low, right, top_edge + high)
+
+
+def c2_centroids():
+    """Centroid of the P and of the N C2 units, in um from the axis and the lower row."""
+    places = {"P": [], "N": []}
+    for row, parts in enumerate((C2_LOWER, C2_UPPER)):
+        for column, part in enumerate(parts):
+            if part:
+                u = C2_EDGE + column * C2_PITCH + 9.53
+                kind = part[0]
+                places[kind].append((u, row))
+                places["N" if kind == "P" else "P"].append((-u, row))
+    return {kind: (round(sum(u for u, _ in found) / len(found), 3) + 0.0, sum(r for _, r in found) / len(found), len(found))
+            for kind, found in places.items()}
 
 
 def centroids(columns, rows, pitch):
@@ -545,6 +563,383 @@ def draw_limiter(canvas, devices, base, reach):
     return lines
 
 
+# gain mode block between C_OUT and the OTA
+
+# (cut, pad on the lower metal, pad on the upper metal) for one-cut connections
+CUT = {"via1": (0.15, 0.32, 0.32), "via2": (0.20, 0.40, 0.40), "via3": (0.20, 0.40, 0.40)}
+LOWER = {"via1": "met1", "via2": "met2", "via3": "met3"}
+UPPER = {"via1": "met2", "via2": "met3", "via3": "met4"}
+
+# Lines of the two bands, bottom level first. Nets on one level never meet across the axis.
+BAND_R2 = ["vss", "vdd", "gain_lo", "op", "on", "r2p1", "r2n1", "r2p2", "r2n2", "r2p3", "r2n3", "sp", "sn"]
+BAND_SWITCH = ["vss", "vdd", "gain_lo", "gain_hi_local", "gain_hi", "z1 z2", "ma1 ma2", "mb1 mb2",
+               "op", "on", "cdeg", "ctref"]
+
+# R2 units of the left half from the outer end, as (section, side, unit); the right half is
+# the mirror image with the sides swapped, so each side has two series pairs a section.
+R2_LEFT = [None, None] + [(section, side, unit) for section in (1, 2, 3, 4) for side in "PN" for unit in (0, 1)]
+R2_PITCH = 2.8
+R2_EDGE = -50.4
+
+# The mode switches sit outside the op and on lanes from C_OUT to the OTA, because a lane
+# cannot pass between the drain vias of units 1.58 um apart.
+SWITCH_EDGE = -81.0
+
+# C2 units of the left half, outer column first; dummy columns at the ends
+C2_UPPER = [None, ("P", 1), ("N", 2)]
+C2_LOWER = [None, ("N", 3), ("P", 4)]
+C2_PITCH = 23.0
+C2_EDGE = -67.03
+C2_NODES = {1: ("r2{s}1", "o{s}"), 2: ("r2{s}2", "r2{s}1"), 3: ("r2{s}3", "r2{s}2"), 4: ("s{s}", "r2{s}3")}
+
+SWAP = {"op": "on", "sp": "sn", "z1": "z2", "ma1": "ma2", "mb1": "mb2", "r2p1": "r2n1", "r2p2": "r2n2",
+        "r2p3": "r2n3"}
+SWAP.update({value: key for key, value in list(SWAP.items())})
+
+
+def cut(canvas, name, x, y):
+    size, low, high = CUT[name]
+    x, y = round(x / 0.01) * 0.01, round(y / 0.01) * 0.01
+    canvas.rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    canvas.rect(LOWER[name], x - low / 2, y - low / 2, x + low / 2, y + low / 2)
+    canvas.rect(UPPER[name], x - high / 2, y - high / 2, x + high / 2, y + high / 2)
+
+
+class Side:
+    """One half of the block: a canvas in local um (u from the axis, y as in the cell) and
+    the net names of that half."""
+
+    def __init__(self, canvas, sign):
+        self.canvas, self.sign = canvas, sign
+
+    def net(self, name):
+        return SWAP.get(name, name) if self.sign < 0 else name
+
+    def u(self, x):
+        return self.sign * x
+
+
+class Band:
+    """Horizontal met3 lines, one a net, each from its first landing to its last."""
+
+    def __init__(self, levels, bottom, pitch=1.1, height=0.6):
+        self.lines = {}
+        for level, group in enumerate(levels):
+            for net in group.split():
+                self.lines[net] = (bottom + level * pitch, bottom + level * pitch + height)
+        self.top = bottom + (len(levels) - 1) * pitch + height
+        self.spans = {}
+
+    def y(self, net):
+        low, high = self.lines[net]
+        return (low + high) / 2
+
+    def mark(self, net, u):
+        self.spans.setdefault(net, []).append(u)
+
+    def wire(self, side, net, x, y, start="met1"):
+        """met2 from (x, y) to the net's line, with via1 at (x, y) when it starts on met1."""
+        net = side.net(net)
+        c = side.canvas
+        if start == "met1":
+            cut(c, "via1", x, y)
+        c.rect("met2", x - 0.2, min(y, self.y(net)) - 0.2, x + 0.2, max(y, self.y(net)) + 0.2)
+        cut(c, "via2", x, self.y(net))
+        self.mark(net, side.u(x))
+
+    def riser(self, side, net, x0, x1, y):
+        """met4 from y to the net's line, with via3 on the line."""
+        net = side.net(net)
+        c = side.canvas
+        low, high = self.lines[net]
+        c.rect("met4", x0, min(y, low), x1, max(y, high))
+        cut(c, "via3", (x0 + x1) / 2, (low + high) / 2)
+        self.mark(net, side.u((x0 + x1) / 2))
+
+    def draw(self, canvas, reach=None):
+        for net, (low, high) in self.lines.items():
+            xs = self.spans.get(net, []) + list((reach or {}).get(net, ()))
+            if xs:
+                canvas.rect("met3", min(xs) - 0.5, low, max(xs) + 0.5, high)
+
+
+class Mos(Placed):
+    """A guard-ring transistor cell of any finger count: ring met1 at the bottom, strips, gate pads on top."""
+
+    def parts(self):
+        boxes = [self.box(b) for b in self.met1()]
+        ring = min(boxes, key=lambda b: b.bottom)
+        rest = [b for b in boxes if b is not ring]
+        strips = sorted((b for b in rest if b.height() > 0.8), key=lambda b: b.left)
+        pads = [b for b in rest if b.height() <= 0.8]
+        return ring, strips, pads
+
+    def tap(self):
+        return self.box(self.device.boxes[(65, 44)][0])
+
+
+def switch(band, side, device, x, y, strip_nets, gate_net):
+    """A transistor whose strips alternate between two nets, each gathered on met2 at its own
+    height and carried up to the band at the ring's left or right. The gate pads are joined on
+    met1 and carried up at the cell's middle. Returns the tap ring box."""
+    c = side.canvas
+    c.place(device, x, y)
+    mos = Mos(device, x, y, False)
+    ring, strips, pads = mos.parts()
+    tap = mos.tap()
+    first = strips[0]
+    for k, net in enumerate(strip_nets):
+        height = first.bottom + 0.2 + 0.55 * k
+        mine = [s for n, s in enumerate(strips) if n % 2 == k]
+        for s in mine:
+            c.rect("met1", s.center().x - 0.16, height - 0.16, s.center().x + 0.16, height + 0.16)
+            cut(c, "via1", s.center().x, height)
+        riser = tap.left - 0.7 if k == 0 else tap.right + 0.7
+        c.rect("met2", min(riser, mine[0].center().x) - 0.16, height - 0.16,
+               max(riser, mine[-1].center().x) + 0.16, height + 0.16)
+        band.wire(side, net, riser, height, start="met2")
+    left = min(p.left for p in pads)
+    right = max(p.right for p in pads)
+    c.rect("met1", left, min(p.bottom for p in pads), right, max(p.top for p in pads))
+    middle = (left + right) / 2
+    landing = tap.top + 0.6
+    c.rect("met1", middle - 0.13, pads[0].bottom, middle + 0.13, landing)
+    band.wire(side, gate_net, middle, landing)
+    return tap
+
+
+def rail(band, side, taps, net):
+    """Joins the rings of a group on a met1 rail under it and carries the rail up at its right end."""
+    c = side.canvas
+    bottom = min(t.bottom for t in taps)
+    for t in taps:
+        c.rect("met1", t.left + 0.1, bottom - 0.9, t.right - 0.1, bottom + 0.2)
+    end = max(t.right for t in taps) + 1.9
+    c.rect("met1", min(t.left for t in taps) + 0.1, bottom - 0.9, end + 0.3, bottom - 0.3)
+    band.wire(side, net, end, bottom - 0.6)
+
+
+def draw_r2_switch(side, devices, x0, y0):
+    """The mode switch of one side, twenty abutted units in an isolated p-well, in a deep n-well
+    whose n-well ring is tied to vdd. The p-tap rings carry sp, the switch's body and source."""
+    c = side.canvas
+    unit = devices["mode_r2_unit"]
+    pitch = unit.boxes[(65, 44)][0].width() - 0.17
+    units = [Mos(unit, x0 + k * pitch, y0, False) for k in range(20)]
+    for m in units:
+        c.place(unit, m.x, m.y)
+    taps = [m.tap() for m in units]
+    hole = db.DBox(taps[0].left - 1.0, taps[0].bottom - 1.0, taps[-1].right + 1.0, taps[0].top + 1.0)
+    ring_width = 2.5
+    outer = hole.enlarged(ring_width, ring_width)
+    for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, hole.bottom),
+                           (outer.left, hole.top, outer.right, outer.top),
+                           (outer.left, outer.bottom, hole.left, outer.top),
+                           (hole.right, outer.bottom, outer.right, outer.top)):
+        c.rect("nwell", x1, y1, x2, y2)
+    deep = outer.enlarged(-0.5, -0.5)
+    c.rect("dnwell", deep.left, deep.bottom, deep.right, deep.top)
+
+    # n-tap ring in the middle of the n-well ring
+    middle = hole.enlarged(ring_width / 2, ring_width / 2)
+    for x1, y1, x2, y2 in ((middle.left, middle.bottom, middle.right, middle.bottom),
+                           (middle.left, middle.top, middle.right, middle.top),
+                           (middle.left, middle.bottom, middle.left, middle.top),
+                           (middle.right, middle.bottom, middle.right, middle.top)):
+        c.rect("tap", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+        c.rect("nsdm", x1 - 0.375, y1 - 0.375, x2 + 0.375, y2 + 0.375)
+        c.rect("li", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+        c.rect("met1", x1 - 0.25, y1 - 0.25, x2 + 0.25, y2 + 0.25)
+        length = max(x2 - x1, y2 - y1)
+        count = int((length - 1.0) // 0.6) + 1
+        for n in range(count):
+            t = -(count - 1) * 0.3 + n * 0.6
+            cx = (x1 + x2) / 2 + (t if x2 > x1 else 0)
+            cy = (y1 + y2) / 2 + (t if y2 > y1 else 0)
+            c.rect("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            c.rect("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+
+    # sources to the rings, drains onto a met3 bar, gates on a met1 bar
+    drain_y = None
+    for m in units:
+        ring, strips, pads = m.parts()
+        source, drain = strips
+        c.rect("met1", source.left, ring.bottom, source.right, source.bottom + 0.3)
+        drain_y = source.center().y
+        c.rect("met1", drain.center().x - 0.16, drain_y - 0.3, drain.center().x + 0.16, drain_y + 0.3)
+        cut(c, "via1", drain.center().x, drain_y)
+        cut(c, "via2", drain.center().x, drain_y)
+    first_ring, first_strips, first_pads = units[0].parts()
+    last_ring, last_strips, last_pads = units[-1].parts()
+    c.rect("met3", first_strips[1].center().x - 0.2, drain_y - 0.4, last_strips[1].center().x + 0.2, drain_y + 0.4)
+    gate_low, gate_high = first_pads[0].bottom, first_pads[0].top
+    c.rect("met1", first_pads[0].left, gate_low, last_pads[0].right, gate_high)
+    c.rect("met1", first_ring.left, first_ring.bottom - 0.4, last_ring.right, first_ring.top)
+    return units, middle, (drain_y, gate_low, gate_high)
+
+
+def build_mode(layout, top, devices, bottom):
+    """C2, R2 and the mode switches from bottom upward; returns (band, base canvas, sides, top edge)."""
+    base = Canvas(layout, top, db.DTrans(db.DVector(AXIS, 0)))
+    left = Side(base, 1)
+    right = Side(Canvas(layout, top, db.DTrans(db.DTrans.M90, db.DVector(AXIS, 0))), -1)
+    sides = (left, right)
+
+    # C2 rows, then the R2 band above them
+    cap = devices["mode_cap_c2"]
+    plate = max(cap.boxes[(71, 20)], key=lambda b: b.width())
+    strip = min(cap.boxes[(71, 20)], key=lambda b: b.width())
+    y_lower = bottom + 1.0
+    y_upper = y_lower + 21.0
+    band = Band(BAND_R2, y_upper + cap.boxes[(70, 20)][0].top + 2.0)
+
+    def short(c, x, y):
+        c.rect("met4", x + plate.right - 0.5, y + plate.center().y - 2.0, x + strip.right, y + plate.center().y + 2.0)
+
+    for side in sides:
+        c = side.canvas
+        for row, y in ((C2_UPPER, y_upper), (C2_LOWER, y_lower)):
+            for column, part in enumerate(row):
+                x = C2_EDGE + column * C2_PITCH
+                c.place(cap, x, y)
+                top_net, bottom_net = ("vss", "vss")
+                if part:
+                    kind, section = part
+                    top_net, bottom_net = (name.format(s=kind.lower()) for name in C2_NODES[section])
+                else:
+                    short(c, x, y)
+                if row is C2_UPPER:
+                    band.riser(side, bottom_net, x + strip.right - 0.84, x + strip.right, y + strip.top - 0.5)
+                    if part:
+                        band.riser(side, top_net, x + 8.1, x + 9.0, y + plate.top - 0.5)
+                    continue
+                # lower row: up beside the upper row's plates through the column gaps
+                jog = y + strip.top + 0.5
+                c.rect("met4", x + strip.left, y + strip.top - 0.5, x + strip.right, jog + 0.6)
+                c.rect("met4", x + strip.left, jog, x + strip.right + 1.31, jog + 0.6)
+                band.riser(side, bottom_net, x + strip.right + 0.41, x + strip.right + 1.31, jog)
+                if part:
+                    jog = y + strip.top + 1.9
+                    c.rect("met4", x + 1.0, y + plate.top - 0.5, x + 1.9, jog + 0.6)
+                    c.rect("met4", x - 2.2, jog, x + 1.9, jog + 0.6)
+                    band.riser(side, top_net, x - 2.2, x - 1.3, jog)
+
+    # R2 row: bottoms down to the band, series pairs joined at the top, dummies on vss
+    resistor = devices["mode_res_r2"]
+    y_r2 = band.top + 1.8
+    low_pad, high_pad = sorted((b for b in resistor.boxes[LAYERS["met1"]]), key=lambda b: b.bottom)
+    for side in sides:
+        c = side.canvas
+        for index, part in enumerate(R2_LEFT):
+            x = R2_EDGE + index * R2_PITCH
+            c.place(resistor, x, y_r2)
+            middle = x + low_pad.center().x
+            if part is None:
+                c.rect("met1", x + low_pad.left, y_r2 + low_pad.bottom, x + low_pad.right, y_r2 + high_pad.top)
+                if index == 0:
+                    c.rect("met1", x + low_pad.left, y_r2 + low_pad.bottom, x + R2_PITCH + low_pad.right, y_r2 + low_pad.top)
+                    band.wire(side, "vss", middle, y_r2 + low_pad.center().y)
+                continue
+            section, kind, unit = part
+            nodes = ["o{s}", "r2{s}1", "r2{s}2", "r2{s}3", "s{s}"]
+            net = nodes[section - 1 + unit].format(s=kind.lower())
+            band.wire(side, net, middle, y_r2 + low_pad.center().y)
+            if unit == 0:
+                c.rect("met1", x + high_pad.left, y_r2 + high_pad.bottom, x + R2_PITCH + high_pad.right, y_r2 + high_pad.top)
+                # The joint keeps its schematic name in the flat extraction, where the loop
+                # probes of the stability benches look for it.
+                joint = side.net(f"r2{kind.lower()}{section}") + ("a" if side.sign > 0 else "b")
+                c.label("met1", joint, x + R2_PITCH / 2 + high_pad.center().x, y_r2 + high_pad.center().y)
+
+    # mode switches beside the R2 row, at its outer ends
+    for side in sides:
+        c = side.canvas
+        unit = devices["mode_r2_unit"]
+        width = 20 * (unit.boxes[(65, 44)][0].width() - 0.17)
+        x0 = SWITCH_EDGE - 3.5 - 0.085 - width
+        units, tap_ring, (drain_y, gate_low, gate_high) = draw_r2_switch(side, devices, x0, y_r2 + 4.6)
+        first_ring = units[0].parts()[0]
+        band.wire(side, "sp", units[6].parts()[0].center().x, first_ring.bottom - 0.2)
+        x = units[10].parts()[1][1].center().x + 0.8
+        cut(c, "via2", x, drain_y)
+        c.rect("met3", x - 0.2, drain_y - 0.4, x + 0.2, drain_y + 0.4)
+        band.wire(side, "r2p1", x, drain_y, start="met2")
+        x = units[-1].tap().right + 0.5
+        c.rect("met1", units[-1].parts()[2][0].left, gate_low, x + 0.16, gate_high)
+        c.rect("met1", x - 0.16, gate_low, x + 0.16, gate_high + 0.4)
+        band.wire(side, "gain_lo", x, gate_high + 0.2)
+        band.wire(side, "vdd", tap_ring.right, tap_ring.center().y - 3.0)
+    return band, base, sides, y_r2 + resistor.cell.dbbox().top
+
+
+def build_switches(layout, devices, base, sides, bottom):
+    """The Miller switches and ties of each side, the gain inverters and the CMFB degeneration
+    switch and resistor, all below one band of lines."""
+    band = Band(BAND_SWITCH, bottom + 23.5)
+    y = bottom + 1.0
+
+    for side in sides:
+        c = side.canvas
+        ccs = devices["mode_cap_ccs"]
+        x = -92.0
+        c.place(ccs, x, y)
+        plate = max(ccs.boxes[(71, 20)], key=lambda b: b.width())
+        strip = min(ccs.boxes[(71, 20)], key=lambda b: b.width())
+        band.riser(side, "ma1", x + 6.0, x + 6.9, y + plate.top - 0.5)
+        band.riser(side, "mb1", x + strip.right - 0.84, x + strip.right, y + strip.top - 0.5)
+
+        # NMOS group: ties, then the n halves of both transmission gates
+        x = -73.0
+        taps = []
+        for name, nets, gate in (("az_small_n", ("ma1", "vss"), "gain_hi_local"),
+                                 ("az_small_n", ("mb1", "vss"), "gain_hi_local"),
+                                 ("mode_sw_n", ("z1", "ma1"), "gain_lo"),
+                                 ("mode_sw_n", ("z1", "ma1"), "gain_lo"),
+                                 ("mode_sw_n", ("on", "mb1"), "gain_lo"),
+                                 ("mode_sw_n", ("on", "mb1"), "gain_lo")):
+            taps.append(switch(band, side, devices[name], x, y + 1.0, nets, gate))
+            x += taps[-1].width() + 2.8
+        rail(band, side, taps, "vss")
+
+        # PMOS group, one four-finger cell a gate
+        x = -44.5
+        taps = []
+        for nets in (("z1", "ma1"), ("on", "mb1")):
+            taps.append(switch(band, side, devices["mode_sw_p"], x, y + 1.0, nets, "gain_hi_local"))
+            x += taps[-1].width() + 2.8
+        rail(band, side, taps, "vdd")
+
+    # gain inverters, left of the axis
+    left = sides[0]
+    x = -21.8
+    taps = []
+    for nets, gate in ((("gain_lo", "vss"), "gain_hi"), (("gain_hi_local", "vss"), "gain_lo")):
+        taps.append(switch(band, left, devices["az_small_n"], x, y + 1.0, nets, gate))
+        x += taps[-1].width() + 2.8
+    rail(band, left, taps, "vss")
+    x = -11.0
+    taps = []
+    for nets, gate in ((("gain_lo", "vdd"), "gain_hi"), (("gain_hi_local", "vdd"), "gain_lo")):
+        taps.append(switch(band, left, devices["az_inv_p"], x, y + 1.0, nets, gate))
+        x += taps[-1].width() + 2.8
+    rail(band, left, taps, "vdd")
+
+    # CMFB degeneration switch and resistor, right of the axis
+    tap = switch(band, left, devices["mode_sdeg_n"], 11.0, y + 1.0, ("cdeg", "ctref"), "gain_lo")
+    rail(band, left, [tap], "vss")
+    resistor = devices["mode_res_degh"]
+    low_pad, high_pad = sorted((b for b in resistor.boxes[LAYERS["met1"]]), key=lambda b: b.bottom)
+    xs = [15.2 + 2.2 * k for k in range(8)]
+    for x in xs:
+        left.canvas.place(resistor, x, y)
+    for k in range(7):
+        pad = low_pad if k % 2 == 0 else high_pad
+        left.canvas.rect("met1", xs[k] + pad.left, y + pad.bottom, xs[k + 1] + pad.right, y + pad.top)
+    band.wire(left, "cdeg", xs[0] + high_pad.center().x, y + high_pad.center().y)
+    band.wire(left, "ctref", xs[-1] + high_pad.center().x, y + high_pad.center().y)
+    return band
+
+
 # OTA pins
 
 def pin_boxes(pins, net):
@@ -586,10 +981,13 @@ def build(layout, ota_cell, ota_pins):
         canvas.rect("met3", sx1, y - 2.0, COUT_ORIGIN[0] + 0.5, y + 2.0)
         canvas.cuts("via3", sx1, y - 2.0, sx2, y + 2.0)
 
-    # OTA above C_OUT
+    # gain mode block above C_OUT, the OTA above it
+    mode_bottom = cout_top + max(high for low, high in COUT_BUSES.values()) + 2.0
+    band_r2, base, sides, r2_top = build_mode(layout, top, devices, mode_bottom)
+    band_switch = build_switches(layout, devices, base, sides, r2_top + 2.0)
     ota_box = ota_cell.dbbox()
     ota_x = AXIS - ota_box.center().x
-    ota_y = cout_top + max(high for low, high in COUT_BUSES.values()) + 3.6
+    ota_y = band_switch.top + 2.0
     if ota_box.width() / 2 > AXIS - SPINE["vss"][1] - 2.0:
         raise ValueError(f"the OTA cell ({ota_box.width():.1f} um) is wider than the space between the supply straps")
     ota_trans = db.DTrans(db.DVector(ota_x, ota_y - ota_box.bottom))
@@ -608,6 +1006,38 @@ def build(layout, ota_cell, ota_pins):
                  max(spans[net][1], x + 0.3, reach[1]))
         left.stack("met2", "met4", x - 0.3, cout_top + low, x + 0.3, cout_top + high)
         left.rect("met2", pin.left, cout_top + low, pin.right, pin.top)
+
+    # OTA pins down to the mode bands, and the one link between the bands
+    for net, band in (("sp", band_r2), ("sn", band_r2), ("z1", band_switch), ("z2", band_switch),
+                      ("cdeg", band_switch), ("ctref", band_switch)):
+        metal, box = min(ota_pin(net), key=lambda item: item[1].bottom)
+        u = box.center().x - AXIS
+        base.rect("met2", u - 0.2, band.y(net) - 0.2, u + 0.2, box.top)
+        cut(base, "via2", u, band.y(net))
+        band.mark(net, u)
+    for net in ("op", "on"):
+        metal, box = min(ota_pin(net), key=lambda item: item[1].bottom)
+        u = box.center().x - AXIS
+        for band in (band_r2, band_switch):
+            cut(base, "via2", u, band.y(net))
+            band.mark(net, u)
+    base.rect("met2", -0.2, band_r2.y("gain_lo") - 0.2, 0.2, band_switch.y("gain_lo") + 0.2)
+    for band in (band_r2, band_switch):
+        cut(base, "via2", 0.0, band.y("gain_lo"))
+        band.mark("gain_lo", 0.0)
+
+    # supply lines out to the straps
+    reach = {}
+    for net in ("vss", "vdd"):
+        sx1, sx2 = SPINE[net]
+        reach[net] = (sx1 - AXIS, AXIS - sx1)
+        for band in (band_r2, band_switch):
+            low, high = band.lines[net]
+            for canvas in (left, right):
+                canvas.cuts("via3", sx1, low, sx2, high)
+    band_r2.draw(base, reach)
+    band_switch.draw(base, reach)
+    base.label("met3", "gain_hi", -20.0, band_switch.y("gain_hi"))
 
     # OTA ports labelled on a met2 copy of their pins
     for net in ("sp", "sn", "vcm1", "nbias", "pbias"):
@@ -731,6 +1161,8 @@ def main():
                                        ("C_OUT", COUT_COLUMNS, COUT_ROWS, COUT_PITCH)):
         found = centroids(columns, rows, pitch)
         print(f"{name}: {found['P'][2]} + {found['N'][2]} units, centroids at {found['P'][:2]} and {found['N'][:2]} um")
+    found = c2_centroids()
+    print(f"C2: {found['P'][2]} + {found['N'][2]} units, centroids at {found['P'][:2]} and {found['N'][:2]} (um, row)")
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
     # no time stamps, so every build of a revision is the same file
     options = db.SaveLayoutOptions()

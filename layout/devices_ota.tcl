@@ -21,13 +21,12 @@ ota_device ota_pfet_load sky130_fd_pr__pfet_01v8_lvt w 6 l 0.5 nf 5 guard 0 topc
 ota_device ota_pfet_out sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 6 guard 0 topc 1 botc 0
 ota_device ota_pfet_cmfb sky130_fd_pr__pfet_01v8_lvt w 6 l 0.5 nf 1 guard 0 topc 1 botc 0
 ota_device ota_pfet_bias sky130_fd_pr__pfet_01v8 w 10 l 1 nf 1 guard 0 topc 1 botc 0
-ota_device ota_res_r2 sky130_fd_pr__res_high_po_1p41 w 1.41 l 15.7 guard 0
 ota_device ota_res_rz sky130_fd_pr__res_high_po_2p85 w 2.85 l 7.51 guard 0
 ota_device ota_res_rs sky130_fd_pr__res_high_po_0p69 w 0.69 l 12.5 guard 0
 ota_device ota_res_rdeg_a sky130_fd_pr__res_high_po_0p69 w 0.69 l 10.33 guard 0
 ota_device ota_res_rdeg_b sky130_fd_pr__res_high_po_0p69 w 0.69 l 10.32 guard 0
 ota_device ota_res_filter sky130_fd_pr__res_high_po_0p35 w 0.35 l 3.12 guard 0
-ota_device ota_cap_c2 sky130_fd_pr__cap_mim_m3_1 w 17.2 l 17.2
+ota_device ota_cap_cc sky130_fd_pr__cap_mim_m3_1 w 8.8 l 8.8
 ota_device ota_cap_cs sky130_fd_pr__cap_mim_m3_1 w 5 l 5
 ota_device ota_cap_filter sky130_fd_pr__cap_mim_m3_1 w 20 l 20
 

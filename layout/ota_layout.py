@@ -19,13 +19,12 @@ DEVICES = {
     "ota_pfet_out": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 10, "l": 0.5, "nf": 6}),
     "ota_pfet_cmfb": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 6, "l": 0.5, "nf": 1}),
     "ota_pfet_bias": ("sky130_fd_pr__pfet_01v8", {"w": 10, "l": 1, "nf": 1}),
-    "ota_res_r2": ("sky130_fd_pr__res_high_po_1p41", {"w": 1.41, "l": 15.7}),
     "ota_res_rz": ("sky130_fd_pr__res_high_po_2p85", {"w": 2.85, "l": 7.51}),
     "ota_res_rs": ("sky130_fd_pr__res_high_po_0p69", {"w": 0.69, "l": 12.5}),
     "ota_res_rdeg_a": ("sky130_fd_pr__res_high_po_0p69", {"w": 0.69, "l": 10.33}),
     "ota_res_rdeg_b": ("sky130_fd_pr__res_high_po_0p69", {"w": 0.69, "l": 10.32}),
     "ota_res_filter": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 3.12}),
-    "ota_cap_c2": ("sky130_fd_pr__cap_mim_m3_1", {"w": 17.2, "l": 17.2}),
+    "ota_cap_cc": ("sky130_fd_pr__cap_mim_m3_1", {"w": 8.8, "l": 8.8}),
     "ota_cap_cs": ("sky130_fd_pr__cap_mim_m3_1", {"w": 5, "l": 5}),
     "ota_cap_filter": ("sky130_fd_pr__cap_mim_m3_1", {"w": 20, "l": 20}),
 }
@@ -43,12 +42,10 @@ UNITS = {
     "XM7": {"ota_nfet_out": 1}, "XM8": {"ota_nfet_out": 1},
     "XM10": {"ota_nfet_cmfb": 1}, "XM12": {"ota_nfet_cmfb": 1},
     "XM11": {"ota_pfet_cmfb": 1}, "XM13": {"ota_pfet_cmfb": 1},
-    "XR2P": {"ota_res_r2": 1}, "XR2N": {"ota_res_r2": 1},
     "XRZ1": {"ota_res_rz": 1}, "XRZ2": {"ota_res_rz": 1},
     "XRS1": {"ota_res_rs": 5}, "XRS2": {"ota_res_rs": 5},
     "XRDEG": {"ota_res_rdeg_a": 2, "ota_res_rdeg_b": 2},
-    "XCC1": {"ota_cap_c2": 1}, "XCC2": {"ota_cap_c2": 1},
-    "XC2P": {"ota_cap_c2": 1}, "XC2N": {"ota_cap_c2": 1},
+    "XCC1": {"ota_cap_cc": 1}, "XCC2": {"ota_cap_cc": 1},
     "XCS1": {"ota_cap_cs": 1}, "XCS2": {"ota_cap_cs": 1},
     "XRF": {"ota_res_filter": 32}, "XCF": {"ota_cap_filter": 5}, "XCN": {"ota_cap_filter": 5},
 }
@@ -449,16 +446,10 @@ def _draw(ota):
     for mirror in (False, True):
         s = 1 if mirror else -1
         n = {"in": "sp", "out": "op", "other": "on", "x": "x1", "z": "z1",
-             "r2": "XR2P", "rz": "XRZ1", "rs": "XRS1", "cs": "XCS1", "cc": "XCC1", "c2": "XC2P"}
+             "rz": "XRZ1", "rs": "XRS1", "cs": "XCS1", "cc": "XCC1"}
         if mirror:
             n = {"in": "sn", "out": "on", "other": "op", "x": "x2", "z": "z2",
-                 "r2": "XR2N", "rz": "XRZ2", "rs": "XRS2", "cs": "XCS2", "cc": "XCC2", "c2": "XC2N"}
-
-        # R2 between the output and the summing node
-        r2 = ota.place("ota_res_r2", n["r2"], -25.0, y_passive, mirror)
-        low, high = resistor_pads(r2)
-        ota.drop(n["out"], "bottom", centre(low), low[1] + 0.3, width=0.5)
-        ota.drop(n["in"], "middle", centre(high), high[3] - 0.3, width=0.5)
+                 "rz": "XRZ2", "rs": "XRS2", "cs": "XCS2", "cc": "XCC2"}
 
         # Miller zero resistor, x at the bottom and z at the top
         rz = ota.place("ota_res_rz", n["rz"], -20.9, y_passive, mirror)
@@ -477,8 +468,7 @@ def _draw(ota):
 
         # Capacitors: bottom plates down to the bottom band, top plates up to the middle band
         for name, part, x, top_net, bottom_net in (("ota_cap_cs", n["cs"], -34.0, "sense", n["other"]),
-                                                   ("ota_cap_c2", n["cc"], -55.2, n["z"], n["other"]),
-                                                   ("ota_cap_c2", n["c2"], -76.3, n["in"], n["out"])):
+                                                   ("ota_cap_cc", n["cc"], -55.2, n["z"], n["other"])):
             cap = ota.place(name, part, x, y_passive, mirror)
             plate = cap.all("met3")[0]
             top = max(cap.all("met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
@@ -509,24 +499,41 @@ def _draw(ota):
         ota.via("via2", x_in, y_pin_via)
         ota.via("via2", x_out, y_pin_via)
 
+        # Miller node down to the switched capacitor below the cell
+        x_z = s * 25.5
+        ota.rect("met2", x_z - 0.5, 0, x_z + 0.5, y_pin_via + 0.4)
+        ota.pin(n["z"], "met2", x_z - 0.5, 0, x_z + 0.5, y_pin_via + 0.4)
+        ota.column(n["z"], x_z, ["middle"], [y_pin_via])
+        ota.via("via2", x_z, y_pin_via)
+
         # Columns between the rows
         ota.column(n["other"], s * 19.5, ["bottom", "sd_a", "sd_c"])
         ota.column(n["x"], s * 18.0, ["bottom", "sd_b", "sd_c", "gate_c"])
         ota.column("cmfb" if not mirror else "cref", s * 16.5, ["sd_b", "sd_c", "gate_c"])
-        ota.column("ctail" if not mirror else "ctref", s * 15.3, ["sd_a", "sd_b"])
+        ota.column("ctail" if not mirror else "ctref", s * 15.3, ["sd_a", "sd_b"], [y_pin_via] if mirror else [])
         ota.column("tail", s * 5.0, ["sd_a", "sd_b"])
 
-    # Degeneration resistor across the axis, ctail on the left end and ctref on the right
+    # ctref down to the degeneration switch below the cell
+    ota.rect("met2", 15.3 - 0.5, 0, 15.3 + 0.5, y_pin_via + 0.4)
+    ota.pin("ctref", "met2", 15.3 - 0.5, 0, 15.3 + 0.5, y_pin_via + 0.4)
+    ota.via("via2", 15.3, y_pin_via)
+
+    # Degeneration resistor across the axis, ctail on the left end and cdeg on the right
     segments = [ota.place(f"ota_res_rdeg_{part}", "XRDEG", x - 0.345, y_passive) for x, part in ((-3.3, "a"), (-1.1, "b"), (1.1, "b"), (3.3, "a"))]
     pads = [resistor_pads(seg) for seg in segments]
     for k in range(3):
         a, b = pads[k][k % 2 == 1], pads[k + 1][k % 2 == 1]
         y = a[1] + 0.3 if k % 2 == 0 else a[3] - 1.2
         ota.rect("met1", min(a[0], b[0]), y, max(a[2], b[2]), y + 0.9)
-    for net, (low, high) in (("ctail", pads[0]), ("ctref", pads[3])):
-        x, y = centre(high), high[3] - 0.6
-        ota.stack(x, y, "met3")
-        ota.column(net, x, ["sd_a"], [y])
+    x, y = centre(pads[0][1]), pads[0][1][3] - 0.6
+    ota.stack(x, y, "met3")
+    ota.column("ctail", x, ["sd_a"], [y])
+    x, y = centre(pads[3][1]), pads[3][1][3] - 0.6
+    ota.stack(x, y, "met3")
+    ota.column("cdeg", x, [], [y, y_pin_via])
+    ota.rect("met2", x - 0.5, 0, x + 0.5, y_pin_via + 0.4)
+    ota.pin("cdeg", "met2", x - 0.5, 0, x + 0.5, y_pin_via + 0.4)
+    ota.via("via2", x, y_pin_via)
 
     # Bias filter resistor XRF as two groups of sixteen segments on the left, beside the
     # input and PMOS rows, joined at their outer ends by met2
