@@ -39,8 +39,8 @@ XRC24 cmsrc2 cmdeg2 vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 34 kohm
 * The 30 dB mode's R2 is four times larger, and so is the summing nodes' common-mode
 * impedance, which raises this loop's gain by 7.4 dB and left it near 27 degrees. A second
 * section of degeneration cuts the quad's gm there, and the 18 dB mode shorts it.
-XRC13H cmdeg1 cmsrc3 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ about 116 kohm, 150 kohm in all
-XRC24H cmdeg2 cmsrc4 vss sky130_fd_pr__res_high_po w=0.35 l=116 $ matches XRC13H
+XRC13H cmdeg1 cmsrc3 vss sky130_fd_pr__res_high_po w=0.35 l=141 $ about 141 kohm, 175 kohm in all
+XRC24H cmdeg2 cmsrc4 vss sky130_fd_pr__res_high_po w=0.35 l=141 $ matches XRC13H
 XSC13 cmdeg1 gain_lo cmsrc3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm near 0.4 V, small against 34 kohm
 XSC24 cmdeg2 gain_lo cmsrc4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XSC13
 XMG1 gain_lo gain_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
@@ -51,6 +51,17 @@ XMC7 cmsrc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XMC8 cmsrc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
 XMC9 cmsrc3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
 XMC10 cmsrc4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 5 uA
+
+* anti-windup
+* A source common-mode step before a reset winds ctop down to vss. Once the gates are back,
+* sp sits high, XMC1 and XMC2 run out of drain headroom under cmmir, and the quad returns
+* only about 3 uA, which in the 30 dB mode took longer than the reset. So XMA3 holds ctop a
+* little under its operating point. XMA1 copies XMT's current, and once that passes XMA2's
+* sink, excess rises and XMA3 sources into ctop. Normally excess sits near vss and XMA3 is off.
+XMA1 excess ctop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XMT's L, 1/260 of its width
+XMA2 excess nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 uA, 2.3x XMA1 at ff 85 C, 4x at ss -40 C
+XMA3 vdd excess ctop vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt keeps XMA1 saturated at the floor
+XCA excess vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, damps the clamp's own loop
 
 * CM loop compensation
 XCC ctop vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pF, the loop's dominant pole
