@@ -1,4 +1,5 @@
 FRAME-NULL ac: gain and bandwidth in the hold state, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

@@ -1,4 +1,5 @@
 FRAME-NULL channel: a 10 mV DC step nulled in one reset, then a 2 MHz beat tone, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

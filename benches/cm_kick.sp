@@ -1,4 +1,5 @@
 FRAME-NULL cm_kick: common-mode current kicks into the OTA outputs and the summing nodes, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

@@ -1,4 +1,5 @@
 FRAME-NULL cm_step: source common-mode steps just before a nominal reset, both modes
+.options klu
 .include ../spice/channel.spice
 .include chirp.spice
 

@@ -1,4 +1,5 @@
 FRAME-NULL droop: change of the held offset over a 100 us chirp
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

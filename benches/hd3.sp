@@ -1,4 +1,5 @@
 FRAME-NULL hd3: third harmonic of a 2 MHz tone at 0.8 Vppd output, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

@@ -17,7 +17,7 @@ isum_n 0 xdut.sn dc 0 ac 0 180
 * transconductor's own CM loop still sets their level.
 ireference_gm vdd iref_gm dc 10u
 xbias_gm iref_gm nbias_gm pbias_gm vgb_gm vref_gm vcm1_gm vdd 0 bias
-xgm gate_p gate_n sum_p sum_n vcm1_gm nbias_gm pbias_gm vdd 0 transconductor
+xgm gate_p gate_n sum_p sum_n vcm1_gm gain_hi nbias_gm pbias_gm vdd 0 transconductor
 vgate_p gate_p vgb_gm dc 0 ac 0.5
 vgate_n gate_n vgb_gm dc 0 ac 0.5 180
 vshort_p sum_p short_p dc 0

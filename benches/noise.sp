@@ -1,4 +1,5 @@
 FRAME-NULL noise: input-referred noise at 1 MHz in the hold state, both modes (estimate from .noise)
+* The default sparse solver stays here, because KLU breaks .noise.
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

@@ -1,4 +1,5 @@
 FRAME-NULL offset: input-referred offset 1 us into the hold, with 10 mV DC at the input, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

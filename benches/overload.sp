@@ -1,4 +1,5 @@
 FRAME-NULL overload: held offset and output common mode after overloads in the chirp, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

@@ -1,4 +1,5 @@
 FRAME-NULL power: supply power of the channel over one chirp with its reset
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

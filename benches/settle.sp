@@ -1,4 +1,5 @@
 FRAME-NULL settle: output recovery through a real reset with 10 mV DC at the input, both modes
+.options klu
 .include ../spice/channel.spice
 .include supply.spice
 .include fixture.spice

@@ -1,4 +1,5 @@
 FRAME-NULL startup: supply ramps from 0 V with rst_n low, its release, one reset, a tone in the first hold
+.options klu
 .include ../spice/channel.spice
 
 * Three channels start side by side on one sequencer: a slow ramp over 100 us and a fast

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def around_channel(header, netlist, state):
     """Deck lines: models, the cells (as text or an .include), the channel in its fixture, a phase state and a quiet source."""
-    return [f'.include "{header}"', netlist, f'.include "{ROOT}/spice/channel.spice"',
+    return [".options klu", f'.include "{header}"', netlist, f'.include "{ROOT}/spice/channel.spice"',
             f'.include "{ROOT}/benches/supply.spice"', f'.include "{ROOT}/benches/fixture.spice"', state,
             ".param vcm_in=0.9", "vsource_p srcp 0 dc {vcm_in}", "vsource_n srcn 0 dc {vcm_in}"]
 
