@@ -36,6 +36,8 @@ vtone_2_n srcn tone_end_n sin(0 {-tone_peak_2} {f_tone} {t_tone + t_period})
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(phi1) v(gain_hi)
 option reltol=$&rel_tol
+* At a quarter of the step two time points can print alike in ten digits.
+set numdgt=15
 tran 5n $&t_stop 0 $&max_step
 let channel_in = v(srcp) - v(srcn)
 let channel_out = v(outp) - v(outn)
