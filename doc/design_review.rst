@@ -137,7 +137,7 @@ A third review read the landed netlists, benches and waveforms and ran short ben
 Review of the plan beyond the specification
 -------------------------------------------
 
-A review of the plan for the 30 dB mode, the drawn blocks and the I/Q pair, made before any of them was built, worked cases by hand with the kit's model files. Its findings are fixes to the plan, and none is built yet.
+A review of the plan for the 30 dB mode, the drawn blocks and the I/Q pair, made before any of them was built, worked cases by hand with the kit's model files. Its findings are fixes to the plan. E1 and E3 to E6 are built with the 30 dB mode, E2 is built in the circuit and waits for the I/Q pair's row, and E7 waits for the drawn transconductor. Figures in the last column are from the whole sign-off run that `.ci/run` made on a clean clone of revision 45a2fa0, extracted amp_core with the other blocks as schematics, unless a run is named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -152,32 +152,32 @@ A review of the plan for the 30 dB mode, the drawn blocks and the I/Q pair, made
      - In the 30 dB mode the split Miller capacitor also sets the OTA's common-mode loop, which senses op and on directly. Cutting Cc to about a third raises that loop's gain above its dominant pole and leaves it near 20 degrees at ff -40 C 1.71 V.
      - serious
      - The CMFB pair's transconductance falls by the same ratio in the 30 dB mode (a series section of RDEG, shorted in the 18 dB mode). Both CM loops are probed together in both modes.
-     - Not built yet. Locked rows stability_ota_cm_30 and stability_gm_cm_30 (pending).
+     - Built: XRDEGH (67 kohm) in series with RDEG, shorted by XSDEG in the 18 dB mode. The stability bench probes each CM loop in the whole channel with the other loop closed, in both modes and both states. stability_ota_cm_30 is 68.7 degrees at its worst (ff 85 C 1.71 V). Building it showed a second case of the same kind: the transconductor's own CM loop fell to 27 degrees in the 30 dB mode, because the summing nodes' common-mode impedance is R2. Its sense quad's degeneration gains a 141 kohm section, with an anti-windup clamp that keeps a source common-mode step within one reset (design notes, The 30 dB mode). stability_gm_cm_30 is 52.5 degrees (ss -40 C 1.71 V), and cm_step_cm 37.7 mV (ss -40 C 1.71 V, the +1.2 V step in the 30 dB mode) against 100 mV.
    * - E2
      - The kit's res_high_po has a head term beside its body term, so one R2 unit has 0.51 % sigma and the I/Q gain mismatch nears its 0.2 dB row.
      - serious
      - Each R2 section is four units, two series pairs in parallel.
-     - Not built yet. The I/Q pair's gain mismatch row (pending, iq_pair).
+     - Built in the circuit: 16 units a side in four sections (XR2P1A1 to XR2N4B2), drawn as one interleaved row with dummies. The I/Q pair's gain mismatch row waits for the pair (pending, iq_pair).
    * - E3
      - The three steps after the specification would need about 258 CPU-minutes against 161, past CI's time on a 2-core machine.
      - serious
      - The 30 dB figures share the 18 dB runs, and each step first cuts the existing costs and lands with a measured table.
-     - The overload and common-mode step work cut the existing benches first (design notes, Bench time). The whole run took 43 CPU-minutes with the two new benches in it (see the design notes' table).
+     - The overload and common-mode step work cut the existing benches first (design notes, Bench time). The 30 dB figures ride on the 18 dB runs (two analyses, or two resets on one mismatch draw), and every deck but the noise benches runs KLU. The whole CI of 45a2fa0 took 20.8 minutes and 136.2 CPU-minutes on 8 cores, against 30 minutes and 170 CPU-minutes (design notes, CPU time of a whole run).
    * - E4
      - A transmission-gate mode switch has no PMOS overdrive near vcm1 at ss -40 C 1.71 V.
      - minor
      - One LVT NMOS at the summing-node end, its capacitance counted in the summing-node match.
-     - Not built yet (pending, mode_30db).
+     - Built: XSR2P and XSR2N, nfet_01v8_lvt 200/0.15 with the body on the summing node in an isolated p-well, 7.0 to 24.9 ohm over the twelve points (schematic operating point, design notes). gain_step is 11.75 to 11.85 dB against 11.5 to 12.5 dB.
    * - E5
      - The switched Miller part, disconnected at one plate only, still loads op or z1 by about 0.42 pF.
      - minor
      - Disconnect it at both plates, and check the zero resistor in both modes.
-     - Not built yet. Locked row stability_ota_30 (pending).
+     - Built: LVT transmission gates at both plates of XCC1S and XCC2S, and ties to vss in the 30 dB mode. The zero resistor is checked by the differential loop in both modes: stability_ota is 83.5 degrees and stability_ota_30 72.9 degrees at their worst points (ff 85 C 1.89 V and ss -40 C 1.89 V).
    * - E6
      - gain_sel and chirp_rst pass separate synchronisers, so a change within a clock of the reset lands at this reset or the next.
      - minor
      - gain_sel must be stable three clocks before chirp_rst rises, tested on both sides in the sequencer bench.
-     - Not built yet (pending, mode_30db).
+     - Built: the sequencer testbench takes gain_sel one clock either side of the setup time (cases mode_setup_met, mode_setup_missed and mode_after_setup_missed) and at every other timing, with the model in both modes (logic_bench 0 failed checks). The planted fault that loads gain_hi on every clock is caught by logic_bench.
    * - E7
      - The transconductor's own row named a virtual-ground load, an ideal amplifier in place of the OTA.
      - minor

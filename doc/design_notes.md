@@ -349,41 +349,59 @@ A floating node keeps its charge in ngspice only as well as the time step and th
 Every transient bench whose figure rests on C_IN or C_OUT now takes two parameters, step_cut (its largest step is divided by it) and rel_tol, and `make convergence` runs each one at its worst corner twice: with its own settings and with step_cut = 4 and rel_tol = 1e-5. A figure has converged when it moves by less than a tenth of its distance to its limit (the nearer of the two runs), and a held offset (offset, droop, null and the overload shifts) also by less than 0.05 mV input-referred. The table below is rewritten by each run of the target, failures included.
 
 <!-- convergence begin -->
-Written by `make convergence` (python3 -m measure.convergence) on 51715ef, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders, summed over its samples, with several runs sharing the machine.
+Written by `make convergence` (python3 -m measure.convergence) on e048989, extracted amp_core and the other blocks as schematics. Own settings against the largest step cut by four and reltol 1e-5. CPU s is the span of each bench's run folders, summed over its samples, with several runs sharing the machine.
 
 | Bench | Point | Figure | Own settings | Step / 4, reltol 1e-5 | Move | Allowed | Converged | CPU s own | CPU s tight |
 |---|---|---|---|---|---|---|---|---|---|
-| offset | ff_temp_85.0_sample_1 | offset_mv | -0.0708848 | -0.070827 | +5.78e-05 | 0.05 | yes | 16.3 | 43.6 |
-| offset | ff_temp_85.0_sample_2 | offset_mv | 0.0101286 | 0.00992178 | -0.000207 | 0.05 | yes |  |  |
-| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000178162 | -0.000178665 | -5.03e-07 | 0.05 | yes | 18.0 | 30.1 |
-| droop | ff_temp_85.0_sample_2 | droop_mv | 7.39844e-05 | 7.41429e-05 | +1.59e-07 | 0.05 | yes |  |  |
-| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473695 | 0.00480311 | +6.62e-05 | 0.5 | yes | 4.8 | 8.8 |
-| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.763 | 17.764 | +0.001 | 0.126 | yes | 6.2 | 16.0 |
-| channel | ff_temp_-40.0_vdd_1.71 | null_mv | 0.000403865 | 0.000403021 | -8.44e-07 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | -0.00273747 | -0.00189013 | +0.000847 | 0.05 | yes | 112.2 | 119.3 |
-| overload | ss_temp_-40.0_vdd_1.71 | cm_mv | 14.7624 | 14.7626 | +0.0002 | 8.52 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_mv | -0.000401279 | -0.000367702 | +3.36e-05 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_mv | 0.000390241 | 0.00038188 | -8.36e-06 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_3_mv | -0.000746736 | -0.00109916 | -0.000352 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_mv | 0.000620386 | 0.000692949 | +7.26e-05 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_mv | -7.71743e-06 | -2.76873e-05 | -2e-05 | 0.05 | yes |  |  |
-| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_mv | -0.00273747 | -0.00189013 | +0.000847 | 0.05 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_mv | -0.000586684 | 0.000605305 | +0.00119 | 0.05 | yes | 102.7 | 109.9 |
-| overload | ff_temp_85.0_vdd_1.71 | cm_mv | 8.88239 | 8.88184 | -0.00055 | 9.11 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_step_1_mv | -0.000529781 | -0.000452353 | +7.74e-05 | 0.05 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_step_2_mv | 0.000486028 | 0.000474832 | -1.12e-05 | 0.05 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_step_3_mv | -0.000586684 | -0.000571414 | +1.53e-05 | 0.05 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_step_4_mv | 0.00043054 | 0.000605305 | +0.000175 | 0.05 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_burst_5_mv | 1.78635e-05 | 5.49713e-05 | +3.71e-05 | 0.05 | yes |  |  |
-| overload | ff_temp_85.0_vdd_1.71 | shift_burst_6_mv | -0.00031056 | -0.000124716 | +0.000186 | 0.05 | yes |  |  |
-| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 15.4806 | 15.4588 | -0.0218 | 8.45 | yes | 43.6 | 105.7 |
-| cm_step | ss_temp_-40.0_vdd_1.71 | settle_mv | 6.97621e-05 | 6.98785e-05 | +1.16e-07 | 0.5 | yes |  |  |
-| cm_step | ss_temp_-40.0_vdd_1.71 | gain_db | 18.1464 | 18.1464 | +0 | 0.135 | yes |  |  |
-| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 64.2948 | 64.2041 | -0.0907 | 3.57 | yes | 36.6 | 127.8 |
-| startup | ss_temp_-40.0_vdd_1.71 | first_hold_db | 18.1295 | 18.1317 | +0.0022 | 0.137 | yes |  |  |
-| hd3 | tt | hd3_dbc | -67.8919 | -67.8799 | +0.012 | 2.29 | yes | 10.3 | 46.6 |
+| offset | ff_temp_85.0_sample_1 | offset_mv | -0.155433 | -0.155451 | -1.8e-05 | 0.05 | yes | 29.7 | 76.1 |
+| offset | ff_temp_85.0_sample_1 | offset_30_mv | -0.0405768 | -0.0405514 | +2.54e-05 | 0.05 | yes |  |  |
+| offset | ff_temp_85.0_sample_2 | offset_mv | -0.061395 | -0.0612996 | +9.54e-05 | 0.05 | yes |  |  |
+| offset | ff_temp_85.0_sample_2 | offset_30_mv | -0.0156793 | -0.0156696 | +9.7e-06 | 0.05 | yes |  |  |
+| droop | ff_temp_85.0_sample_1 | droop_mv | -0.000176668 | -0.000176336 | +3.32e-07 | 0.05 | yes | 20.6 | 45.6 |
+| droop | ff_temp_85.0_sample_2 | droop_mv | 7.01269e-05 | 7.0465e-05 | +3.38e-07 | 0.05 | yes |  |  |
+| settle | ss_temp_-40.0_vdd_1.89 | settle_mv | 0.00473465 | 0.00481245 | +7.78e-05 | 0.5 | yes | 11.0 | 22.7 |
+| settle | ss_temp_-40.0_vdd_1.89 | settle_30_mv | 0.00337971 | 0.00343087 | +5.12e-05 | 0.5 | yes |  |  |
+| channel | ff_temp_-40.0_vdd_1.71 | tone_db | 17.743 | 17.7442 | +0.0012 | 0.124 | yes | 16.8 | 39.3 |
+| channel | ff_temp_-40.0_vdd_1.71 | null_mv | 0.000402488 | 0.000401381 | -1.11e-06 | 0.05 | yes |  |  |
+| channel | ff_temp_-40.0_vdd_1.71 | tone_30_db | 29.5635 | 29.5682 | +0.0047 | 0.106 | yes |  |  |
+| channel | ff_temp_-40.0_vdd_1.71 | null_30_mv | -0.000112493 | -0.00011049 | +2e-06 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_mv | 0.00086275 | 0.000848048 | -1.47e-05 | 0.05 | yes | 367.1 | 381.8 |
+| overload | ss_temp_-40.0_vdd_1.71 | cm_mv | 14.9118 | 14.9117 | -0.0001 | 8.51 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_mv | -0.000336123 | -0.000303205 | +3.29e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_mv | 0.000325288 | 0.000360922 | +3.56e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_3_mv | -0.000803364 | -0.000700137 | +0.000103 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_mv | 0.000796879 | 0.000723973 | -7.29e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_mv | 3.8116e-05 | 3.21121e-05 | -6e-06 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_mv | 0.0007199 | 0.000848048 | +0.000128 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_1_30_mv | -0.000127475 | -0.00011697 | +1.05e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_2_30_mv | 0.000125704 | 0.000123847 | -1.86e-06 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_3_30_mv | -0.00021792 | -0.00020855 | +9.37e-06 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_step_4_30_mv | 0.0001729 | 0.000147602 | -2.53e-05 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_5_30_mv | 3.52615e-06 | 8.08717e-07 | -2.72e-06 | 0.05 | yes |  |  |
+| overload | ss_temp_-40.0_vdd_1.71 | shift_burst_6_30_mv | 0.00086275 | 0.000693715 | -0.000169 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_mv | 0.00075407 | -0.000552311 | -0.00131 | 0.05 | yes | 298.8 | 312.5 |
+| overload | ff_temp_85.0_vdd_1.71 | cm_mv | 8.99152 | 8.99195 | +0.00043 | 9.1 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_1_mv | -0.000443738 | -0.000433597 | +1.01e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_2_mv | 0.000413551 | 0.00042714 | +1.36e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_3_mv | -0.000571722 | -0.000552311 | +1.94e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_4_mv | 0.000537085 | 0.000507384 | -2.97e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_burst_5_mv | -6.83577e-05 | -7.62697e-05 | -7.91e-06 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_burst_6_mv | 0.00075407 | 0.000415155 | -0.000339 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_1_30_mv | -0.000285524 | -0.000286348 | -8.24e-07 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_2_30_mv | 0.000264577 | 0.000273029 | +8.45e-06 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_3_30_mv | -0.000305955 | -0.000288434 | +1.75e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_step_4_30_mv | 0.000224266 | 0.000225673 | +1.41e-06 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_burst_5_30_mv | -1.35547e-05 | -3.1923e-05 | -1.84e-05 | 0.05 | yes |  |  |
+| overload | ff_temp_85.0_vdd_1.71 | shift_burst_6_30_mv | 0.000291402 | 0.000231283 | -6.01e-05 | 0.05 | yes |  |  |
+| cm_step | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 37.6507 | 37.5388 | -0.112 | 6.23 | yes | 96.4 | 244.6 |
+| cm_step | ss_temp_-40.0_vdd_1.71 | settle_mv | 0.000158101 | 0.000156061 | -2.04e-06 | 0.5 | yes |  |  |
+| cm_step | ss_temp_-40.0_vdd_1.71 | gain_db | 18.1544 | 18.1542 | -0.0002 | 0.135 | yes |  |  |
+| startup | ss_temp_-40.0_vdd_1.71 | cm_err_mv | 40.9894 | 40.6812 | -0.308 | 5.9 | yes | 57.9 | 173.6 |
+| startup | ss_temp_-40.0_vdd_1.71 | first_hold_db | 18.1368 | 18.139 | +0.0022 | 0.136 | yes |  |  |
+| hd3 | tt | hd3_dbc | -67.8548 | -67.8423 | +0.0125 | 2.28 | yes | 40.6 | 119.4 |
+| hd3 | tt | hd3_30_dbc | -74.0832 | -74.0947 | -0.0115 | 2.91 | yes |  |  |
 
-Result: 29 of 29 figures converged.
+Result: 47 of 47 figures converged.
 <!-- convergence end -->
 
 ### The overload bench in one chirp
@@ -428,11 +446,80 @@ In each cycle of the 20 MHz burst the held node passes vdd + 0.1 V for about 14 
 
 **Two time points printed alike.** At a largest step of 0.25 ns the hd3 bench ended with two time points less than a femtosecond apart, which ten digits print alike, and its post refused the waveform. The bench writes fifteen digits.
 
+## The 30 dB mode
+
+The gain step is taken in the OTA's feedback. Each R2 is four sections of 3.9 kohm, each made of four units (two series pairs in parallel) with 0.6 pF of C2 across it, so R2 C2 is the same in both modes. In the 18 dB mode an LVT switch from the first section's far end to the summing node shorts sections two to four. The Miller capacitor is split into a fixed 0.16 pF and a 0.44 pF part that only the 18 dB mode connects, and in the 30 dB mode both plates of that part leave their nodes and are tied to vss. The OTA's CMFB pair gets a 67 kohm section in series with its 20 kohm degeneration, and the transconductor's CM sense quad a 141 kohm section in series with its 34 kohm, each shorted in the 18 dB mode. A clamp keeps the transconductor's CM loop from winding up. gain_hi comes in through a kit buffer, and local inverters in each block drive the switches. The transconductor takes gain_hi as well, a port that the plan did not give it, for the reason in the failures below.
+
+### Mode switch on-resistance
+
+The R2 switch is nfet_01v8_lvt 200/0.15 (20 fingers) with its body on the summing node, in an isolated p-well inside a deep n-well at vdd. On-resistance from the channel's operating point in the 18 dB mode (schematic):
+
+| Corner | -40 C 1.71 V | -40 C 1.89 V | 85 C 1.71 V | 85 C 1.89 V |
+|---|---|---|---|---|
+| tt | 15.4 ohm | 8.9 ohm | 19.3 ohm | 13.1 ohm |
+| ss | 22.9 ohm | 11.6 ohm | 24.9 ohm | 15.9 ohm |
+| ff | 10.8 ohm | 7.0 ohm | 15.0 ohm | 10.8 ohm |
+
+The summing nodes sit at 0.913 V at 1.71 V and 1.009 V at 1.89 V. The Miller switches read 85 to 459 ohm in series with the 1 kohm zero resistor, and the CMFB degeneration switch 122 to 294 ohm against 20 kohm. The gain step sits about 0.25 dB under the ideal 12.04 dB, because the 30 dB mode's loop gain is lower and the switch adds to R2 in the 18 dB mode.
+
+### Failures met
+
+**R2 switch at 145 to 2300 ohm.** With its body on vss the switch had body effect of 0.9 to 1.0 V at the summing node, and at ss -40 C 1.71 V even 100/0.15 gave 190 ohm. Its body now sits on its source, the summing node, in an isolated p-well, and it is 200/0.15. Its 0.18 pF of gate on each summing node costs about 4 degrees of the transconductor CM loop's margin in the 18 dB mode (56.6 against 61.7 degrees at ss -40 C 1.89 V).
+
+**Differential margin of 41 degrees in the 18 dB mode.** The first Miller switches were standard-threshold 4/0.15 and 8/0.15 devices, and at tt -40 C 1.71 V their kilohms left the switched capacitor all but absent at the crossover. LVT transmission gates of 16/0.15 and 32/0.35 give 98 degrees there.
+
+**Bandwidth against margin in the 30 dB mode.** A fixed Miller part of 0.18 pF gave 28.5 MHz and 75.3 degrees, and 0.14 pF gave 30.4 MHz and 62.2 degrees (each at its worst point). 0.16 pF was taken. A larger C2 to offset the switch's capacitance on the summing node only cost bandwidth (1.2 MHz for 17.8 um), so C2 stays at 0.6 pF.
+
+**Transconductor CM loop at 27 degrees in the 30 dB mode.** The summing nodes' common-mode impedance is R2, because R_L goes to the actuator's drain. Four times R2 raised that loop's gain by 7.4 dB and pulled a pole at the summing node down to about 6 MHz, and the loop fell to 27.1 degrees at ss -40 C 1.89 V, while the OTA's own loops held. Nothing in the OTA fixes this. The plan's finding E1 had covered the OTA's CMFB only. A 116 kohm section in series with the CM sense quad's 34 kohm degeneration, shorted in the 18 dB mode, gave 52.8 degrees at the worst of the twelve points. Keeping the full gm in the sample state is no way out, because that state reads the same 27 degrees.
+
+**A source common-mode step took the whole reset in the 30 dB mode.** With the 150 kohm degeneration, a +1.2 V step 0.2 us before a reset left the output common mode 131 mV from vdd/2 at ss -40 C 1.71 V (cm_step bench, limit 100 mV), against 12 mV in the 18 dB mode. The step drives the summing nodes to 0.28 V and winds the loop's integrating node ctop from 0.497 V down to 4 mV. Once S_IN has restored the gates, sp sits near 1.3 V, XMC1 and XMC2 run out of drain headroom under cmmir, and the quad returns only about 3 uA into the 4 pF, so ctop came back only after S_OUT had opened, and the OTA's common-mode fall landed on the held driver gates. Less degeneration traded one row for the other:
+
+| Total degeneration | stability_gm_cm_30, worst | cm_step_cm at ss -40 C 1.71 V |
+|---|---|---|
+| 70 kohm | 38.1 deg | 28.6 mV |
+| 90 kohm | 42.7 deg | 53.6 mV |
+| 110 kohm | 46.6 deg | 121 mV |
+| 150 kohm | 52.8 deg | 131 mV |
+
+A resistor of 5, 10 or 20 kohm in series with the loop's capacitor in the 30 dB mode, with 70 kohm, made it worse (41.5, 34.0 and 29.6 degrees), because the zero raises the crossover. The fix is an anti-windup clamp. XMA1, a 1/260 copy of XMT on the same gate, compares XMT's current with a 15 uA sink, and once XMT carries 2.3 (ff 85 C) to 4 times (ss -40 C) its normal current, the node between them rises and an LVT follower sources into ctop. ctop now bottoms at about 0.31 V and is back about 0.1 us before S_OUT opens. In normal operation the follower carries at most 1.4e-18 A at any of the twelve points in either mode, so it moves neither the operating point nor the noise. A gate level taken from a replica voltage was tried first and leaked about 1 uA into ctop, which moved sp by 45 mV. With windup gone, the section went up to 141 kohm (175 kohm in all): 55.95 degrees at the worst point against 32.5 mV of common-mode error (200 kohm gave 58.6 degrees and 45.6 mV, with the recovery ending just as S_OUT opens).
+
+**The differential break found no device.** The stability bench broke the differential loop at every terminal on op of a device reaching sp, and with R2 in sections no device does. The rule now takes every terminal on op of a device that reaches the R2 chain or sp, which covers the first section's units, its C2 and any extracted coupling, in the schematic and in the flat extraction.
+
+**The extraction renamed the R2 joints.** The break rule reads the joints of the series pairs by name (r2p1a and so on), and Magic named unlabelled joints net_... The layout labels every joint on met1, and LVS still matches.
+
+**op shorted to r2p1 in LVS.** The 1.0 um met2 lane from C_OUT to the OTA's op pin crossed the switch's drain vias, which sit 1.58 um apart. The switches moved outside the op and on lanes, so they sit at the outer ends of the R2 row, next to the first section, not beside the units on the summing node.
+
+**via1 cuts 0.145 um wide.** Off-grid cut centres rounded unevenly, which both DRC decks flagged. Cut centres now snap to 0.01 um.
+
+**Gate contacts alternated on multi-finger 0.15 um NMOS.** Magic's generator puts them top and bottom in turn, which the wiring could not reach. Every 0.15 um NMOS is drawn as single-finger units.
+
+**The second chirp of a bench tested nothing.** A first two-reset bench repeated the first chirp's DC or common-mode step before the second reset, but C_IN still held the first sample, so the gates saw no step (cm_step's vgb slew read zero in the 30 dB chirp). The second chirp now steps from the held state: the DC goes from +10 to -10 mV, and in cm_step each channel steps back to where it started, so all four steps reach both modes.
+
+**The channel bench's tight run gave no figure.** At a quarter of its step, two time points of its mode record printed alike in ten digits, and the measurement refused the record as not increasing (first `make convergence` of 45a2fa0). The bench writes fifteen digits, as the hd3 bench already did.
+
+**The first whole run took 31.3 minutes and 202 CPU-minutes.** The larger extracted core, the second mode in most benches and a fault aimed at the doubled ac bench all grew it, and the model bench failed, because its own transconductor instance lacked the new gain_hi port. KLU, the fault aimed at the beat tone row and the port paid for it (CPU time of a whole run, below).
+
+**R2 noise read zero.** The noise bench's R2 group matched one device name, which sections broke. It reads 1.28 nV/rtHz in the 18 dB mode and 0.64 in the 30 dB mode (tt 27 C).
+
+**The model bench found no tone lines.** Icarus pads `%s` to the longer string's width, so the lines came out as "   tone". They are printed with `%0s`.
+
+### Sequencer and model
+
+gain_sel has its own two-flop synchroniser, and gain_hi loads it on the clock on which phi1a rises. The flow's constraints treat gain_sel as asynchronous like chirp_rst, and the synchroniser's first flop joins the endpoints left unconstrained. The testbench gives the model a 3.8 mV chain offset, so a mode change in the hold would show far above 1 mV, and it covers a change in the chirp, in the reset, in the release, one clock either side of the setup time, with rst_n low and at every reset for six chirps. Each window is nulled within 0.0004 mV input-referred, at 18.09 and 29.93 dB (7857 checks, no failure). The routed sequencer has no routing violation, with 13.40 and 14.97 ns of setup slack and 0.870 and 0.108 ns of hold slack at the slow and fast corners (whole run of 45a2fa0).
+
+The model takes the mode, with gain and poles for each from block runs in that mode. Against the transistors with the extracted core, bw_err_pct and bw_err_30_pct were -1.47 and +0.61 % at tt, -1.79 and +1.34 % at ss, and -1.92 and -0.30 % at ff, and the model's gain agreed within 0.006 dB in both modes (whole run of 45a2fa0). `make frame` now changes the mode mid-chirp every fourth chirp, and a chirp whose record leaves its selected mode fails.
+
+### Layout
+
+R2 and C2 left the OTA cell for a block of their own between C_OUT's buses and the OTA. It holds one row of 36 resistor units (32 and 4 dummies), the P and N series pairs interleaved and mirror-symmetric, two rows of six C2 units with a dummy column at each end (P1 N2 P2 N1 over N3 P4 N4 P3, both centroids on the axis), the mode switches at the row's ends, and a row with the switched Miller capacitors, their gates and ties, the inverters and the CMFB degeneration section. The cell grew from 384.4 x 447.3 to 384.4 x 563.2 um. The dp and dn spines to the limiters are about 116 um longer. Extraction puts 205 fF of wiring on each summing node (60 fF of it the isolated p-well against its deep n-well) and 392 fF on each OTA output.
+
 ## Crossed corners
 
 The short benches (ac, noise, stability, settle, cm_kick and startup) ran outside CI at four crossings that the locked corners leave out: slow transistors with low resistors and capacitors (ss_low_rc, 1.71 V, -40 C), fast transistors with high ones (ff_high_rc, 1.89 V, 85 C), and the skewed processes sf and fs (1.8 V, 27 C), each at both supply and temperature ends (`make crossed`, 64 runs, 25 min of wall time on two cores). Every row held. The least margins were a start-up common-mode error of 80.9 mV at ff_high_rc -40 C 1.71 V (limit 100 mV), a bandwidth of 32.9 MHz and a noise of 8.67 nV/rtHz at ff_high_rc 85 C 1.71 V, a CMFB margin of 55.0 degrees at ss_low_rc -40 C 1.71 V, and a transconductor CM margin of 57.7 degrees at ff_high_rc -40 C 1.89 V. The headroom bench at 1.71 V and both temperature ends (schematic) found every device that must saturate in saturation, but below the plan's 100 mV budget in a few places: the transconductor CM loop's XMC3 and XMC4 with 52 mV and XMC1 and XMC2 with 99 mV at sf -40 C, XMT with 56 mV at ss_low_rc 85 C, the bias block's XME1 with 84 mV at sf -40 C, and its XME5 with 92 to 96 mV at fs and at ss_low_rc 85 C. No row depends on that budget, so nothing was changed.
 
 ## Open points
+
+The 30 dB mode lifts the held nodes further in an overload, because the same input drives the OTA four times harder. In the whole run of 45a2fa0 a held node passed vdd by up to 435 mV (held_margin_mv, ss -40 C 1.71 V, against 339 mV in the 18 dB mode's run of 110ecfd), and in the 20 MHz burst it spent up to 809 ns of the 3 us more than 0.1 V above vdd in the 18 dB mode and 785 ns in the 30 dB mode. The held offset still moved by 0.009 mV at most in either mode, so no row sees it, and the limiter was not changed.
 
 While an overload starts, and in each cycle of a burst, a held node still passes vdd before its limiter takes over, by 130 to 339 mV over the twelve points (held_margin_mv of the overload bench in the whole run of 110ecfd, the most at ss -40 C 1.71 V). In the 20 MHz burst this adds up to between 4.7 ns (ff 85 C 1.89 V) and 842 ns (ss -40 C 1.71 V) of the 3 us more than 0.1 V above vdd (held_above_burst_6_ns). S_OUT stays below its threshold through it and the held offset moves by 0.009 mV at most, so no row sees it. A faster comparator was not tried.
 
@@ -446,27 +533,29 @@ In the slow start the common-mode loops ring between about 1.1 and 1.2 V of the 
 
 ## CPU time of a whole run
 
-Runs and seconds per run of every bench, from the run folders of the clean-clone CI runs of b5edd2c and of 110ecfd on 8 cores (`python3 -m measure.cputime build/signoff/frame_null build/signoff/amp_core`, which takes each run's span from its first file to its last). Each ngspice run has one thread, so a run's span is its CPU time, a little high where runs shared a core. The two runs were made on different machines, and the later one is slower: the cm_step bench of c554066, the revision before the time-step work, took 58.1 s at tt -40 C 1.89 V there, against the median of 28.5 s that b5edd2c's run gave it.
+Runs and seconds per run of every bench, from the run folders of the clean-clone CI runs of 110ecfd and of 45a2fa0 on 8 cores (`python3 -m measure.cputime build/signoff/frame_null build/signoff/amp_core`, which takes each run's span from its first file to its last). Each ngspice run has one thread, so a run's span is its CPU time, a little high where runs shared a core. Both runs were made on this machine. 45a2fa0 runs both modes in every bench that the 30 dB mode changes, and every deck but the two noise benches uses KLU in place of ngspice's default sparse solver.
 
-| Bench | Runs | CPU s a run, b5edd2c | CPU min, b5edd2c | CPU s a run, 110ecfd | CPU min, 110ecfd |
+| Bench | Runs | CPU s a run, 110ecfd | CPU min, 110ecfd | CPU s a run, 45a2fa0 | CPU min, 45a2fa0 |
 |---|---|---|---|---|---|
-| overload | 12 | 45.2 (five channels) | 8.8 | 118.5 (one channel, six overloads, reltol 1e-5) | 23.5 |
-| offset | 180 | 2.8 | 8.5 | 3.3 | 10.4 |
-| cm_step | 12 | 28.5 | 5.6 | 37.7 | 7.9 |
-| startup | 12 | 19.6 | 4.0 | 25.6 | 5.1 |
-| ac | 12 | 17.3 | 3.1 | 27.4 | 4.7 |
-| cm_kick | 12 | 10.6 | 2.2 | 12.4 | 2.5 |
-| stability | 12 | 8.6 | 1.7 | 10.5 | 2.1 |
-| droop | 30 | 2.4 | 1.2 | 3.0 | 1.5 |
-| channel | 13 | 4.8 | 1.0 | 5.3 | 1.2 |
-| settle | 12 | 3.1 | 0.6 | 3.8 | 0.8 |
-| noise | 12 | 1.3 | 0.3 | 1.5 | 0.3 |
-| power, hd3 | 1 each | 3.0, 8.2 | 0.2 | 3.8, 9.8 | 0.2 |
-| model | 3 | 9.9 | 0.5 | 12.2 | 0.6 |
-| sequencer | 1 | 2.2 | 0.0 | 2.1 | 0.0 |
-| flow | 1 | 77 | 1.3 | 103 | 1.7 |
-| faults: ac of rs_unit_count, stability of gm_cm_compensation, sequencer of sequencer_phi1_delay | 12, 12, 1 | 9.7, 9.4, 1.9 | 3.9 | 12.2, 13.0, 2.4 | 5.0 |
-| amp_core: core_loop and its layout fault | 12 and 1 | 7.8 | 1.9 | 11.1 | 2.5 |
-| whole CI | | | 44.4 (measured) | | 67.9 (measured) |
+| overload | 12 | 118.5 | 23.5 | 250.5 (both modes) | 49.6 |
+| cm_step | 12 | 37.7 | 7.9 | 106.4 (both modes) | 19.2 |
+| offset | 180 | 3.3 | 10.4 | 5.6 (two resets) | 17.2 |
+| ac | 12 | 27.4 | 4.7 | 57.2 (both modes) | 10.4 |
+| startup | 12 | 25.6 | 5.1 | 37.4 | 7.6 |
+| stability | 12 | 10.5 | 2.1 | 32.9 (both modes) | 6.7 |
+| cm_kick | 12 | 12.4 | 2.5 | 32.0 (both modes) | 6.3 |
+| channel | 13 | 5.3 | 1.2 | 16.3 (two resets) | 3.6 |
+| droop | 30 | 3.0 | 1.5 | 4.4 | 2.2 |
+| settle | 12 | 3.8 | 0.8 | 8.5 (two resets) | 1.7 |
+| noise | 12 | 1.5 | 0.3 | 3.9 (both modes) | 0.8 |
+| power, hd3 | 1 each | 3.8, 9.8 | 0.2 | 5.5, 31.0 | 0.6 |
+| model | 3 | 12.2 | 0.6 | 25.2 (both modes) | 1.3 |
+| sequencer | 1 | 2.1 | 0.0 | 6.0 | 0.1 |
+| flow | 1 | 103 | 1.7 | 86.6 | 1.4 |
+| faults: R_S unit count, CM compensation, two sequencer faults | 12 (ac), 12, 1 | 12.2, 13.0, 2.4 | 5.0 | 9.7 (channel at tt, 1 run), 28.6, 4.8 and 4.5 | 5.9 |
+| amp_core: core_loop and its layout fault | 12 and 1 | 11.1 | 2.5 | 25.7 (both modes), 9.7 | 5.7 |
+| whole CI | | | 67.9 (measured) | | 136.2 (measured) |
 
-The whole `.ci/run` of 110ecfd took 10.1 minutes of wall time and 67.9 CPU-minutes (65.1 user and 2.9 system, pytest and the layout build included). The overload bench is the only one whose work grew. Side by side on one machine at tt -40 C 1.89 V, the five channels of c554066 took 85.5 s, the one channel with six overloads 73.1 s at reltol 1e-4, and reltol 1e-5 costs about 1.75 times reltol 1e-4 (112.2 against 63.8 s at ss -40 C 1.71 V in the `make convergence` runs of 51715ef and e9a1abe, seven runs at a time). So moving to one channel paid for the sixth overload and part of the tighter tolerance, and the rest, about 40 s a run or 8 CPU-minutes a whole run, is the price of a converged 20 MHz figure. Stopping the clock of the cm_step bench after valid rises, as the offset bench does, was tried to pay for it and saved nothing (33.7 against 31.0 s at ss -40 C 1.71 V, side by side), because the bench's steps are set by its four channels' recovery, not by the clock, so it was not kept.
+The whole `.ci/run` of 45a2fa0 took 20.8 minutes of wall time and 136.2 CPU-minutes (132.0 user and 4.2 system, pytest and the layout build included), against the 30 minutes and 170 CPU-minutes it may take on 8 cores. A 2-core machine needs about 70 minutes for the simulations. The first clean-clone run of the 30 dB mode (3e58cab) took 31.3 minutes and 202 CPU-minutes, over both bounds. Three things grew. The extracted core is larger (205 transistors and 698 wiring capacitors against 134 and 462), which alone makes an unchanged bench about a third slower (droop at ff 85 C: 3.9 s against 5.2 s a run, side by side). Most benches run two modes. And the transconductor fault, aimed at the gain row, reran the doubled ac bench at all twelve points (10.9 CPU-minutes). Two changes paid for it without touching a row's points or samples. KLU cut the transient benches by a fifth to a quarter (cm_step 154 to 121 s, startup 76 to 56 s at ss -40 C 1.71 V, alone), and every figure of the benches at that point agreed with the sparse solver's within 0.1 %. The noise benches keep the sparse solver, because KLU breaks .noise. The R_S fault is now aimed at the beat tone row, which runs the channel bench once at tt and fails at 12.66 dB.
+
+Earlier machines and revisions: b5edd2c's run took 44.4 CPU-minutes on a faster machine (the cm_step bench of c554066 took 58.1 s at tt -40 C 1.89 V here against 28.5 s there). On 110ecfd the overload bench moved to one channel at reltol 1e-5 (118.5 s a run), which paid for the sixth overload and part of the tighter tolerance.
