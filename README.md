@@ -99,7 +99,7 @@ make test
 
 The project needs these tools, which are not installed by the commands above: `signoff` (the sign-off command, whose last line is the verdict), ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE`, OpenROAD, OpenSTA (`sta`) and the OpenROAD flow scripts with their sky130hd platform in `$FLOW_HOME`, GNU make, Python 3 with pip, and the sky130A kit under `$PDK_ROOT`. The commands install numpy, pytest and matplotlib from PyPI. `make layout` writes build/gds/amp_core.gds from the kit's Magic device generators (layout/devices_*.tcl) and the klayout.db script layout/amp_core.py, which places the OTA cell of layout/ota_layout.py.
 
-On this machine's 8 cores `.ci/run` on a clean clone of revision 45a2fa0, with an empty HOME, took 20.8 minutes of wall time and 136.2 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the six rows of the I/Q pair, the three blocks still to be drawn and the pair itself, each listed in signoff/pending. The overload bench (12 runs of about 4 minutes at reltol 1e-5, both modes), the cm_step bench and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. Every deck but the noise benches uses ngspice's KLU solver, which cut the transient benches by a fifth to a quarter, with figures that agreed with the default solver's within 0.1 % at ss -40 C 1.71 V (design notes). A 2-core machine needs roughly four times the wall time.
+On this machine's 8 cores `.ci/run` on a clean clone of revision 45a2fa0, with an empty HOME, took 20.8 minutes of wall time and 136.2 CPU-minutes. amp_core ended with SIGNOFF PASS and frame_null with SIGNOFF OPEN, whose only open items are the six rows of the I/Q pair, the three blocks still to be drawn and the pair itself, each listed in signoff/pending. The overload bench (12 runs of about 4 minutes at reltol 1e-5, both modes), the cm_step bench and the 180 offset runs are the largest shares. The design notes give the table of runs and CPU seconds per bench. Every deck but the noise benches uses ngspice's KLU solver, which cut the transient benches by a fifth to a quarter, with figures that agreed with the default solver's within 0.1 % at ss -40 C 1.71 V (design notes). A 2-core machine needs roughly four times the wall time. A second clean-clone run of 16060f8, which adds fifteen digits to the channel bench's records and the documents, gave the same figures and verdicts in 23.7 minutes and 154.6 CPU-minutes, while `make crossed` still ran on two of the cores for its first five minutes.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in signoff/pending, which lists what is not met or not built yet with its reason.
 

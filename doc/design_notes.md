@@ -515,7 +515,20 @@ R2 and C2 left the OTA cell for a block of their own between C_OUT's buses and t
 
 ## Crossed corners
 
-The short benches (ac, noise, stability, settle, cm_kick and startup) ran outside CI at four crossings that the locked corners leave out: slow transistors with low resistors and capacitors (ss_low_rc, 1.71 V, -40 C), fast transistors with high ones (ff_high_rc, 1.89 V, 85 C), and the skewed processes sf and fs (1.8 V, 27 C), each at both supply and temperature ends (`make crossed`, 64 runs, 25 min of wall time on two cores). Every row held. The least margins were a start-up common-mode error of 80.9 mV at ff_high_rc -40 C 1.71 V (limit 100 mV), a bandwidth of 32.9 MHz and a noise of 8.67 nV/rtHz at ff_high_rc 85 C 1.71 V, a CMFB margin of 55.0 degrees at ss_low_rc -40 C 1.71 V, and a transconductor CM margin of 57.7 degrees at ff_high_rc -40 C 1.89 V. The headroom bench at 1.71 V and both temperature ends (schematic) found every device that must saturate in saturation, but below the plan's 100 mV budget in a few places: the transconductor CM loop's XMC3 and XMC4 with 52 mV and XMC1 and XMC2 with 99 mV at sf -40 C, XMT with 56 mV at ss_low_rc 85 C, the bias block's XME1 with 84 mV at sf -40 C, and its XME5 with 92 to 96 mV at fs and at ss_low_rc 85 C. No row depends on that budget, so nothing was changed.
+The short benches (ac, noise, stability, settle, cm_kick and startup) ran outside CI at four crossings that the locked corners leave out: slow transistors with low resistors and capacitors (ss_low_rc, 1.71 V, -40 C), fast transistors with high ones (ff_high_rc, 1.89 V, 85 C), and the skewed processes sf and fs (1.8 V, 27 C), each at both supply and temperature ends, in both modes (`make crossed` on 45a2fa0, extracted amp_core, 96 runs, 44.7 CPU-minutes on two cores). Every row held in both modes. The least margins:
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| gain_step | 11.71 dB | fs 85 C 1.71 V | 11.5 to 12.5 dB |
+| bandwidth, bandwidth_30 | 33.9, 30.8 MHz | ff_high_rc 85 C 1.71 V | 20 MHz |
+| noise, noise_30 | 8.68, 8.27 nV/rtHz | ff_high_rc 85 C 1.71 V | 10 nV/rtHz |
+| stability_ota_cm, stability_ota_cm_30 | 57.9, 58.0 deg | ss_low_rc 85 C | 45 deg |
+| stability_gm_cm, stability_gm_cm_30 | 55.0 deg (ff_high_rc -40 C 1.89 V), 52.8 deg (sf -40 C 1.71 V) | | 45 deg |
+| stability_ota_30 | 72.7 deg | fs -40 C 1.89 V | 60 deg |
+| startup | 69.6 mV | ff_high_rc -40 C 1.71 V | 100 mV |
+| cm_kick_settle, cm_kick_ringing | 0.239 us, 0.026 mV | ss_low_rc 85 C 1.71 V, fs 85 C 1.89 V | 1 us, 0.05 mV |
+
+The headroom bench at 1.71 V and both temperature ends (schematic) now lists the mode switches, the Miller transmission gates, the local inverters and the transconductor's clamp sink below 100 mV of vds minus vdsat, all of which work in triode or are off by design. Of the devices that carry signal, the least margins were the transconductor's CM sense pair XMC1 and XMC2 with 34 mV and the bias block's XME1 with 42 mV at sf -40 C, and the vgb buffer's XA8 with 40 to 58 mV at sf 85 C, ff_high_rc 85 C and fs 85 C. The output limiters' mirror devices XMLUP and XMLUN sit at -89 to 57 mV while the limiter is idle, which it is in normal operation. No row depends on that budget, so nothing was changed.
 
 ## Open points
 
