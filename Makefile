@@ -71,12 +71,13 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DEVICE_SCRIPTS = $(wildcard layout/devices_*.tcl)
+DEVICE_PROCS = layout/magic_device.tcl
 
 .PHONY: devices layout layout-png
 
 devices: build/gds/devices/.stamp
 
-build/gds/devices/.stamp: $(DEVICE_SCRIPTS)
+build/gds/devices/.stamp: $(DEVICE_SCRIPTS) $(DEVICE_PROCS)
 	mkdir -p build/gds/devices
 	@set -e; for script in $(DEVICE_SCRIPTS); do \
 	    echo "magic $$script"; \

@@ -1,20 +1,6 @@
 # Auto-zero devices from the kit's Magic generators, one GDS cell each in build/gds/devices/
 
-set out build/gds/devices
-file mkdir $out
-
-# In batch mode gencell needs a box and an edit cell, or the device comes out empty and unnamed.
-box 0 0 0 0
-
-proc device {name generator args} {
-    global out
-    load $name
-    box 0 0 0 0
-    magic::gencell $generator ${name}_0 {*}$args
-    load $name
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/magic_device.tcl
 
 # storage capacitor units
 device az_cin_unit sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20 nx 1 ny 1

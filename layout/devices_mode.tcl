@@ -1,20 +1,6 @@
 # Gain mode devices from the kit's Magic generators, one GDS cell each in build/gds/devices/
 
-set out build/gds/devices
-file mkdir $out
-
-# In batch mode gencell needs a box and an edit cell, or the device comes out empty and unnamed.
-box 0 0 0 0
-
-proc device {name generator args} {
-    global out
-    load $name
-    box 0 0 0 0
-    magic::gencell $generator ${name}_0 {*}$args
-    load $name
-    select top cell
-    gds write $out/$name.gds
-}
+source layout/magic_device.tcl
 
 # R2 mode switch unit, twenty abutted a side in one isolated p-well
 device mode_r2_unit sky130::sky130_fd_pr__nfet_01v8_lvt w 10 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
