@@ -218,6 +218,11 @@ A review of the built channel ran short cases that no row covered, on the netlis
      - moderate
      - The settle and startup benches also print each output against vdd/2 (out_cm_mv).
      - settle bench: outputs 7.5 to 14.8 mV below vdd/2 1.0 us after the reset starts, over the twelve points. startup bench: outputs 9.5 to 64.7 mV below vdd/2 at the end of each start, the most after the fast ramp at ss -40 C 1.71 V, which the startup row (64.2 mV against 100) also sees. The cm_step rows hold the output common mode after a step.
+   * - F5
+     - The datasheet tied valid to a complete reset, but a chirp_rst pulse under 0.3 us seen for two clocks takes a partial sample and valid still rises.
+     - minor
+     - The datasheet now says so.
+     - None; no requirement asks for it.
 
 Review of the overload and common-mode repairs
 ----------------------------------------------
