@@ -221,7 +221,7 @@ The sequencer brings chirp_rst into the clock domain through two flops, so every
 
 The edge numbers are read from the RTL, and the co-simulated phases of the offset bench agree (with a 0.3 us reset ending at 0.7037 us, phi1 fell at 0.806 us, on edge 6). phi2 and valid fall together, and phi1a and phi1 rise one clock later, so the phases never overlap. After the reset, phi1a falls first, phi1 three clocks later and phi2 one clock after that. valid rises 16 clocks after phi2, which is 0.44 to 0.46 us after chirp_rst falls. For the nominal 0.6 us reset this is 1.04 to 1.06 us after the reset starts, later than the 1.0 us at which the settling row holds the output within 5 mV.
 
-While rst_n is low the sequencer holds the sample state (phi1a and phi1 high, phi2 and valid low), so the analog loops are closed from power-up. When rst_n is released, the sequencer runs one release sequence, but valid stays low until the first complete chirp reset, because the sample that the release leaves behind holds whatever the input carried at that moment. A chirp_rst that rises during a release sequence returns the sequencer to the sample state. A pulse that the synchroniser sees for one clock only drops phi2 for 0.1 us and valid for 0.42 us without taking a sample, and the held correction stays. A pulse seen for two clocks closes S_IN for one clock and S_OUT for four, and valid rises 16 clocks after phi2 as after a full reset. Every phase is a flop output, so no pulse glitches a phase.
+While rst_n is low the sequencer holds the sample state (phi1a and phi1 high, phi2 and valid low), so the analog loops are closed from power-up. When rst_n is released, the sequencer runs one release sequence, but valid stays low until the first complete chirp reset, because the sample that the release leaves behind holds whatever the input carried at that moment. A reset is complete once the synchronised chirp_rst is still high on a clock edge after phi1a and phi1 have risen, which from the hold takes a pulse seen for three clocks. A chirp_rst that rises during a release sequence returns the sequencer to the sample state. A pulse that the synchroniser sees for one clock only drops phi2 for 0.1 us and valid for 0.42 us without taking a sample, and the held correction stays. A pulse seen for two clocks closes S_IN for one clock and S_OUT for four, and valid rises 16 clocks after phi2 as after a full reset. Every phase is a flop output, so no pulse glitches a phase.
 
 ### Gain mode
 
@@ -247,7 +247,7 @@ The chirp and any tone must therefore be off from the start of chirp_rst until a
 
 ### What valid means
 
-Once a reset since rst_n has reached the sample state while the synchronised chirp_rst was still high (from the hold, a pulse seen for three clocks or more), valid rises 16 clocks after phi2 in every hold, however short the reset before it. After a reset of 0.3 us or more the output has then settled to within 5 mV of its held value (the settling row). A shorter chirp_rst pulse that the synchroniser sees for two clocks or more takes a partial sample, and valid still rises, so the system must discard the chirp that follows a reset shorter than 0.3 us. At every point of the characterisation grid the driver outputs were inside that band before valid rose. It falls within three clocks of the next chirp_rst. valid says nothing about the input: a tone present at the sample, or a mixer whose DC changed during the chirp, is not flagged.
+Once a complete reset since rst_n has been seen (Sequencer timing), valid rises 16 clocks after phi2 in every hold, however short the reset before it. After a reset of 0.3 us or more the output has then settled to within 5 mV of its held value (the settling row). A shorter chirp_rst pulse that the synchroniser sees for two clocks or more takes a partial sample, and valid still rises, so the system must discard the chirp that follows a reset shorter than 0.3 us. At every point of the characterisation grid the driver outputs were inside that band before valid rose. It falls within three clocks of the next chirp_rst. valid says nothing about the input: a tone present at the sample, or a mixer whose DC changed during the chirp, is not flagged.
 
 ### Overload in the chirp
 
